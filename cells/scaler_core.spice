@@ -1,0 +1,25 @@
+* Pin divider core
+.include divider.spice
+.include level_shifter.spice
+
+.subckt scaler_core PIN TAP ENABLE ENABLE5 ENABLE5_B VDD AVDD VSS
+
+* Divide the pin by three
+XDIV PIN TAP FOOT VSS divider
+Cw_TAP TAP VSS 10f $ estimated wire load
+Cw_FOOT FOOT VSS 10f $ estimated wire load
+
+* Load the tap
+* A 22.3 um square gives about 1 pF, which keeps the buffer input capacitance
+* from adding a pole to its loop through the 31 kOhm tap resistance.
+XC1 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+
+* Ground the string foot
+* Sized at ss, 85 C and 4.5 V on the gate, where the mobility is lowest.
+* Eight 9 um fingers give about 30 Ohm there and keep the tap error under 0.7 mV.
+XMSW FOOT GATE5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+
+* Translate enable to AVDD
+XSHIFT ENABLE ENABLE5 ENABLE5_B GATE5 VDD AVDD VSS level_shifter
+
+.ends scaler_core

@@ -1,0 +1,61 @@
+Design review
+=============
+
+The plan of hubpinscaler was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases by hand with the PDK's model parameters and ran no simulation. Each finding below was checked against the PDK files, and the architecture carries its fix. No requirement was eased.
+
+The last column names the testbench and the sign-off row that cover each finding. A row that is not met yet is listed in ``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Level shifter at ss, -40 C, VDD 1.62 V with AVDD 5.5 V. The latch PMOS carries about 126 uA per square against 34 uA per square in the pull-down, so a shifter sized at ss_cold (4.5 V) with 20 to 30 % margin never flips and the macro never wakes. No corner holds this case, and a DC operating point hides it.
+     - high
+     - Pull-downs sized at that case with twice the latch current, latch PMOS long.
+     - ``wake`` bench, project row ``wake_up_shifter_high_supply`` (ss_cold with AVDD 5.5 V)
+   * - R2
+     - Power-down at ff_hot. A start-up that senses no current turns fully on against the PMOS gate clamp, a static path of 14 to 200 uA against the 0.5 uA limit.
+     - high
+     - Series device on ENABLE5 in the start-up branch, sense node held off by ENABLE5_B.
+     - ``powerdown`` bench, row ``powerdown_current`` at ff_hot, and ``startup`` bench, row ``bias_startup`` from power-down release
+   * - R3
+     - Testbenches that flip the latch only in a DC operating point, with the kit buffer's supply left at 1.8 V at ss_cold, never simulate the wake-side flip at 1.62 V.
+     - medium
+     - Every testbench with the core, .noise aside, starts in power-down and raises ENABLE in the transient. The kit buffer's supply follows the corner's VDD.
+     - ``wake`` bench, row ``wake_up``, and ``system`` bench, rows ``function_typical``, ``function_corners`` and ``ready_order``, at ss_cold
+   * - R4
+     - Buffer at the first plan's minimum areas (pair 200 um2, load 100 um2). With the output NMOS near weak inversion for OUT = 0.15 V and the mirror at its density, gm3/gm1 is 1.5 to 3, the offset sigma is 2.1 to 3.7 mV and the 8 mV row fails. The load flicker alone fills the 35 nV/rtHz line.
+     - high
+     - Pair 400 um2 or more and load 450 um2 or more, both sized by area, inversion coefficient 0.3 or less for the load and output NMOS, pair n-well at AVDD, 60 dB at the ends of the output range. Offset sigma rebooked at 1.4 mV.
+     - ``error`` bench, row ``output_error`` at every corner, ``noise`` bench, row ``noise_density``, and ``settle`` bench, row ``settling`` with OUT at 0.15 V
+   * - R5
+     - Stability testbench with INP driven from zero impedance. The 31 kOhm divider and the pair's gate capacitance add a pole near 15 MHz, so a reading of 55 degrees hides a real 40.
+     - high
+     - About 1 pF MIM from TAP to VSS in the core. The testbench keeps the divider on INP and injects in series between OUT and INN.
+     - ``stability`` bench, row ``buffer_stability`` at every corner
+   * - R6
+     - The PDK's generator draws res_high_po only at w = 0.35, 0.69, 1.41, 2.85 and 5.73 um. At 1.41 um the unit sigma is 0.26 % and the divider alone takes 4.5 mV of the budget.
+     - medium
+     - Units of w = 2.85 um and l = 100 um, unit sigma 0.13 %, 2.2 mV at 3 sigma.
+     - ``error`` bench, row ``output_error`` (with the extracted core once it is drawn)
+   * - R7
+     - Foot switch sized for 35 ohm at ss_cold. Mobility falls with heat, so it reaches 41 ohm at ff_hot and 51 ohm at 85 C with a 4.5 V gate, 0.9 to 1.2 mV of error against a 0.7 mV line.
+     - low
+     - Sized for 35 ohm at 85 C and 4.5 V, switch line rebooked at 0.9 mV.
+     - ``error`` bench, row ``output_error`` at ff_hot, and the hot crossing at 4.5 V, which is not run yet
+   * - R8
+     - The settling step of 0.6 to 3.6 V never takes OUT below 0.2 V, where the output NMOS is weakest.
+     - medium
+     - Steps of 0.45 to 3.45 V and 1.2 to 4.2 V, both ways, worst taken.
+     - ``settle`` bench, row ``settling`` at every corner
+   * - R9
+     - Error taken against the source's open-circuit voltage adds the 30 uA drop in the 50 ohm source, about 0.5 mV.
+     - low
+     - The error is taken against V(PIN)/3.
+     - ``error`` bench, row ``output_error``, and ``system`` bench, rows ``function_typical`` and ``function_corners``
