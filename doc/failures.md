@@ -1,4 +1,25 @@
 # Design failures
 
-Each entry is a failure met while the circuit was designed, with its cause and its fix.
+Each entry is a failure met while the circuit and its testbenches were designed, with its cause and its fix. Figures are from the schematic.
 
+## Circuits
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Buffer phase margin of 61.5 degrees at ff_hot with the divider on INP, 54.8 degrees with the reference 30 % low | The 2.6 kOhm nulling resistor left the zero too far above the output pole | XRZERO lengthened to l = 12 um (about 3.1 kOhm), which gives 73.5 to 75 degrees at every corner |
+| Buffer slew rate of 4.1 V/us at ss_cold against the plan's 5 V/us | The bias gives 3.34 uA there (33 % low), and the 3.2 pF Miller capacitor is needed to keep the unity-gain frequency under 12 MHz at ff_hot, where the bias gives 7.5 uA | Open. A 3.0 pF capacitor reaches 12.1 MHz at ff_hot, and a ninth output unit reaches only 4.3 V/us. Settling and wake-up still meet their rows with wide margin. A tighter bias spread is needed |
+| Reference current of -34 % at ss_cold and +48 % at ff_hot against the plan's +-30 % | A constant-gm current goes with 1/(mu R^2), so the low resistor corner, ff and 85 C add up | Open |
+| Weak pull-up of the start-up sense node as one pfet_g5v0d10v5 of l = 50 or 100 um gave "could not find a valid modelname" | The PDK bins the 5 V devices only up to l = 20 um | Six devices of w = 0.42 um and l = 20 um in series |
+
+## Testbenches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Measures with thresholds such as {vdd/2} stopped the run | Deck parameters are not vectors in the control section | Thresholds are taken from node voltages, for example v(vlogic)[0], and passed to meas as $&name |
+| A 0/1 flag printed a current, and a file named 1 appeared in the run folder | `>` and `>=` in a control-section let are output redirection | Comparisons use gt, ge and lt |
+| meas found nothing in the noise plots | ngspice's meas works only on tran, dc, sp and ac plots | The density is read at point 80 of a sweep of 20 points a decade from 1 Hz, which the testbench prints as 10 kHz |
+| altermod of the foot switch's model failed with "no such device or model name" | Under the compatibility mode of the PDK, the 5 V NMOS is binned by finger width, so the switch (72 um in 8 fingers) uses bin 21, not the bin of its total width | The noise testbench alters xdut.xcore.xmsw:nhv_model.21, and a resized switch makes the run fail |
+| The stability testbench read the reference current from one transient point and got 1.97 to 4.1 uA at ss_cold against 3.34 uA from the operating point | Ringing of the trapezoidal method in branch currents | The current is averaged over the last microsecond, which agrees with the operating point |
+| The stability testbench lost its result vectors after the first AC sweep | They were created in the transient's plot | They are created after `setplot const` |
+| The start-up testbench voided the run when a planted fault stopped the bias | A "when" measure that other lines used found nothing | The start-up delay is a trig and targ measure that no other line uses |
+| A broken start-up branch gave a plausible 1.04 uA from the operating point | A failed operating point falls back to a transient one, which settled in a wrong state | The testbench prints op_intended_state (IREF above 1 uA, VN above 0.6 V, sense node below 0.3 V) next to the current |
