@@ -1,16 +1,22 @@
 Bias start-up from power-down release and supply ramp
 
-* Supply and enables
+* Supplies and enable request
 * Every source takes its DC value in the operating point and its PWL in the
-* transients. The release case holds AVDD at its level. The ramp case starts
-* every source at 0 V and moves the enables with AVDD.
+* transients. The release case holds AVDD at its level and raises the request
+* at 2 us. The ramp case holds the request high and ramps AVDD from 0 V.
 .param supply_start={avdd}
-.param enable_b_start={avdd}
+.param request_start=0
 .param edge_start=2u
 .param edge_end=2.005u
 VAVDD avdd 0 dc {avdd} pwl(0 {supply_start} {edge_start} {supply_start} {edge_end} {avdd})
-VEN5 en5 0 dc {avdd} pwl(0 0 {edge_start} 0 {edge_end} {avdd})
-VEN5B en5b 0 dc 0 pwl(0 {enable_b_start} {edge_start} {enable_b_start} {edge_end} 0)
+VVDD vdd 0 {vdd}
+VLOGIC vlogic 0 {vdd}
+VREQUEST request 0 dc {vdd} pwl(0 {vdd*request_start} {edge_start} {vdd*request_start} {edge_end} {vdd})
+
+* Enable through a kit buffer and the core's level shifter
+* The pin is held at 0 V, so the divider draws no current.
+XDRIVER request 0 0 vlogic vlogic enable sky130_fd_sc_hd__buf_2
+XCORE 0 tap enable en5 en5b vdd avdd 0 scaler_core
 
 * Bias under test
 XDUT iref en5 en5b avdd 0 scaler_bias
@@ -36,6 +42,7 @@ let sense_op_v = v(xdut.sense)
 let op_intended_state = (iref_op_ua gt 1) and (vn_op_v gt 0.6) and (sense_op_v lt 0.3)
 print iref_op_ua supply_op_ua vn_op_v sense_op_v op_intended_state
 set iref_op = "$&iref_op_ua"
+set op_running = "$&op_intended_state"
 
 * Release power-down with AVDD at its level
 tran 5n 14u
@@ -49,7 +56,7 @@ set ratio_release = "$&ratio_release"
 
 * Ramp AVDD from 0 V in 10 us
 alterparam supply_start = 0
-alterparam enable_b_start = 0
+alterparam request_start = 1
 alterparam edge_start = 1n
 alterparam edge_end = 10u
 reset
@@ -58,9 +65,13 @@ meas tran iref_ramp avg i(viref) from=22u to=24u
 let ratio_ramp = iref_ramp*1e6/$iref_op
 print ratio_ramp
 
-* Keep the ratio farther from 1
+* Keep the ratio farther from 1, only over a running operating point
 let release_is_worse = abs($ratio_release - 1) ge abs(ratio_ramp - 1)
 let current_ratio = release_is_worse*$ratio_release + (1 - release_is_worse)*ratio_ramp
-print current_ratio
+if $op_running = 1
+  print current_ratio
+else
+  echo "operating point not in the running state, no current_ratio"
+end
 .endc
 .end
