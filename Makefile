@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all rtl typical check clean
+.PHONY: all rtl typical test-benches check clean
 
 all: rtl
 
@@ -19,8 +19,12 @@ $(BUILD)/rtl/scaler_sequencer.vvp: rtl/scaler_sequencer.sv
 typical: rtl
 	signoff sim signoff/hubpinscaler.toml system --corner tt
 
+# Testbench measurements against stand-ins with known answers
+test-benches: rtl
+	python3 tests/test_benches.py
+
 # Sign-off of every configuration
-check: all
+check: all test-benches
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

@@ -44,7 +44,11 @@ setplot noise1
 let density_nv = onoise_spectrum[80] * 1e9
 let density_frequency = frequency[80]
 echo "density_frequency_hz = $&density_frequency"
-echo "density_nv = $&density_nv"
+if abs(density_frequency - 10k) lt 1
+  echo "density_nv = $&density_nv"
+else
+  echo "point 80 is not 10 kHz, no density_nv"
+end
 
 * Take the total over the whole sweep
 setplot noise2

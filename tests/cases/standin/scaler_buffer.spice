@@ -1,0 +1,27 @@
+* Stand-in buffer for testbench tests
+
+.param test_gm_rise=20u test_gm_fall=20u test_offset=0 test_offset_slope=0
+.param test_second_pole=300meg test_pole_slope=0 test_noise_resistance=100k
+
+.subckt scaler_buffer INP INN OUT IREF ENABLE5 ENABLE5_B AVDD VSS
+
+* Read the reference current through a PDK diode
+XMDIODE IREF IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Make input noise with a 10 kHz pole
+RNOISE noise VSS {test_noise_resistance}
+CNOISE noise VSS {1 / (6.283185307 * 10k * test_noise_resistance)}
+
+* Drive the first pole, a slower rise or fall from the sign of the input
+BINPUT VSS first I = V(ENABLE5) > V(AVDD) / 2 ?
++ ((V(INP) * (1 + test_offset_slope) + test_offset + V(noise) - V(INN)) > 0 ? test_gm_rise : test_gm_fall)
++ * (V(INP) * (1 + test_offset_slope) + test_offset + V(noise) - V(INN)) : -1m * V(first)
+RFIRST first VSS 1e10 noisy=0
+CFIRST first VSS 1p
+
+* Follow with a second pole that can move with the input level
+BSECOND VSS second I = (V(first) - V(second)) * 6.283185307 * 1p * test_second_pole * (1 + test_pole_slope * V(INP))
+CSECOND second VSS 1p
+EOUT OUT VSS second VSS 1
+
+.ends scaler_buffer

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Testbench measurements against stand-ins with known answers."""
+
+import cmath
+import csv
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "tests/cases/standin.toml"
+MISSING = "tests/cases/standin_missing.toml"
+
+# Stand-in constants, as in tests/cases/standin
+FIRST_CAPACITANCE = 1e-12
+FIRST_RESISTANCE = 1e10
+GM_DEFAULT = 20e-6
+EDGE = 10e-9
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+
+
+def rise_time_constant(gm):
+    return FIRST_CAPACITANCE / gm
+
+
+def ramp_settle_us(tau, step=1.0, band=1e-3):
+    # A first-order lag after a ramp of length EDGE leaves step*(tau/EDGE)*(e^(EDGE/tau)-1)*e^(-t/tau)
+    return tau * math.log(step / band * tau / EDGE * (math.exp(EDGE / tau) - 1.0)) * 1e6
+
+
+def phase_margin_deg(second_pole_hz):
+    gain = GM_DEFAULT * FIRST_RESISTANCE
+    first_pole_hz = 1.0 / (2 * math.pi * FIRST_RESISTANCE * FIRST_CAPACITANCE)
+
+    def loop(frequency):
+        return gain / ((1 + 1j * frequency / first_pole_hz) * (1 + 1j * frequency / second_pole_hz))
+
+    # Bisect for unity loop gain on a log scale
+    low, high = 1.0, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 + math.degrees(cmath.phase(loop(low)))
+
+
+def late_ready_margin_us():
+    # OUT rises as 1.4*(1 - e^(-t/tau)) from the release, the testbench takes its final value
+    # as the mean over 7.5 to 8 us, which sits below 1.4 V when tau is long
+    tau = 0.9e-6
+    release = 1.0515e-6
+    start, stop = 7.5e-6 - release, 8e-6 - release
+    residue = 1.4 * tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start)
+    last = tau * math.log(1.4 / (2e-3 + residue))
+    return (45 * 100e-9 - last) * 1e6
+
+
+def noise_total_uv(resistance, corner_hz=10e3):
+    density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance)
+    bandwidth = corner_hz * (math.atan(1e6 / corner_hz) - math.atan(1 / corner_hz))
+    return density * math.sqrt(bandwidth) * 1e6
+
+
+def noise_density_nv(resistance):
+    return math.sqrt(4 * BOLTZMANN * KELVIN * resistance) / math.sqrt(2) * 1e9
+
+
+WAKE_US = rise_time_constant(GM_DEFAULT) * math.log(1.4 / 2e-3) * 1e6
+
+# Cases: bench, corner, figure, expected value (None: the run must give no value), tolerance
+CASES = [
+    ("error", "offset_positive", "error_mv", 3.0, 0.05),
+    ("error", "offset_negative", "error_mv", -3.0, 0.05),
+    ("settle", "fall_slow", "settle_us", ramp_settle_us(rise_time_constant(10e-6)), 0.02),
+    ("settle", "rise_slow", "settle_us", ramp_settle_us(rise_time_constant(12.5e-6)), 0.02),
+    ("settle", "dead_output", "settle_us", None, 0),
+    ("wake", "base", "wake_us", WAKE_US, 0.01),
+    ("wake", "dead_output", "wake_us", None, 0),
+    ("power", "power_high_pin", "active_mw", 5.0 * (20e-6 + 10e-6 * 1.4 + 5e-6) * 1e3, 0.002),
+    ("power", "power_low_pin", "active_mw", 5.0 * (40e-6 - 10e-6 * 0.15 + 5e-6) * 1e3, 0.002),
+    ("powerdown", "base", "current_ua", 0.2 + 0.1, 0.005),
+    ("noise", "base", "density_nv", noise_density_nv(100e3), 0.2),
+    ("noise", "base", "total_uv", noise_total_uv(100e3), 0.05),
+    ("stability", "margin_low_out", "phase_margin_deg", phase_margin_deg(3e6 * (1 + 1.0 * 0.15)), 0.5),
+    ("stability", "margin_high_out", "phase_margin_deg", phase_margin_deg(3e6 * (1 - 0.5 * 1.4)), 0.5),
+    ("startup", "startup_release", "current_ratio", 1.2, 0.002),
+    ("startup", "startup_ramp", "current_ratio", 0.8, 0.002),
+    ("system", "track_high_pin", "track_error_mv", 3e-3 * 1.4 * 1e3, 0.05),
+    ("system", "track_low_pin", "track_error_mv", (5e-3 - 3e-3 * 0.15) * 1e3, 0.05),
+    ("system", "base", "ready_margin_us", 45 * 0.1 - WAKE_US, 0.02),
+    ("system", "ready_late", "ready_margin_us", late_ready_margin_us(), 0.02),
+    ("system", "dead_output", "ready_margin_us", None, 0),
+]
+
+
+def simulate(config, bench, corner):
+    command = ["signoff", "sim", config, bench, "--corner", corner]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    name = Path(config).stem
+    table = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
+    values = {}
+    if table.exists():
+        with table.open() as handle:
+            for row in csv.DictReader(handle):
+                if row["where"] == corner:
+                    values[row["row"]] = float(row["value"])
+    return result, values
+
+
+def main():
+    failures = 0
+
+    # Build the sequencer for the system testbench
+    subprocess.run(["make", "-s", "rtl"], cwd=ROOT, check=True)
+
+    # Run every known-answer case
+    for bench, corner, figure, expected, tolerance in CASES:
+        result, values = simulate(CONFIG, bench, corner)
+        measured = values.get(f"{bench}_{figure}")
+        if expected is None:
+            passed = measured is None
+            detail = "no value, as expected" if passed else f"gave {measured}, expected no value"
+        elif measured is None:
+            passed = False
+            detail = f"no value: {result.stdout.strip().splitlines()[:1]}"
+        else:
+            passed = abs(measured - expected) <= tolerance
+            detail = f"{measured:.5g} against {expected:.5g} +- {tolerance:g}"
+        failures += not passed
+        print(f"{'pass' if passed else 'FAIL'}  {bench} {corner} {figure}: {detail}", flush=True)
+
+    # Refuse a configuration whose cells are missing
+    result, values = simulate(MISSING, "error", "base")
+    passed = result.returncode != 0 and not values
+    failures += not passed
+    print(f"{'pass' if passed else 'FAIL'}  error with missing cells: exit {result.returncode}", flush=True)
+
+    print(f"{failures} of {len(CASES) + 1} testbench tests failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

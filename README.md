@@ -44,7 +44,7 @@ To build everything and run the tests, which is what CI runs:
 make check
 ```
 
-`make check` prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. Each run writes its reports to `build/signoff/NAME/`.
+`make check` first runs the testbenches on stand-in circuits with known answers (`tests/test_benches.py`), so that a wrong measurement is caught before it judges the design. It then prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. Each run writes its reports to `build/signoff/NAME/`.
 
 ## Files
 
@@ -54,7 +54,7 @@ make check
 | benches | the ngspice testbenches |
 | rtl | the wake-up sequencer in SystemVerilog |
 | signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests | planted faults and test inputs |
+| tests | the testbench tests, their stand-in circuits in `tests/cases`, and planted faults in `tests/faults` |
 | doc | the design review table and the design failures |
 
 ## Ports

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the circuit and its testbenches were designed, with its cause and its fix. Figures are from the schematic.
+Each entry is a failure met while the circuit and its testbenches were designed, with its cause and its fix. The figures come from single-corner runs of the testbenches and of block-level decks on the schematic, made with `signoff sim` during design.
 
 ## Circuits
 
