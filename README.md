@@ -20,9 +20,30 @@ The divider is a row of 12 equal res_high_po units (w = 2.85 um, l = 100 um) in 
 
 ## Results
 
-The table below is spec/table.md of the CI run of `signoff run signoff/hubpinscaler.toml` on the commit that added it. Every figure comes from the schematic (transistors with estimated wire loads), since the core is not drawn yet. Noise comes from .noise, with the foot switch's channel noise model set to tnoimod = 0 (see the noise testbench).
+The table below is `spec/table.md` from the CI run (`bash .ci/run` on a clean clone of commit 1740543, `signoff run signoff/hubpinscaler.toml`, verdict SIGNOFF OPEN). Every figure comes from the schematic (transistors with estimated wire loads), since the core is not drawn yet. Noise comes from .noise, with the foot switch's channel noise model set to tnoimod = 0 (see the noise testbench).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output error against a third of the pin voltage, 3 sigma of mismatch, across the input range | at least -8, at most 8 | 4.2162 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -3.5856 | 4.2162 | met on the schematic |
+| Output noise density at 10 kHz | at most 60 | 39.02 | nV/rtHz | tt | 39.02 | 39.02 | met on the schematic |
+| Output noise density at 10 kHz, stretch | at most 45 | 39.02 | nV/rtHz | tt | 39.02 | 39.02 | met on the schematic (stretch) |
+| Output noise from 1 Hz to 1 MHz | at most 100 | 30.413 | uVrms | tt | 30.413 | 30.413 | met on the schematic |
+| Settling to 1 mV after a 3 V pin step, worse of rising and falling | at most 1 | 0.42163 | us | ss_cold | 0.23207 | 0.42163 | met on the schematic |
+| Wake-up to within 2 mV of final after power-down is released | at most 5 | 0.73483 | us | ss_cold | 0.52778 | 0.73483 | met on the schematic |
+| Power-down current from both supplies at their maximum, excluding the pin | at most 0.5 | 0.0018874 | uA | ff_hot | 0.0018874 | 0.0018874 | met on the schematic |
+| Active power from both supplies, excluding the pin | at most 0.6 | 0.39458 | mW | tt | 0.39458 | 0.39458 | met on the schematic |
+| Whole circuit after ready: worst tracking error against a third of the pin, typical corner | at most 8 | 0.48669 | mV | tt | 0.48669 | 0.48669 | met on the schematic |
+| Whole circuit after ready: worst tracking error against a third of the pin, every corner | at most 8 | 0.5339 | mV | ff_hot | 0.43691 | 0.5339 | met on the schematic |
+| Ready rises after the output is within 2 mV of final | at least 0 | 3.7658 | us | ss_cold | 3.7658 | 3.9718 | met on the schematic |
+| Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 73.516 | deg | ff_hot | 73.516 | 74.965 | met on the schematic |
+| Bias current after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99994 |  | tt | 0.99994 | 1 | met on the schematic |
+| Wake-up time of the behavioural model against the transistors | at most 10 |  | % |  |  |  | not measured |
+| Self-checking bench of the sequencer around the model, failures | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.58998 | us | ss_cold avdd=5.5 | 0.58998 | 0.58998 | met on the schematic |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
