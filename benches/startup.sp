@@ -14,9 +14,11 @@ VLOGIC vlogic 0 {vdd}
 VREQUEST request 0 dc {vdd} pwl(0 {vdd*request_start} {edge_start} {vdd*request_start} {edge_end} {vdd})
 
 * Enable through a kit buffer and the core's level shifter
-* The pin is held at 0 V, so the divider draws no current.
+* The pin is held at 0 V through the source resistance, so the divider draws no current.
+VSOURCE source 0 0
+RSOURCE source pin 50
 XDRIVER request 0 0 vlogic vlogic enable sky130_fd_sc_hd__buf_2
-XCORE 0 tap enable en5 en5b vdd avdd 0 scaler_core
+XCORE pin tap enable en5 en5b vdd avdd 0 scaler_core
 
 * Bias under test
 XDUT iref en5 en5b avdd 0 scaler_bias
