@@ -20,7 +20,7 @@ The divider is a row of 12 equal res_high_po units (w = 2.85 um, l = 100 um) in 
 
 ## Results
 
-The table below is `spec/table.md` from the CI run (`bash .ci/run` on a clean clone of commit 1740543, `signoff run signoff/hubpinscaler.toml`, verdict SIGNOFF OPEN). Every figure comes from the schematic (transistors with estimated wire loads), since the core is not drawn yet. Noise comes from .noise, with the foot switch's channel noise model set to tnoimod = 0 (see the noise testbench).
+The table below is `spec/table.md` from the CI run (`bash .ci/run` on a clean clone of commit 44af671, `signoff run signoff/hubpinscaler.toml`, verdict SIGNOFF OPEN). Every figure comes from the schematic (transistors with estimated wire loads), since the core is not drawn yet. Noise comes from .noise, with the foot switch's channel noise model set to tnoimod = 0 (see the noise testbench).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
