@@ -52,7 +52,8 @@ def late_ready_margin_us():
     # OUT rises as 1.4*(1 - e^(-t/tau)) from the release, the testbench takes its final value
     # as the mean over 7.5 to 8 us, which sits below 1.4 V when tau is long
     tau = 0.9e-6
-    release = 1.0515e-6
+    # Release on the first clock edge after power_down falls at 1.02 us
+    release = 1.05e-6
     start, stop = 7.5e-6 - release, 8e-6 - release
     residue = 1.4 * tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start)
     last = tau * math.log(1.4 / (2e-3 + residue))
