@@ -23,3 +23,5 @@ Each entry is a failure met while the circuit and its testbenches were designed,
 | The stability testbench lost its result vectors after the first AC sweep | They were created in the transient's plot | They are created after `setplot const` |
 | The start-up testbench voided the run when a planted fault stopped the bias | A "when" measure that other lines used found nothing | The start-up delay is a trig and targ measure that no other line uses |
 | A broken start-up branch gave a plausible 1.04 uA from the operating point | A failed operating point falls back to a transient one, which settled in a wrong state | The testbench prints op_intended_state (IREF above 1 uA, VN above 0.6 V, sense node below 0.3 V) next to the current |
+| alterparam of the start-up testbench's request level to {vdd} stopped the run with "Undefined parameter" | A parameter set by alterparam cannot refer to the corner's vdd after reset | The request source is written as {vdd*request_start}, and alterparam sets request_start to 0 or 1 |
+| The first sign-off run refused the start-up testbench because it never used {vdd} | The bias has no 1.8 V supply, and the testbench drove ENABLE5 and ENABLE5_B from 5 V sources | The testbench raises ENABLE through the kit buffer and the core's level shifter, as in use |
