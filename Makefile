@@ -4,9 +4,9 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all rtl typical test-benches check clean
+.PHONY: all rtl layout typical test-benches check clean
 
-all: rtl
+all: rtl layout
 
 # Sequencer for ngspice's d_cosim
 rtl: $(BUILD)/rtl/scaler_sequencer.vvp
@@ -14,6 +14,17 @@ rtl: $(BUILD)/rtl/scaler_sequencer.vvp
 $(BUILD)/rtl/scaler_sequencer.vvp: rtl/scaler_sequencer.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# Drawn core, from the Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/scaler_core.gds
+
+$(BUILD)/layout/scaler_core.gds: layout/scaler_core.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s $@
 
 # Whole circuit at the typical corner
 typical: rtl

@@ -5,7 +5,6 @@
 * Long channels cut the power-down leakage, and speed does not matter here.
 XMN0 enable_b ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP0 enable_b ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_enable_b enable_b VSS 5f $ estimated wire load
 
 * Pull down one side of the latch
 * Sized at ss and -40 C with 1.62 V on the gates and 5.5 V on the latch, the worst pairing of supplies.
@@ -17,8 +16,6 @@ XMN2 latch_p enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.1
 * A 4 um channel keeps the latch weak against the low gate drive of the pull-downs.
 XMP1 latch_n latch_p AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 latch_p latch_n AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_latch_n latch_n VSS 10f $ estimated wire load
-Cw_latch_p latch_p VSS 10f $ estimated wire load
 
 * Drive the enable pair
 * Each output carries about 0.2 pF and settles within 10 ns at every corner.

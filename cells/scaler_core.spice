@@ -6,8 +6,6 @@
 
 * Divide the pin by three
 XDIV PIN TAP FOOT VSS divider
-Cw_TAP TAP VSS 10f $ estimated wire load
-Cw_FOOT FOOT VSS 10f $ estimated wire load
 
 * Load the tap
 * A 22.3 um square gives about 1 pF, which keeps the buffer input capacitance
