@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout typical test-benches check clean
+.PHONY: all rtl layout typical crossings test-benches check clean
 
 all: rtl layout
 
@@ -29,6 +29,10 @@ $(BUILD)/layout/scaler_core.gds: layout/scaler_core.tcl
 # Whole circuit at the typical corner
 typical: rtl
 	signoff sim signoff/hubpinscaler.toml system --corner tt
+
+# Shortest benches at the crossings of the specification's ranges, outside CI
+crossings: rtl layout
+	python3 crossings/run_crossings.py
 
 # Testbench measurements against stand-ins with known answers
 test-benches: rtl
