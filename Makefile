@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout typical crossings test-benches check clean
+.PHONY: all rtl layout core-picture typical crossings test-benches check clean
 
 all: rtl layout
 
@@ -25,6 +25,12 @@ $(BUILD)/layout/scaler_core.gds: layout/scaler_core.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	test -s $@
+
+# Picture of the drawn core for the documents, outside CI
+PYTHON_EXE ?= python3
+
+core-picture: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 # Whole circuit at the typical corner
 typical: rtl
