@@ -32,6 +32,7 @@ typical: rtl
 
 # Testbench measurements against stand-ins with known answers
 test-benches: rtl
+	python3 tests/test_noise_devices.py
 	python3 tests/test_benches.py
 
 # Sign-off of every configuration

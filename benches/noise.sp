@@ -20,40 +20,70 @@ XDUT PIN OUT ENABLE VDD AVDD 0 scaler_top
 XLOAD OUT 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
-* Show the operating point: latch state and bias current
+* Show the operating point: latch state, bias current and buffer offset
 op
 let latch = v(xdut.enable5)
 let tap = v(xdut.tap)
 let bias_ua = @m.xdut.xbuffer.xmdiode.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
+let offset_mv = (v(out) - v(xdut.tap)) * 1e3
 echo "enable5_v = $&latch"
 echo "tap_v = $&tap"
 echo "bias_ua = $&bias_ua"
+echo "offset_mv = $&offset_mv"
 
-* Give the foot switch plain thermal channel noise
-* The PDK's nfet_g5v0d10v5 uses tnoimod = 1, which makes the channel noise of a
-* device in triode NaN or negative. The switch's own model copy is set to
-* tnoimod = 0, which gives 4kT/Ron. Its bin is 21 (9 um a finger, l = 0.5 um), and
-* resizing the switch makes altermod fail, which voids the run.
-altermod xdut.xcore.xmsw:nhv_model.21 tnoimod=0
+* Accept only the running state, 5 uA within 30 %, ENABLE5 high and OUT on TAP
+let running = (abs(bias_ua - 5) lt 1.5) and (latch gt 0.9 * v(avdd)) and (abs(offset_mv) lt 5)
+echo "running_state = $&running"
+set running = "$&running"
+
+* Give every nfet_g5v0d10v5 on in triode plain thermal channel noise
+* The kit's tnoimod = 1 gives such a device NaN channel noise, which ngspice drops from
+* the total without a word. The devices are picked from the operating point, since the
+* extracted core renumbers them, and tnoimod = 0 gives the expected 4kT/Ron.
+* altshow lists one device a block with its whole name and model, which the table cuts short.
+set altshow
+show m : vgs vds vdsat vth > devices.txt
+set triode_devices = -1
+shell python3 $ROOT/benches/noise_devices.py triode devices.txt triode.cir
+source triode.cir
+echo "triode_devices = $triode_devices"
 
 * Run the noise analysis from 1 Hz to 1 MHz
 noise v(out) VSOURCE dec 20 1 1meg 1
-setplot noise1
+
+* Count the devices whose contribution is NaN
+setplot noise2
+print all > contributions.txt
+set nan_contributions = -1
+shell python3 $ROOT/benches/noise_devices.py nan contributions.txt nan.cir
+source nan.cir
+echo "nan_contributions = $nan_contributions"
+set trusted = 0
+if ($running eq 1) and ($triode_devices ge 0) and ($nan_contributions eq 0)
+  set trusted = 1
+end
 
 * Pick 10 kHz, which is point 80 of the sweep at 20 points a decade
+setplot noise1
 let density_nv = onoise_spectrum[80] * 1e9
 let density_frequency = frequency[80]
 echo "density_frequency_hz = $&density_frequency"
-if abs(density_frequency - 10k) lt 1
-  echo "density_nv = $&density_nv"
-else
+if abs(density_frequency - 10k) ge 1
   echo "point 80 is not 10 kHz, no density_nv"
+else
+  if $trusted eq 1
+    echo "density_nv = $&density_nv"
+  end
 end
 
 * Take the total over the whole sweep
 setplot noise2
 let total_uv = onoise_total * 1e6
-echo "total_uv = $&total_uv"
+if $trusted eq 1
+  echo "total_uv = $&total_uv"
+else
+  echo "not the running state, or NaN noise, so no density_nv or total_uv"
+end
 .endc
 
 .end

@@ -19,6 +19,11 @@ XDRIVER REQUEST 0 0 VLOGIC VLOGIC ENABLE sky130_fd_sc_hd__buf_2
 XDUT PIN OUT ENABLE VDD AVDD 0 scaler_top
 XLOAD OUT 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* Integrate with Gear's method
+* Under the trapezoidal method the supply currents alternate by about 10 uA from one
+* point to the next at ff_hot, around the right average.
+.option method=gear
+
 .control
 save v(out) i(vavdd) i(vvdd)
 tran 10n 30u

@@ -25,21 +25,34 @@ save v(out)
 tran 1n 21u
 
 * Settle each step to 1 mV of its final value
+* Each result is cleared before its measure, since a failed measure keeps the previous
+* step's value. A step that never moves then gives no time, and the deck no figure.
 let worst = 0
+let settled = 0
 foreach start 6u 9u 15u 18u
   let begin = $start
   let finish = begin + 3u
   let window = begin + 2.8u
+  unlet final distance last
   meas tran final avg v(out) from=$&window to=$&finish
   let distance = abs(v(out) - final)
   meas tran last when distance=1m cross=last from=$&begin to=$&finish
-  let step_us = (last - begin) * 1e6
-  echo "step at $start: settled in $&step_us us"
-  if step_us > worst
-    let worst = step_us
+  if last ge begin
+    let step_us = (last - begin) * 1e6
+    echo "step at $start: settled in $&step_us us"
+    let settled = settled + 1
+    if step_us gt worst
+      let worst = step_us
+    end
+  else
+    echo "step at $start: no settling time"
   end
 end
-echo "settle_us = $&worst"
+
+* Report the worst step, only when every step settled
+if settled eq 4
+  echo "settle_us = $&worst"
+end
 .endc
 
 .end

@@ -45,6 +45,7 @@ setplot const
 let margins = vector(3)
 let running = 1
 let index = 0
+let measured = 0
 foreach level 0.45 2.4 4.2
   alter VSOURCE DC = $level
 
@@ -62,21 +63,28 @@ foreach level 0.45 2.4 4.2
   end
 
   * Take the loop gain T = -V(OUT)/V(INN) at unity
+  * The results are cleared first, since a failed measure keeps the last level's value.
   ac dec 40 10 1g
   let loop = -v(out) / v(inn)
   let loop_db = db(loop)
   let loop_phase = cph(loop) * 180 / pi
+  unlet unity_hz phase_at_unity
   meas ac unity_hz when loop_db=0
   meas ac phase_at_unity find loop_phase when loop_db=0
-  let margin_deg = 180 + phase_at_unity
-  echo "margin_deg = $&margin_deg"
-  let margins[index] = margin_deg
+  if (unity_hz gt 0) and (phase_at_unity gt -360)
+    let margin_deg = 180 + phase_at_unity
+    echo "margin_deg = $&margin_deg"
+    let margins[index] = margin_deg
+    let measured = measured + 1
+  else
+    echo "no unity gain crossing with the pin at $level V"
+  end
   let index = index + 1
   setplot const
 end
 
-* Report the worst level, only from running operating points
-if running = 1
+* Report the worst level, only from running operating points with every level measured
+if (running eq 1) and (measured eq 3)
   let phase_margin_deg = vecmin(margins)
   echo "phase_margin_deg = $&phase_margin_deg"
 end

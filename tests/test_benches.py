@@ -4,6 +4,7 @@
 import cmath
 import csv
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -79,6 +80,7 @@ CASES = [
     ("settle", "fall_slow", "settle_us", ramp_settle_us(rise_time_constant(10e-6)), 0.02),
     ("settle", "rise_slow", "settle_us", ramp_settle_us(rise_time_constant(12.5e-6)), 0.02),
     ("settle", "dead_output", "settle_us", None, 0),
+    ("settle", "dead_second_step", "settle_us", None, 0),
     ("wake", "base", "wake_us", WAKE_US, 0.01),
     ("wake", "dead_output", "wake_us", None, 0),
     ("power", "power_high_pin", "active_mw", 5.0 * (20e-6 + 10e-6 * 1.4 + 5e-6) * 1e3, 0.002),
@@ -86,6 +88,9 @@ CASES = [
     ("powerdown", "base", "current_ua", 0.2 + 0.1, 0.005),
     ("noise", "base", "density_nv", noise_density_nv(100e3), 0.2),
     ("noise", "base", "total_uv", noise_total_uv(100e3), 0.05),
+    ("noise", "base", "triode_devices", 1, 0),
+    ("noise", "base", "nan_contributions", 0, 0),
+    ("noise", "bias_low", "density_nv", None, 0),
     ("stability", "margin_low_out", "phase_margin_deg", phase_margin_deg(3e6 * (1 + 1.0 * 0.15)), 0.5),
     ("stability", "margin_high_out", "phase_margin_deg", phase_margin_deg(3e6 * (1 - 0.5 * 1.4)), 0.5),
     ("startup", "startup_release", "current_ratio", 1.2, 0.002),
@@ -102,14 +107,20 @@ def simulate(config, bench, corner):
     command = ["signoff", "sim", config, bench, "--corner", corner]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     name = Path(config).stem
-    table = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
+    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
     values = {}
-    if table.exists():
-        with table.open() as handle:
+    if (folder / "values.csv").exists():
+        with (folder / "values.csv").open() as handle:
             for row in csv.DictReader(handle):
                 if row["where"] == corner:
                     values[row["row"]] = float(row["value"])
-    return result, values
+    log = folder / bench / corner / "run.log"
+    return result, values, log.read_text() if log.exists() else None
+
+
+def printed(log, figure):
+    # The deck itself must print no number, whatever signoff makes of a failed measure
+    return re.search(rf"(?m)^{figure} *= *[-+0-9.]", log) is not None
 
 
 def main():
@@ -120,11 +131,16 @@ def main():
 
     # Run every known-answer case
     for bench, corner, figure, expected, tolerance in CASES:
-        result, values = simulate(CONFIG, bench, corner)
+        result, values, log = simulate(CONFIG, bench, corner)
         measured = values.get(f"{bench}_{figure}")
         if expected is None:
-            passed = measured is None
-            detail = "no value, as expected" if passed else f"gave {measured}, expected no value"
+            passed = measured is None and log is not None and not printed(log, figure)
+            if log is None:
+                detail = "no log of the run"
+            elif printed(log, figure):
+                detail = "the deck printed a value, expected none"
+            else:
+                detail = "no value, as expected" if passed else f"gave {measured}, expected no value"
         elif measured is None:
             passed = False
             detail = f"no value: {result.stdout.strip().splitlines()[:1]}"
@@ -135,7 +151,7 @@ def main():
         print(f"{'pass' if passed else 'FAIL'}  {bench} {corner} {figure}: {detail}", flush=True)
 
     # Refuse a configuration whose cells are missing
-    result, values = simulate(MISSING, "error", "base")
+    result, values, _ = simulate(MISSING, "error", "base")
     passed = result.returncode != 0 and not values
     failures += not passed
     print(f"{'pass' if passed else 'FAIL'}  error with missing cells: exit {result.returncode}", flush=True)

@@ -22,12 +22,15 @@ CASES = [
     ("startup_release", {"test_release_step": 0.2, "test_ramp_step": -0.05}),
     ("startup_ramp", {"test_release_step": 0.05, "test_ramp_step": -0.2}),
     ("dead_output", {"test_gm_rise": 0, "test_gm_fall": 0}),
+    ("dead_second_step", {"test_dead_start": 9e-6, "test_dead_stop": 12e-6}),
+    ("bias_low", {"test_reference": 2e-6}),
 ]
 
 BENCHES = ["error", "noise", "settle", "wake", "powerdown", "power", "system", "stability", "startup"]
 
 FIGURES = [
-    ("error", "error_mv"), ("noise", "density_nv"), ("noise", "total_uv"), ("settle", "settle_us"),
+    ("error", "error_mv"), ("noise", "density_nv"), ("noise", "total_uv"), ("noise", "triode_devices"),
+    ("noise", "nan_contributions"), ("settle", "settle_us"),
     ("wake", "wake_us"), ("powerdown", "current_ua"), ("power", "active_mw"),
     ("system", "track_error_mv"), ("system", "ready_margin_us"),
     ("stability", "phase_margin_deg"), ("startup", "current_ratio"),

@@ -2,6 +2,7 @@
 
 .param test_gm_rise=20u test_gm_fall=20u test_offset=0 test_offset_slope=0
 .param test_second_pole=300meg test_pole_slope=0 test_noise_resistance=100k
+.param test_dead_start=0 test_dead_stop=0
 
 .subckt scaler_buffer INP INN OUT IREF ENABLE5 ENABLE5_B AVDD VSS
 
@@ -13,8 +14,10 @@ RNOISE noise VSS {test_noise_resistance}
 CNOISE noise VSS {1 / (6.283185307 * 10k * test_noise_resistance)}
 
 * Drive the first pole, a slower rise or fall from the sign of the input
+* Between test_dead_start and test_dead_stop the drive is off and OUT holds still.
 BINPUT VSS first I = V(ENABLE5) > V(AVDD) / 2 ?
 + ((V(INP) * (1 + test_offset_slope) + test_offset + V(noise) - V(INN)) > 0 ? test_gm_rise : test_gm_fall)
++ * (1 - (time >= test_dead_start) * (time < test_dead_stop))
 + * (V(INP) * (1 + test_offset_slope) + test_offset + V(noise) - V(INN)) : -1m * V(first)
 RFIRST first VSS 1e10 noisy=0
 CFIRST first VSS 1p

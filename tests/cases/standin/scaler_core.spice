@@ -4,8 +4,10 @@
 
 .subckt scaler_core PIN TAP ENABLE ENABLE5 ENABLE5_B VDD AVDD VSS
 
-* Take an exact third of the pin
-ETAP TAP VSS PIN VSS {1/3}
+* Take a third of the pin, with a trace of the foot
+* The foot enters at 1e-6 so that the foot switch has a path to OUT, without which ngspice
+* reports no NaN from it. That moves the tap by about 0.1 nV and no known answer.
+ETAP TAP VSS POLY(2) PIN VSS FOOT VSS 0 {1/3} 1u
 
 * Shift the enable to AVDD
 BENABLE5 ENABLE5 VSS V = V(ENABLE) > V(VDD) / 2 ? V(AVDD) : 0
@@ -15,7 +17,11 @@ BENABLE5_B ENABLE5_B VSS V = V(AVDD) - V(ENABLE5)
 BANALOG AVDD VSS I = V(ENABLE5) > V(AVDD) / 2 ? test_supply_base + test_supply_slope * V(TAP) : test_powerdown_analog
 BLOGIC VDD VSS I = V(ENABLE5) > V(AVDD) / 2 ? 0 : test_powerdown_logic
 
-* Keep the foot switch that the noise testbench alters, off
-XMSW VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+* Hold a foot switch on in triode
+* Its channel noise is NaN under the kit's tnoimod = 1, so the noise testbench must
+* find it from the operating point and give it tnoimod = 0. The gate sits on AVDD, since
+* the instant step of ENABLE5 on it stops the powerdown testbench under Gear's method.
+RFOOT ENABLE5 FOOT 1meg
+XMSW FOOT AVDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 .ends scaler_core

@@ -65,7 +65,7 @@ To build everything and run the tests, which is what CI runs:
 make check
 ```
 
-`make check` first runs the testbenches on stand-in circuits with known answers (`tests/test_benches.py`), so that a wrong measurement is caught before it judges the design. It then prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. Each run writes its reports to `build/signoff/NAME/`.
+`make check` first tests the noise testbench's script on listings with known answers (`tests/test_noise_devices.py`) and runs the testbenches on stand-in circuits with known answers (`tests/test_benches.py`), so that a wrong measurement is caught before it judges the design. It then prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. Each run writes its reports to `build/signoff/NAME/`.
 
 ## Files
 

@@ -18,10 +18,13 @@ Each entry is a failure met while the circuit and its testbenches were designed,
 | Measures with thresholds such as {vdd/2} stopped the run | Deck parameters are not vectors in the control section | Thresholds are taken from node voltages, for example v(vlogic)[0], and passed to meas as $&name |
 | A 0/1 flag printed a current, and a file named 1 appeared in the run folder | `>` and `>=` in a control-section let are output redirection | Comparisons use gt, ge and lt |
 | meas found nothing in the noise plots | ngspice's meas works only on tran, dc, sp and ac plots | The density is read at point 80 of a sweep of 20 points a decade from 1 Hz, which the testbench prints as 10 kHz |
-| altermod of the foot switch's model failed with "no such device or model name" | Under the compatibility mode of the PDK, the 5 V NMOS is binned by finger width, so the switch (72 um in 8 fingers) uses bin 21, not the bin of its total width | The noise testbench alters xdut.xcore.xmsw:nhv_model.21, and a resized switch makes the run fail |
+| altermod of the foot switch's model failed with "no such device or model name" | Under the compatibility mode of the PDK, the 5 V NMOS is binned by finger width, so the switch (72 um in 8 fingers) uses bin 21, not the bin of its total width | The noise testbench altered xdut.xcore.xmsw:nhv_model.21. It now reads each device's bin from the operating point, as below |
 | The stability testbench read the reference current from one transient point and got 1.97 to 4.1 uA at ss_cold against 3.34 uA from the operating point | Ringing of the trapezoidal method in branch currents | The current is averaged over the last microsecond, which agrees with the operating point |
 | The stability testbench lost its result vectors after the first AC sweep | They were created in the transient's plot | They are created after `setplot const` |
 | The start-up testbench voided the run when a planted fault stopped the bias | A "when" measure that other lines used found nothing | The start-up delay is a trig and targ measure that no other line uses |
 | A broken start-up branch gave a plausible 1.04 uA from the operating point | A failed operating point falls back to a transient one, which settled in a wrong state | The testbench prints op_intended_state (IREF above 1 uA, VN above 0.6 V, sense node below 0.3 V) next to the current |
 | alterparam of the start-up testbench's request level to {vdd} stopped the run with "Undefined parameter" | A parameter set by alterparam cannot refer to the corner's vdd after reset | The request source is written as {vdd*request_start}, and alterparam sets request_start to 0 or 1 |
 | The first sign-off run refused the start-up testbench because it never used {vdd} | The bias has no 1.8 V supply, and the testbench drove ENABLE5 and ENABLE5_B from 5 V sources | The testbench raises ENABLE through the kit buffer and the core's level shifter, as in use |
+| The noise total left out XMSTART_EN of the bias and XMN4 of the level shifter without a message, and the altermod of xdut.xcore.xmsw would find nothing once the core is extracted, which voids the run | The kit's nfet_g5v0d10v5 uses tnoimod = 1, which gives NaN channel noise to a device on in triode, and ngspice drops a NaN contribution from onoise_total. The extraction renumbers the core's devices | After op the noise testbench writes the MOS operating points to a file, and its script gives tnoimod = 0 to the model of every nfet_g5v0d10v5 that is on in triode, in either direction. The testbench prints nan_contributions, which the row noise_nan_contributions holds at 0, and prints the density and total only with no NaN and from the running state (bias within 30 % of 5 uA, ENABLE5 above 90 % of AVDD, OUT within 5 mV of TAP). At tt the script finds XMSW, XMN1, XMN4, XMSTART_EN and XMSENSE, and with the core's devices renamed X0 to X27 it finds the same five. The figures stay at 39.02 nV/rtHz and 30.415 uVrms, with no NaN contribution where there were two |
+| A settle step whose output never moved gave the testbench's own log a passing settle_us, the time of the step before | A failed meas inside a loop keeps the value of the previous pass, and the dead step's negative time was then passed over as not the worst | The settle and stability loops clear each result with unlet before its measure and print the figure only when every step or level was measured. The stand-in case dead_second_step, whose output holds still from 9 to 12 us, gives no settle value, and the testbench tests check that the deck printed none |
+| The supply currents of the power-down transient alternated from point to point at ff_hot, 17 uA peak to peak on AVDD over the averaging window | Ringing of the trapezoidal method, around the right average | The powerdown testbench integrates with method=gear. The AVDD current then spans 37 pA over the window, and powerdown_current at ff_hot moves from 0.0018882 to 0.0018959 uA |
