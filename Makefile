@@ -42,6 +42,7 @@ crossings: rtl layout
 
 # Testbench measurements against stand-ins with known answers
 test-benches: rtl
+	python3 tests/test_noise_devices.py
 	python3 tests/test_benches.py
 
 # Sign-off of every configuration
