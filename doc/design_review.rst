@@ -43,12 +43,12 @@ The last column names the testbench and the sign-off row that cover each finding
      - The PDK's generator draws res_high_po only at w = 0.35, 0.69, 1.41, 2.85 and 5.73 um. At 1.41 um the unit sigma is 0.26 % and the divider alone takes 4.5 mV of the budget.
      - medium
      - Units of w = 2.85 um and l = 100 um, unit sigma 0.13 %, 2.2 mV at 3 sigma.
-     - ``error`` bench, row ``output_error`` (with the extracted core once it is drawn)
+     - ``error`` bench, row ``output_error``, on the extracted core, and the core's own row ``tap_error`` in ``signoff/core.toml``
    * - R7
      - Foot switch sized for 35 ohm at ss_cold. Mobility falls with heat, so it reaches 41 ohm at ff_hot and 51 ohm at 85 C with a 4.5 V gate, 0.9 to 1.2 mV of error against a 0.7 mV line.
      - low
      - Sized for 35 ohm at 85 C and 4.5 V, switch line rebooked at 0.9 mV.
-     - ``error`` bench, row ``output_error`` at ff_hot, and the hot crossing at 4.5 V, which is not run yet
+     - ``error`` bench, row ``output_error`` at ff_hot, and the crossing ff_hot_low_supply (85 C, 4.5 V) of ``make crossings``
    * - R8
      - The settling step of 0.6 to 3.6 V never takes OUT below 0.2 V, where the output NMOS is weakest.
      - medium
@@ -59,3 +59,58 @@ The last column names the testbench and the sign-off row that cover each finding
      - low
      - The error is taken against V(PIN)/3.
      - ``error`` bench, row ``output_error``, and ``system`` bench, rows ``function_typical`` and ``function_corners``
+
+Review of the layout, model and logic plan
+------------------------------------------
+
+The sections of the plan on the core layout and on the model and logic were added once the first circuit worked. A reviewer who had no part in them read them against the requirements, the plan and the first circuit, by reading and hand calculation. Its findings R11 to R13 concern the model and the logic, which are not built yet, and will be added with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The noise testbench altered the foot switch's model by instance name (xdut.xcore.xmsw, bin 21). With scaler_core extracted the netlist is flat with renumbered devices, the altermod finds nothing, and the noise rows are void.
+     - high
+     - The testbench finds every nfet_g5v0d10v5 that is on in triode from the operating point of whichever netlist is simulated, sets tnoimod = 0 on each one's model, and prints the count of NaN contributions.
+     - ``noise`` bench at tt on the extracted core (12 devices found, no NaN), project row ``noise_nan_contributions``, and ``tests/test_noise_devices.py``
+
+Review of the first circuit
+---------------------------
+
+The first circuit on transistors was read as netlists and waveforms at the three corners and run at seven crossings. Every row held. These faults of the testbenches and the fault list were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The noise total left out XMSTART_EN of the bias and XMN4 of the level shifter, whose channel noise is NaN in triode, with no message.
+     - medium
+     - tnoimod = 0 on every nfet_g5v0d10v5 on in triode (see R10). The density and total are printed only from the running operating point and with no NaN contribution.
+     - project row ``noise_nan_contributions``
+   * - C2
+     - A failed measure inside the settle loop kept the previous step's value, which came out negative and was skipped, so the deck printed a passing figure for a step that never moved.
+     - low
+     - Each vector is cleared before its measure in the settle and stability loops, and the figure is printed only when every step or level was measured.
+     - stand-in case ``dead_second_step`` in ``tests/test_benches.py``, which must give no value
+   * - C3
+     - The only planted circuit fault (start-up without its ENABLE5 device) was not caught, because the sense node held by ENABLE5_B keeps the start-up device off anyway.
+     - medium
+     - The miss stays listed. A second circuit fault, the sense pull-up chain gated by ENABLE5 instead of ENABLE5_B, is planted.
+     - fault ``pullup_on_enable``, caught by ``bias_startup``
+   * - C4
+     - The supply currents of the power-down transient alternated by about 10 uA between points at ff_hot under the trapezoidal method.
+     - low
+     - method=gear in the powerdown testbench. The figure at ff_hot moved by 0.45 %.
+     - ``powerdown`` bench, row ``powerdown_current`` at ff_hot

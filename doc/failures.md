@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the circuit and its testbenches were designed, with its cause and its fix. The figures come from single-corner runs of the testbenches and of block-level decks on the schematic, made with `signoff sim` during design.
+Each entry is a failure met while the circuit, its layout and its testbenches were designed, with its cause and its fix. The figures come from single-corner runs of the testbenches and of block-level decks on the schematic, made with `signoff sim` during design.
 
 ## Circuits
 
@@ -28,3 +28,13 @@ Each entry is a failure met while the circuit and its testbenches were designed,
 | The noise total left out XMSTART_EN of the bias and XMN4 of the level shifter without a message, and the altermod of xdut.xcore.xmsw would find nothing once the core is extracted, which voids the run | The kit's nfet_g5v0d10v5 uses tnoimod = 1, which gives NaN channel noise to a device on in triode, and ngspice drops a NaN contribution from onoise_total. The extraction renumbers the core's devices | After op the noise testbench writes the MOS operating points to a file, and its script gives tnoimod = 0 to the model of every nfet_g5v0d10v5 that is on in triode, in either direction. The testbench prints nan_contributions, which the row noise_nan_contributions holds at 0, and prints the density and total only with no NaN and from the running state (bias within 30 % of 5 uA, ENABLE5 above 90 % of AVDD, OUT within 5 mV of TAP). At tt the script finds XMSW, XMN1, XMN4, XMSTART_EN and XMSENSE, and with the core's devices renamed X0 to X27 it finds the same five. The figures stay at 39.02 nV/rtHz and 30.415 uVrms, with no NaN contribution where there were two |
 | A settle step whose output never moved gave the testbench's own log a passing settle_us, the time of the step before | A failed meas inside a loop keeps the value of the previous pass, and the dead step's negative time was then passed over as not the worst | The settle and stability loops clear each result with unlet before its measure and print the figure only when every step or level was measured. The stand-in case dead_second_step, whose output holds still from 9 to 12 us, gives no settle value, and the testbench tests check that the deck printed none |
 | The supply currents of the power-down transient alternated from point to point at ff_hot, 17 uA peak to peak on AVDD over the averaging window | Ringing of the trapezoidal method, around the right average | The powerdown testbench integrates with method=gear. The AVDD current then spans 37 pA over the window, and powerdown_current at ff_hot moves from 0.0018882 to 0.0018959 uA |
+| The planted fault startup_without_enable, which removes the start-up branch's series device on ENABLE5, was not caught by powerdown_current (0.0025 uA at ff_hot with the fault, 0.0019 uA without) | The sense node held low by ENABLE5_B keeps the start-up device off in power-down by itself, so the two guards cover for each other | Both guards stay in the design, and the fault stays listed as a miss. The fault pullup_on_enable gates the sense pull-up chain with ENABLE5 instead of ENABLE5_B, and bias_startup catches it at every corner, where the reference never leaves its zero state (current ratio about 2e-6) |
+
+## Layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Every device of the first script landed on top of the others at the cell origin | The PDK's Magic generators draw at the origin whatever the box is | Each device is drawn into a scratch cell, placed at its point and flattened into the core |
+| Magic crashed in a later drc check of the same session | The scratch cell had been deleted with cellname delete | The scratch cell is emptied instead of deleted |
+| A rebuild would have painted the new core over the old one | Magic reads a scaler_core.mag left in the build folder when the script loads the cell | The script deletes the old views before it loads the cell, and a Tcl error in the script exits non-zero |
+| Two 5 V NMOS of the level shifter on one shared guard-ring side broke hvntm.2 | Their n-tip implants sat 0.68 um apart against the 0.7 um rule | Neighbouring rings overlap at a pitch of 2.17 um instead of sharing a side |
