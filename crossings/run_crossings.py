@@ -51,7 +51,11 @@ def main():
     if not values:
         print("no figures in values.csv", file=sys.stderr)
         return 1
-    netlists = sorted({row["netlist"] for row in values})
+
+    # Tell whether the core was simulated from its extraction
+    # signoff calls a run schematic while any block in it is, so read the core's own netlist.
+    core = (OUT / "netlists" / "scaler_core.spice").read_text().splitlines()[0]
+    source = "Magic extraction" if "extracted" in core else "schematic"
 
     # Read each row's limit from the configuration
     limits = {}
@@ -81,8 +85,8 @@ def main():
     text = f"""# Crossings
 
 This file is written by `make crossings` (crossings/run_crossings.py), which ran
-`{" ".join(command)}` on commit {commit}. The core came from the {" and ".join(netlists)} netlist,
-with the buffer and bias on transistors. The error rows are nominal runs with no mismatch.
+`{" ".join(command)}` on commit {commit}. The core came from its {source},
+with the buffer and bias on transistors from their schematics. The error rows are nominal runs with no mismatch.
 
 The crossings pair the ends of the specification's ranges that no sign-off corner holds.
 
