@@ -96,6 +96,9 @@ The crossings pair the ends of the specification's ranges that no sign-off corne
 
 ## Rows against their limits
 
+The table is signoff's own. Its status reads "on the schematic" whenever any block of a run is a
+schematic, which the buffer and bias are.
+
 {table}
 
 ## Figures at each crossing
