@@ -18,38 +18,51 @@ hubpinscaler is a SKY130 hard macro that scales a 5 V analog pin by one third in
 
 The divider is a row of 12 equal res_high_po units (w = 2.85 um, l = 100 um) in the order D A A B A A B B A A B A A D. Both legs have their centroid at the middle of the row, so a linear gradient cancels, and the end dummies are tied to the potential of their neighbours. A 1 pF MIM capacitor sits on the tap. A 5 V NMOS foot switch opens the string in power-down, driven through a cross-coupled level shifter from the 1.8 V enable. The buffer is a two-stage Miller amplifier in unity gain with a 5 V PMOS input pair, biased from a beta multiplier with start-up.
 
+The divider, its tap capacitor, the foot switch and the level shifter form the drawn core, about 81 um by 125 um. It is drawn by one Magic script, `layout/scaler_core.tcl`, from the PDK's device generators. The switch sits under the FOOT end of the row, the level shifter to its right with its 5 V and 1.8 V n-wells apart, and the capacitor beside the row. The buffer and the bias are not drawn yet and are simulated from their schematics.
+
+![The drawn core](doc/scaler_core.png)
+
+The picture is rendered by `layout/plot_core.py` from the GDS that `make layout` writes.
+
 ## Results
 
-The table below is `spec/table.md` from the CI run (`bash .ci/run` on a clean clone of commit 44af671, `signoff run signoff/hubpinscaler.toml`, verdict SIGNOFF OPEN). Every figure comes from the schematic (transistors with estimated wire loads), since the core is not drawn yet. Noise comes from .noise, with the foot switch's channel noise model set to tnoimod = 0 (see the noise testbench).
+The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit 5e19549 with an empty HOME, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`). Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error against a third of the pin voltage, 3 sigma of mismatch, across the input range | at least -8, at most 8 | 4.2162 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -3.5856 | 4.2162 | met on the schematic |
-| Output noise density at 10 kHz | at most 60 | 39.02 | nV/rtHz | tt | 39.02 | 39.02 | met on the schematic |
-| Output noise density at 10 kHz, stretch | at most 45 | 39.02 | nV/rtHz | tt | 39.02 | 39.02 | met on the schematic (stretch) |
-| Output noise from 1 Hz to 1 MHz | at most 100 | 30.413 | uVrms | tt | 30.413 | 30.413 | met on the schematic |
-| Settling to 1 mV after a 3 V pin step, worse of rising and falling | at most 1 | 0.42163 | us | ss_cold | 0.23207 | 0.42163 | met on the schematic |
-| Wake-up to within 2 mV of final after power-down is released | at most 5 | 0.73483 | us | ss_cold | 0.52778 | 0.73483 | met on the schematic |
-| Power-down current from both supplies at their maximum, excluding the pin | at most 0.5 | 0.0018874 | uA | ff_hot | 0.0018874 | 0.0018874 | met on the schematic |
-| Active power from both supplies, excluding the pin | at most 0.6 | 0.39458 | mW | tt | 0.39458 | 0.39458 | met on the schematic |
-| Whole circuit after ready: worst tracking error against a third of the pin, typical corner | at most 8 | 0.48669 | mV | tt | 0.48669 | 0.48669 | met on the schematic |
-| Whole circuit after ready: worst tracking error against a third of the pin, every corner | at most 8 | 0.5339 | mV | ff_hot | 0.43691 | 0.5339 | met on the schematic |
-| Ready rises after the output is within 2 mV of final | at least 0 | 3.7658 | us | ss_cold | 3.7658 | 3.9718 | met on the schematic |
-| Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 73.516 | deg | ff_hot | 73.516 | 74.965 | met on the schematic |
-| Bias current after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99994 |  | tt | 0.99994 | 1 | met on the schematic |
+| Output error against a third of the pin voltage, 3 sigma of mismatch, across the input range | at least -8, at most 8 | 4.3991 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -4.3034 | 4.3991 | met, extracted core |
+| Output noise density at 10 kHz | at most 60 | 39.022 | nV/rtHz | tt | 39.022 | 39.022 | met, extracted core |
+| Output noise density at 10 kHz, stretch | at most 45 | 39.022 | nV/rtHz | tt | 39.022 | 39.022 | met, extracted core (stretch) |
+| Output noise from 1 Hz to 1 MHz | at most 100 | 30.395 | uVrms | tt | 30.395 | 30.395 | met, extracted core |
+| Settling to 1 mV after a 3 V pin step, worse of rising and falling | at most 1 | 0.41893 | us | ss_cold | 0.24699 | 0.41893 | met, extracted core |
+| Wake-up to within 2 mV of final after power-down is released | at most 5 | 0.73912 | us | ss_cold | 0.53384 | 0.73912 | met, extracted core |
+| Power-down current from both supplies at their maximum, excluding the pin | at most 0.5 | 0.0018971 | uA | ff_hot | 0.0018971 | 0.0018971 | met, extracted core |
+| Active power from both supplies, excluding the pin | at most 0.6 | 0.39458 | mW | tt | 0.39458 | 0.39458 | met, extracted core |
+| Whole circuit after ready: worst tracking error against a third of the pin, typical corner | at most 8 | 0.48669 | mV | tt | 0.48669 | 0.48669 | met, extracted core |
+| Whole circuit after ready: worst tracking error against a third of the pin, every corner | at most 8 | 0.53375 | mV | ff_hot | 0.43702 | 0.53375 | met, extracted core |
+| Ready rises after the output is within 2 mV of final | at least 0 | 3.7598 | us | ss_cold | 3.7598 | 3.9655 | met, extracted core |
+| Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 73.797 | deg | ff_hot | 73.797 | 75.129 | met, extracted core |
+| Bias current after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99994 |  | tt | 0.99994 | 1 | met, extracted core |
 | Wake-up time of the behavioural model against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Self-checking bench of the sequencer around the model, failures | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners with 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.58998 | us | ss_cold avdd=5.5 | 0.58998 | 0.58998 | met on the schematic |
+| Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.59939 | us | ss_cold avdd=5.5 | 0.59939 | 0.59939 | met, extracted core |
+| Devices whose output noise is NaN in the noise analysis, which ngspice leaves out of the total | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
 
-Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+The core has its own configuration, `signoff/core.toml`, which runs DRC, LVS and extraction on the drawn core and holds the tap's error, with the buffer's input on the tap, to its own limit.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Tap error of the drawn core against a third of the pin, 3 sigma of mismatch | at least -3.5, at most 3.5 | 2.5058 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -1.5684 | 2.5058 | met, extracted core |
+
+Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block was also run on the extracted core at seven crossings of the specification's ranges, outside CI, and every row held. `doc/crossings.md` gives the figures.
 
 ## Tools
 
-You need the sign-off command `signoff`, which judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. You also need ngspice 45 with XSPICE and the Icarus bridge of d_cosim, Icarus Verilog 13, GNU make and the SKY130 PDK under `$PDK_ROOT`.
+You need the sign-off command `signoff`, which judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. You also need ngspice 45 with XSPICE and the Icarus bridge of d_cosim, Icarus Verilog 13, Magic 8.3, GNU make and the SKY130 PDK under `$PDK_ROOT`. The picture of the core needs KLayout's Python module, which `$PYTHON_EXE` has.
 
 ## Running
 
@@ -57,6 +70,19 @@ To run the whole circuit at the typical corner, with the sequencer in d_cosim, a
 
 ```
 make typical
+```
+
+To draw the core into `build/layout/` (Magic view and GDS), and to render its picture into `doc/scaler_core.png`:
+
+```
+make layout
+make core-picture
+```
+
+To run the shortest testbench of each block at the seven crossings of the specification's ranges and write `doc/crossings.md`, which takes about 20 s on 8 cores and is not part of CI:
+
+```
+make crossings
 ```
 
 To build everything and run the tests, which is what CI runs:
@@ -74,9 +100,11 @@ make check
 | cells | one block a file, as hand-written SPICE subcircuits |
 | benches | the ngspice testbenches |
 | rtl | the wake-up sequencer in SystemVerilog |
-| signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
+| layout | the Magic script of the drawn core and the script of its picture |
+| signoff | the sign-off configurations of the macro and of the drawn core, the copy of the locked limits, and the pending list |
+| crossings | the configuration and script of the crossings |
 | tests | the testbench tests, their stand-in circuits in `tests/cases`, and planted faults in `tests/faults` |
-| doc | the design review table and the design failures |
+| doc | the design review table, the design failures, the crossings and the picture of the core |
 
 ## Ports
 
