@@ -112,5 +112,5 @@ The first circuit on transistors was read as netlists and waveforms at the three
    * - C4
      - The supply currents of the power-down transient alternated by about 10 uA between points at ff_hot under the trapezoidal method.
      - low
-     - method=gear in the powerdown testbench. The figure at ff_hot moved by 0.45 %.
+     - method=gear in the powerdown testbench. The figure at ff_hot moved by 0.45 % (schematic, signoff sim of the powerdown bench).
      - ``powerdown`` bench, row ``powerdown_current`` at ff_hot

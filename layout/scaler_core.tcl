@@ -376,12 +376,13 @@ proc label_net {name rectangle} {
     label $name c $layer
 }
 
-# Centre of a terminal rectangle
+# Find the centre of a terminal rectangle
 proc centre {rectangle} {
     lassign $rectangle layer x1 y1 x2 y2
     list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 }
 
+# Draw, wire and label the core
 proc build_core {} {
     # Start from an empty cell
     # Magic reads a left-over scaler_core.mag on load and would paint over it.
@@ -408,8 +409,9 @@ proc build_core {} {
 
     # Run the ground bus under the shifter to the capacitor
     lassign [centre [dict get $divider VSS]] ground_x
+    lassign [centre [dict get $shifter VSS]] shifter_ground_x
     place_stack $ground_x 0.45 metal3
-    place_stack 60.0 0.45 metal3
+    place_stack $shifter_ground_x 0.45 metal3
     lassign [dict get $capacitor VSS] layer x1 y1 x2 y2
     set ground [paint_box metal3 $ground_x-0.3 0.15 $x2 0.75]
     paint_box metal3 $x1 0.15 $x2 $y2
@@ -459,11 +461,9 @@ proc build_core {} {
     gds write scaler_core
 }
 
-# Build the core unless only the procedures are wanted
-if {![info exists ::core_procedures_only]} {
-    if {[catch build_core message]} {
-        puts stderr "layout failed: $message"
-        exit 1
-    }
-    quit -noprompt
+# Build the core, and fail on any error
+if {[catch build_core message]} {
+    puts stderr "layout failed: $message"
+    exit 1
 }
+quit -noprompt
