@@ -1,7 +1,7 @@
 # Crossings
 
 This file is written by `make crossings` (crossings/run_crossings.py), which ran
-`signoff sim crossings/crossings.toml wake settle stability startup system powerdown error -j 8 --out build/crossings` on commit 4efc76e. The core came from its Magic extraction,
+`signoff sim crossings/crossings.toml wake settle stability startup system powerdown error -j 8 --out build/crossings` on commit 21e8f06. The core came from its Magic extraction,
 with the buffer and bias on transistors from their schematics. The error rows are nominal runs with no mismatch.
 
 The crossings pair the ends of the specification's ranges that no sign-off corner holds.
