@@ -78,7 +78,7 @@ The sections of the plan on the core layout and on the model and logic were adde
      - The noise testbench altered the foot switch's model by instance name (xdut.xcore.xmsw, bin 21). With scaler_core extracted the netlist is flat with renumbered devices, the altermod finds nothing, and the noise rows are void.
      - high
      - The testbench finds every nfet_g5v0d10v5 that is on in triode from the operating point of whichever netlist is simulated, sets tnoimod = 0 on each one's model, and prints the count of NaN contributions.
-     - ``noise`` bench at tt on the extracted core (12 devices found, no NaN), project row ``noise_nan_contributions``, and ``tests/test_noise_devices.py``
+     - ``noise`` bench at tt on the extracted core (12 devices found and no NaN, in the CI run of commit e9cb9e3), project row ``noise_nan_contributions``, and ``tests/test_noise_devices.py``
 
 Review of the first circuit
 ---------------------------

@@ -22,7 +22,7 @@ The divider, its tap capacitor, the foot switch and the level shifter form the d
 
 ![The drawn core](doc/scaler_core.png)
 
-The picture is rendered by `layout/plot_core.py` from the GDS that `make layout` writes.
+The picture is rendered by `layout/plot_core.py` from the GDS that `make layout` writes, here from the script of commit 21e8f06.
 
 ## Results
 
