@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout core-picture typical crossings test-benches check clean
+.PHONY: all rtl layout core-picture datasheet typical crossings test-benches check clean
 
 all: rtl layout
 
@@ -31,6 +31,16 @@ PYTHON_EXE ?= python3
 
 core-picture: layout
 	$(PYTHON_EXE) layout/plot_core.py
+
+# Datasheet curves, outside CI
+VENV := $(BUILD)/venv
+
+datasheet: rtl layout $(VENV)/bin/python
+	$(VENV)/bin/python doc/make_plots.py
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
 
 # Whole circuit at the typical corner
 typical: rtl
