@@ -44,6 +44,7 @@ crossings: rtl layout
 test-benches: rtl
 	python3 tests/test_noise_devices.py
 	python3 tests/test_benches.py
+	python3 tests/test_model_bench.py
 
 # Sign-off of every configuration
 check: all test-benches

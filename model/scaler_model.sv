@@ -2,13 +2,18 @@
 
 `timescale 1ns / 1ps
 
+// Defaults are the tt characterisation of benches/model (extracted core, buffer and bias
+// from their schematics); its run writes each corner's set to scaler_model.plusargs.
+// START_NS is the intercept with 0 V of OUT's Miller-limited slew line after release.
+// Noise is off by default, as in the transistor transients; the tt white density at
+// 100 kHz is 30.4 nV/rtHz.
 module scaler_model #(
-    parameter real GAIN_ERROR_PCT = 0.0,
-    parameter real OFFSET_MV = 0.0,
-    parameter real START_NS = 350.0,
-    parameter real SLEW_RISE_V_PER_US = 5.0,
-    parameter real SLEW_FALL_V_PER_US = 5.0,
-    parameter real TAU_NS = 40.0,
+    parameter real GAIN_ERROR_PCT = 0.03,
+    parameter real OFFSET_MV = 0.06,
+    parameter real START_NS = 287.3,
+    parameter real SLEW_RISE_V_PER_US = 6.83,
+    parameter real SLEW_FALL_V_PER_US = 7.40,
+    parameter real TAU_NS = 29.4,
     parameter real NOISE_NV_PER_RTHZ = 0.0,
     parameter real STEP_NS = 1.0,
     parameter int SEED = 1
