@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout core-picture datasheet typical crossings test-benches check clean
+.PHONY: all rtl layout core-picture datasheet model-fault typical crossings test-benches check clean
 
 all: rtl layout
 
@@ -41,6 +41,17 @@ datasheet: rtl layout $(VENV)/bin/python
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib
+
+# Model bench on a copy with the buffer's tail fault, outside CI
+FAULT_COPY := $(BUILD)/model-fault
+
+model-fault: rtl layout
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)/copy/build
+	git archive HEAD | tar -x -C $(FAULT_COPY)/copy
+	cd $(FAULT_COPY)/copy && patch -p1 < tests/faults/tail_one_finger.patch
+	cp -r $(BUILD)/layout $(BUILD)/rtl $(FAULT_COPY)/copy/build/
+	signoff sim signoff/hubpinscaler.toml model --corner tt --out $(FAULT_COPY)/design -j 1
+	cd $(FAULT_COPY)/copy && signoff sim signoff/hubpinscaler.toml model --corner tt --out ../fault -j 1
 
 # Whole circuit at the typical corner
 typical: rtl
