@@ -63,7 +63,7 @@ The last column names the testbench and the sign-off row that cover each finding
 Review of the layout, model and logic plan
 ------------------------------------------
 
-The sections of the plan on the core layout and on the model and logic were added once the first circuit worked. A reviewer who had no part in them read them against the requirements, the plan and the first circuit, by reading and hand calculation. Its findings R11 to R13 concern the model and the logic, which are not built yet, and will be added with them.
+The sections of the plan on the core layout and on the model and logic were added once the first circuit worked. A reviewer who had no part in them read them against the requirements, the plan and the first circuit, by reading and hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +79,21 @@ The sections of the plan on the core layout and on the model and logic were adde
      - high
      - The testbench finds every nfet_g5v0d10v5 that is on in triode from the operating point of whichever netlist is simulated, sets tnoimod = 0 on each one's model, and prints the count of NaN contributions.
      - ``noise`` bench at tt on the extracted core (12 devices found and no NaN, in the CI run of commit e9cb9e3), project row ``noise_nan_contributions``, and ``tests/test_noise_devices.py``
+   * - R11
+     - The model's start-up dead time taken from the startup testbench, whose IREF carries one w = 4, l = 4 diode (about 48 fF). In the top cell IREF also drives the tail and output sources, about 0.67 pF, which takes 0.07 to 0.15 us more to charge, against the 53 to 88 ns that 10 % of the wake-up allows.
+     - high
+     - start_ns comes from a run of the bias with the buffer attached, INP at its final tap voltage and 2 pF on OUT, as the intercept with 0 V of OUT's slew line.
+     - ``model`` bench, row ``model_agreement`` at every corner (4.45 % at tt, 5.23 % at ss_cold and 0.18 % at ff_hot, signoff sim of the model bench on the extracted core, commit 081d67a)
+   * - R12
+     - White noise added to the model at every time step has no bandwidth, so its rms grows as the step shrinks (0.94 mV at 1 ns for 42 nV/rtHz). The wake measure's last exit from the 2 mV band then lands at the end of the record, and the logic testbench flags a correct sequencer.
+     - medium
+     - The model's noise passes through its own output pole, so its rms is the density over 2 sqrt(tau) at any step. The wake agreement and the logic testbench set the density to 0, since the transistor transient is silent too.
+     - ``model`` bench and ``logic`` bench. A model run with 40 nV/rtHz and tau = 40 ns gave 99.5, 98.8 and 100.1 uVrms at steps of 1, 0.1 and 5 ns against 100 uVrms expected (Icarus, during design)
+   * - R13
+     - Every failure that the logic testbench counted was of the early or wrong-order kind. A counter one bit short (ready after 13 clocks) or a sequencer that never raises ready gave no failure and no unknown output.
+     - medium
+     - The testbench also counts a failure unless ready rises exactly WAKE_CYCLES clocks after each rise of enable, and for every release of power_down that does not end in ready.
+     - ``logic`` bench, row ``logic_bench``, the stand-in sequencers of ``tests/test_logic_bench.py`` (a 13-clock counter gives 73 failures and one that never raises ready 49), and the planted fault ``count_without_restart``
 
 Review of the first circuit
 ---------------------------

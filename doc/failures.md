@@ -30,6 +30,13 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | The supply currents of the power-down transient alternated from point to point at ff_hot, 17 uA peak to peak on AVDD over the averaging window | Ringing of the trapezoidal method, around the right average | The powerdown testbench integrates with method=gear. The AVDD current then spans 37 pA over the window, and powerdown_current at ff_hot moves from 0.0018882 to 0.0018959 uA |
 | The planted fault startup_without_enable, which removes the start-up branch's series device on ENABLE5, was not caught by powerdown_current (0.0025 uA at ff_hot with the fault, 0.0019 uA without) | The sense node held low by ENABLE5_B keeps the start-up device off in power-down by itself, so the two guards cover for each other | Both guards stay in the design, and the fault stays listed as a miss. The fault pullup_on_enable gates the sense pull-up chain with ENABLE5 instead of ENABLE5_B, and bias_startup catches it at every corner, where the reference never leaves its zero state (current ratio about 2e-6) |
 
+## Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model woke 13.4 % late against the transistors at ss_cold (2.7 % at tt, 0.2 % at ff_hot) | start_ns was the intercept of a slew line through 20 % and 80 % of final. Power-down clamps both the first stage and OUT to VSS, so the Miller capacitor starts discharged and OUT first rises at the output stage's own rate, up to 60 to 70 % of 1.4 V, before it slews at the Miller rate. The line mixed the two parts | The start-up's slew line is taken over 75 to 95 % of final, the Miller-limited part. The agreement is now 4.45, 5.23 and 0.18 % at tt, ss_cold and ff_hot |
+| A time constant fitted to the log of a step's tail broke on the overshoot, and the rise tail alone gave -14 % at ff_hot | The fall's 20 mV crossing lies inside the slew at tt, and at ff_hot the fall tail is set by the tap's recovery through the divider and the tap capacitor | tau_ns is the time constant of the model's own tail that enters the 2 mV band when the transistor step does, and the longer of rise and fall is kept |
+
 ## Layout
 
 | Failure | Cause | Fix |
