@@ -67,6 +67,7 @@ test-benches: rtl
 	python3 tests/test_benches.py
 	python3 tests/test_logic_bench.py
 	python3 tests/test_model_bench.py
+	python3 tests/test_model_noise.py
 
 # Sign-off of every configuration
 check: all test-benches

@@ -88,7 +88,7 @@ The sections of the plan on the core layout and on the model and logic were adde
      - White noise added to the model at every time step has no bandwidth, so its rms grows as the step shrinks (0.94 mV at 1 ns for 42 nV/rtHz). The wake measure's last exit from the 2 mV band then lands at the end of the record, and the logic testbench flags a correct sequencer.
      - medium
      - The model's noise passes through its own output pole, so its rms is the density over 2 sqrt(tau) at any step. The wake agreement and the logic testbench set the density to 0, since the transistor transient is silent too.
-     - ``model`` bench and ``logic`` bench. A model run with 40 nV/rtHz and tau = 40 ns gave 99.5, 98.8 and 100.1 uVrms at steps of 1, 0.1 and 5 ns against 100 uVrms expected (Icarus, during design)
+     - ``model`` bench and ``logic`` bench. ``tests/test_model_noise.py`` runs the model with 40 nV/rtHz and tau = 40 ns at steps of 0.2, 1 and 5 ns and holds each rms within 10 % of the expected 100 uVrms (98.6, 99.5 and 100.0 uVrms when it was added)
    * - R13
      - Every failure that the logic testbench counted was of the early or wrong-order kind. A counter one bit short (ready after 13 clocks) or a sequencer that never raises ready gave no failure and no unknown output.
      - medium
