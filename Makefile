@@ -40,10 +40,16 @@ typical: rtl
 crossings: rtl layout
 	python3 crossings/run_crossings.py
 
+# Sequencer through the stock OpenROAD flow
+.PHONY: flow
+flow:
+	python3 flow/run_flow.py
+
 # Testbench measurements against stand-ins with known answers
 test-benches: rtl
 	python3 tests/test_noise_devices.py
 	python3 tests/test_benches.py
+	python3 tests/test_flow_reports.py
 
 # Sign-off of every configuration
 check: all test-benches
