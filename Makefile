@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout core-picture datasheet model-fault typical crossings test-benches check clean
+.PHONY: all rtl layout core-picture datasheet model-fault typical crossings flow test-benches check clean
 
 all: rtl layout
 
@@ -61,6 +61,10 @@ typical: rtl
 crossings: rtl layout
 	python3 crossings/run_crossings.py
 
+# Sequencer through the stock OpenROAD flow
+flow:
+	python3 flow/run_flow.py
+
 # Testbench measurements against stand-ins with known answers
 test-benches: rtl
 	python3 tests/test_noise_devices.py
@@ -68,6 +72,7 @@ test-benches: rtl
 	python3 tests/test_logic_bench.py
 	python3 tests/test_model_bench.py
 	python3 tests/test_model_noise.py
+	python3 tests/test_flow_reports.py
 
 # Sign-off of every configuration
 check: all test-benches
