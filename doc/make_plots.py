@@ -81,6 +81,16 @@ def save(figure, name):
     print(f"wrote {path.relative_to(ROOT)}", flush=True)
 
 
+def finish(figure, axes, x_label, y_label, title, note, name):
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
+    axes.set_title(title)
+    axes.grid(alpha=0.3, which="both")
+    figure.subplots_adjust(bottom=0.2)
+    stamp(figure, note)
+    save(figure, name)
+
+
 def plot_wake(source):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 1]})
@@ -114,13 +124,9 @@ def plot_settle(source):
     time_us = [value * 1e6 - 15.0 for value in columns[0]]
     axes.plot(time_us, columns[1])
     axes.set_xlim(-0.2, 1.5)
-    axes.set_xlabel("time after the pin step (us)")
-    axes.set_ylabel("OUT (V)")
-    axes.set_title("Settling, PIN stepped from 1.2 V to 4.2 V at tt")
-    axes.grid(alpha=0.3)
-    figure.subplots_adjust(bottom=0.2)
-    stamp(figure, source + ", settle testbench at tt")
-    save(figure, "settle.png")
+    finish(figure, axes, "time after the pin step (us)", "OUT (V)",
+           "Settling, PIN stepped from 1.2 V to 4.2 V at tt", source + ", settle testbench at tt",
+           "settle.png")
 
 
 def plot_noise(source):
@@ -132,13 +138,8 @@ def plot_noise(source):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     axes.loglog(columns[0], [value * 1e9 for value in columns[1]])
     axes.axhline(60, color="0.5", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output noise (nV/rtHz)")
-    axes.set_title("Output noise density at tt")
-    axes.grid(alpha=0.3, which="both")
-    figure.subplots_adjust(bottom=0.2)
-    stamp(figure, source + ", noise testbench (.noise) at tt")
-    save(figure, "noise.png")
+    finish(figure, axes, "frequency (Hz)", "output noise (nV/rtHz)", "Output noise density at tt",
+           source + ", noise testbench (.noise) at tt", "noise.png")
 
 
 def plot_error(source):
@@ -163,14 +164,10 @@ def plot_error(source):
         axes.fill_between(LEVELS, low, high, color=line.get_color(), alpha=0.15)
     axes.axhline(8, color="0.5", linestyle="--", linewidth=0.8)
     axes.axhline(-8, color="0.5", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("PIN (V)")
-    axes.set_ylabel("OUT - PIN/3 (mV)")
-    axes.set_title("Output error, mean and 3 sigma band of 30 mismatch samples")
     axes.legend(loc="upper left", fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.subplots_adjust(bottom=0.2)
-    stamp(figure, source + ", error testbench, 30 samples at each level and corner")
-    save(figure, "error.png")
+    finish(figure, axes, "PIN (V)", "OUT - PIN/3 (mV)",
+           "Output error, mean and 3 sigma band of 30 mismatch samples",
+           source + ", error testbench, 30 samples at each level and corner", "error.png")
 
 
 def main():

@@ -24,6 +24,8 @@ The divider, its tap capacitor, the foot switch and the level shifter form the d
 
 The picture is rendered by `layout/plot_core.py` from the GDS that `make layout` writes, here from the script of commit 21e8f06.
 
+A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, covers gain, offset, the start-up dead time, slewing, settling, noise and power-down for simulations too long for transistors. Its command testbench takes the model's parameters from block simulations at each corner and compares its wake-up time with the transistors'. The sequencer is checked by a self-checking testbench around the model and a reset test in Icarus, and goes through the PDK's stock OpenROAD flow on sky130hd. The user guide is the [datasheet](doc/datasheet.md).
+
 ## Results
 
 The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit e9cb9e3 with an empty HOME, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`). Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench).
@@ -62,7 +64,7 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Tools
 
-You need the sign-off command `signoff`, which judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. You also need ngspice 45 with XSPICE and the Icarus bridge of d_cosim, Icarus Verilog 13, Magic 8.3, GNU make and the SKY130 PDK under `$PDK_ROOT`. The picture of the core needs KLayout's Python module, which `$PYTHON_EXE` has.
+You need the sign-off command `signoff`, which judges every row of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. You also need ngspice 45 with XSPICE and the Icarus bridge of d_cosim, Icarus Verilog 13, Magic 8.3, GNU make and the SKY130 PDK under `$PDK_ROOT`. The sequencer's flow needs OpenROAD-flow-scripts under `$FLOW_HOME`, with its Yosys (read_slang built in), OpenROAD and KLayout. The picture of the core needs KLayout's Python module, which `$PYTHON_EXE` has. `make datasheet` installs matplotlib from PyPI into a virtual environment under `build/`.
 
 ## Running
 
@@ -85,13 +87,42 @@ To run the shortest testbench of each block at the seven crossings of the specif
 make crossings
 ```
 
+To run the sequencer through the OpenROAD flow (about 1.5 minutes on 2 cores) and print its violations and slack:
+
+```
+make flow
+```
+
+To make the datasheet's curves in `doc/plots/` from fresh simulations, which takes about 5 minutes on 4 cores and is not part of CI:
+
+```
+make datasheet
+```
+
+To run the model's testbench at tt on the design and on a copy with the planted fault of the buffer's tail, and print the model's figures of both:
+
+```
+make model-fault
+```
+
 To build everything and run the tests, which is what CI runs:
 
 ```
 make check
 ```
 
-`make check` first tests the noise testbench's script on listings with known answers (`tests/test_noise_devices.py`) and runs the testbenches on stand-in circuits with known answers (`tests/test_benches.py`), so that a wrong measurement is caught before it judges the design. It then prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. Each run writes its reports to `build/signoff/NAME/`.
+`make check` first runs the tests of the project's own measurements, so that a wrong measurement is caught before it judges the design.
+
+| Test | What it runs |
+|---|---|
+| tests/test_noise_devices.py | the noise testbench's script on listings with known answers |
+| tests/test_benches.py | the testbenches on stand-in circuits with known answers |
+| tests/test_logic_bench.py | the logic testbench and reset test on stand-in sequencers, each with a known fault, and its runner on broken logs |
+| tests/test_model_bench.py | the model testbench's measurements on synthetic records with known answers, and on missing or garbled simulator output |
+| tests/test_model_noise.py | the model's noise rms at three time steps |
+| tests/test_flow_reports.py | the flow script's reading of report excerpts with known answers, and of missing or garbled reports |
+
+It then prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. Each run writes its reports to `build/signoff/NAME/`.
 
 ## Files
 
@@ -100,11 +131,13 @@ make check
 | cells | one block a file, as hand-written SPICE subcircuits |
 | benches | the ngspice testbenches |
 | rtl | the wake-up sequencer in SystemVerilog |
+| model | the real-number model of the analog path |
+| flow | the sequencer's configuration and constraints for the OpenROAD flow, and the script that runs it |
 | layout | the Magic script of the drawn core and the script of its picture |
 | signoff | the sign-off configurations of the macro and of the drawn core, the copy of the locked limits, and the pending list |
 | crossings | the configuration and script of the crossings |
 | tests | the testbench tests, their stand-in circuits in `tests/cases`, and planted faults in `tests/faults` |
-| doc | the design review table, the design failures, the crossings and the picture of the core |
+| doc | the datasheet and its curves with their script, the design review table, the design failures, the crossings and the picture of the core |
 
 ## Ports
 
