@@ -83,7 +83,7 @@ The sections of the plan on the core layout and on the model and logic were adde
      - The model's start-up dead time taken from the startup testbench, whose IREF carries one w = 4, l = 4 diode (about 48 fF). In the top cell IREF also drives the tail and output sources, about 0.67 pF, which takes 0.07 to 0.15 us more to charge, against the 53 to 88 ns that 10 % of the wake-up allows.
      - high
      - start_ns comes from a run of the bias with the buffer attached, INP at its final tap voltage and 2 pF on OUT, as the intercept with 0 V of OUT's slew line.
-     - ``model`` bench, row ``model_agreement`` at every corner (4.45 % at tt, 5.23 % at ss_cold and 0.18 % at ff_hot, signoff sim of the model bench on the extracted core, commit 081d67a)
+     - ``model`` bench, row ``model_agreement`` at every corner (4.45 % at tt, 5.23 % at ss_cold and 0.18 % at ff_hot on the extracted core, CI run of commit d8c0682)
    * - R12
      - White noise added to the model at every time step has no bandwidth, so its rms grows as the step shrinks (0.94 mV at 1 ns for 42 nV/rtHz). The wake measure's last exit from the 2 mV band then lands at the end of the record, and the logic testbench flags a correct sequencer.
      - medium

@@ -28,7 +28,7 @@ A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, c
 
 ## Results
 
-The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit e9cb9e3 with an empty HOME, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`). Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench).
+The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit d8c0682 with an empty HOME, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`). Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and fast corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,12 +45,12 @@ The tables below are `spec/table.md` of the two configurations from the CI run (
 | Ready rises after the output is within 2 mV of final | at least 0 | 3.7598 | us | ss_cold | 3.7598 | 3.9655 | met, extracted core |
 | Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 73.797 | deg | ff_hot | 73.797 | 75.129 | met, extracted core |
 | Bias current after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99994 |  | tt | 0.99994 | 1 | met, extracted core |
-| Wake-up time of the behavioural model against the transistors | at most 10 |  | % |  |  |  | not measured |
-| Self-checking bench of the sequencer around the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Wake-up time of the behavioural model against the transistors | at most 10 | 5.2281 | % | ss_cold | 0.17593 | 5.2281 | met, model against the extracted core |
+| Self-checking bench of the sequencer around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
+| Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met, OpenROAD flow |
+| Worst setup slack at the slow and fast corners with 5 percent derate | at least 0 | 78.191 | ns | tt | 78.191 | 78.191 | met, OpenROAD flow |
+| Worst hold slack at the slow and fast corners with 5 percent derate | at least 0 | 0.1471 | ns | tt | 0.1471 | 0.1471 | met, OpenROAD flow |
 | Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.59939 | us | ss_cold avdd=5.5 | 0.59939 | 0.59939 | met, extracted core |
 | Devices whose output noise is NaN in the noise analysis, which ngspice leaves out of the total | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
 
@@ -61,6 +61,20 @@ The core has its own configuration, `signoff/core.toml`, which runs DRC, LVS and
 | Tap error of the drawn core against a third of the pin, 3 sigma of mismatch | at least -3.5, at most 3.5 | 2.5058 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -1.5684 | 2.5058 | met, extracted core |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block was also run on the extracted core at seven crossings of the specification's ranges, outside CI, and every row held. `doc/crossings.md` gives the figures.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail a row that passes without it. The figures are from the same CI run.
+
+| Fault | Slip | Caught by | Figure with the fault |
+|---|---|---|---|
+| pullup_on_enable | the bias start-up's sense pull-up gated by ENABLE5 instead of ENABLE5_B | bias_startup | current ratio 1.8e-6 at tt |
+| tail_one_finger | the buffer's tail source drawn with one finger instead of five | settling | 1.59 us at ss_cold |
+| count_without_restart | the wake counter cleared on power_down only while ready is high | logic_bench | 20 failures |
+| strap_off_by_one | a divider strap starting one slot early in the core script (`signoff/core.toml`) | LVS | 14 nets in the layout against 13 in the schematic |
+| startup_without_enable | the series device on ENABLE5 removed from the bias start-up branch | not caught, listed as a miss | 0.00250 uA of power-down current at ff_hot, against 0.00190 uA without it |
+
+The last fault is not caught because the sense node, held low by ENABLE5_B, keeps the start-up device off in power-down by itself. Both guards stay in the design. The tail fault also moves the model's figures: `make model-fault` gives a rising slew of 1.51 V/us and a time constant of 91.7 ns at tt, against 6.83 V/us and 29.4 ns without it (commit 2ec13d4).
 
 ## Tools
 
