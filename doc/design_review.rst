@@ -93,7 +93,7 @@ The sections of the plan on the core layout and on the model and logic were adde
      - Every failure that the logic testbench counted was of the early or wrong-order kind. A counter one bit short (ready after 13 clocks) or a sequencer that never raises ready gave no failure and no unknown output.
      - medium
      - The testbench also counts a failure unless ready rises exactly WAKE_CYCLES clocks after each rise of enable, and for every release of power_down that does not end in ready.
-     - ``logic`` bench, row ``logic_bench``, the stand-in sequencers of ``tests/test_logic_bench.py`` (a 13-clock counter gives 73 failures and one that never raises ready 49), and the planted fault ``count_without_restart``
+     - ``logic`` bench, row ``logic_bench``, the patched sequencers of ``tests/test_logic_bench.py`` (a 13-clock counter gives 73 failures and one that never raises ready 49), and the planted fault ``count_without_restart``
 
 Review of the first circuit
 ---------------------------

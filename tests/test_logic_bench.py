@@ -13,13 +13,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "benches" / "logic" / "run_logic.py"
 CASES = ROOT / "tests" / "cases" / "logic"
+SEQUENCER = ROOT / "rtl" / "scaler_sequencer.sv"
 
 loader = importlib.util.spec_from_file_location("run_logic", RUNNER)
 runner = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(runner)
 KINDS = runner.CATEGORIES
 
-# Stand-ins: file, failure kinds that must count, kinds that may count, whether outputs go unknown
+# Stand-ins: patch, failure kinds that must count, kinds that may count, whether outputs go unknown
 STANDINS = [
     (None, (), (), False),
     ("ready_early", ("early", "restart"), (), False),
@@ -96,13 +97,23 @@ BROKEN_RESET = [
 SUMMARY = re.compile(r"Logic bench: \d+ failures over \d+ edges and \d+ ready rises \((.*)\)")
 
 
+def stand_in(name, work):
+    """The design's sequencer with a stand-in's patch applied, in the work folder."""
+    source = Path(work) / "scaler_sequencer.sv"
+    patch = CASES / f"{name}.patch"
+    if not patch.exists():
+        return source
+    subprocess.run(["patch", "--quiet", "-o", str(source), str(SEQUENCER), str(patch)], check=True)
+    return source
+
+
 def run(sequencer=None, model_args=(), environment=None):
     command = [sys.executable, str(RUNNER)]
-    if sequencer:
-        command += ["--sequencer", str(CASES / f"{sequencer}.sv")]
     for argument in model_args:
         command += ["--model-arg", argument]
     with tempfile.TemporaryDirectory() as work:
+        if sequencer:
+            command += ["--sequencer", str(stand_in(sequencer, work))]
         command += ["--work", work]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                                 env={**os.environ, **(environment or {})})
