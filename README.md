@@ -28,7 +28,7 @@ A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, c
 
 ## Results
 
-The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit d8c0682 with an empty HOME, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`). Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and fast corners.
+The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit d8c0682 with an empty HOME, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`). CI ran again on commit 5b68f28, which changed only tests and documents, and gave the same tables and verdicts. Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and fast corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -76,7 +76,7 @@ To wake up, lower power_down. The sequencer raises enable on the next clock, cou
 
 ## Performance
 
-The figures below come from the CI run on a clean clone of commit d8c0682 (`bash .ci/run`, `signoff run` on `signoff/hubpinscaler.toml`). Every analog figure was simulated in ngspice on the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics, and is marked "extracted core" below. The corners are tt (27 C, VDD 1.8 V, AVDD 5.0 V), ss_cold (-40 C, 1.62 V, 4.5 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, 5.5 V, low). Error figures are untrimmed, with 30 fixed-seed mismatch samples.
+The figures below come from the CI run on a clean clone of commit d8c0682 (`bash .ci/run`, `signoff run` on `signoff/hubpinscaler.toml`), and CI on commit 5b68f28 gave the same figures. Every analog figure was simulated in ngspice on the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics, and is marked "extracted core" below. The corners are tt (27 C, VDD 1.8 V, AVDD 5.0 V), ss_cold (-40 C, 1.62 V, 4.5 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, 5.5 V, low). Error figures are untrimmed, with 30 fixed-seed mismatch samples.
 
 | Parameter | Conditions | Limit | Worst | Unit | Source |
 |---|---|---|---|---|---|
