@@ -61,11 +61,11 @@ The two supplies are independent. The divider draws PIN / 140 kOhm from the pin 
 
 ## Operation
 
-While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles at OUT to 1 mV within 0.42 us at the slowest corner, so you can sample at any time once READY is high and the pin has been still for 1 us.
+While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles at OUT to 1 mV within 0.42 us at the slowest corner (extracted core, CI run of commit d8c0682), so you can sample at any time once READY is high and the pin has been still for 1 us.
 
 To power down, raise power_down. The sequencer drops ready on the next clock and enable one clock later, so the ADC stops sampling before OUT is pulled to VSS. The string is then open and PIN sees only leakage.
 
-To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (45 by default, 4.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.74 us at the slowest corner, so ready rises with more than 3.7 us to spare. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least as long as the wake-up. The longest wake-up found over the corners and the crossings of the operating ranges is 0.89 us (ss, 85 C, 1.62 V and 4.5 V).
+To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (45 by default, 4.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.74 us at the slowest corner, so ready rises with more than 3.7 us to spare (extracted core, CI run of commit d8c0682). A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least as long as the wake-up. The longest wake-up found over the corners and the crossings of the operating ranges is 0.89 us (ss, 85 C, 1.62 V and 4.5 V, extracted core, `make crossings` on commit 21e8f06).
 
 | Event | ready | enable | OUT |
 |---|---|---|---|
@@ -113,7 +113,7 @@ Each curve was made by `make datasheet` (`doc/make_plots.py`), which runs the si
 
 ![Output noise density](plots/noise.png)
 
-The density flattens at about 30 nV/rtHz above 100 kHz, where the divider's thermal noise and the buffer's white noise remain. The buffer's flicker noise dominates below about 6 kHz. Every nfet_g5v0d10v5 that is on in triode is given tnoimod = 0 in the noise testbench, because the PDK's tnoimod = 1 gives such a device NaN channel noise, which ngspice leaves out of the total.
+In this curve (extracted core, commit 4920177) the density flattens at about 30 nV/rtHz above 100 kHz, where the divider's thermal noise and the buffer's white noise remain. The buffer's flicker noise dominates below about 6 kHz. Every nfet_g5v0d10v5 that is on in triode is given tnoimod = 0 in the noise testbench, because the PDK's tnoimod = 1 gives such a device NaN channel noise, which ngspice leaves out of the total.
 
 ![Output error over the input range](plots/error.png)
 

@@ -34,8 +34,8 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The model woke 13.4 % late against the transistors at ss_cold (2.7 % at tt, 0.2 % at ff_hot) | start_ns was the intercept of a slew line through 20 % and 80 % of final. Power-down clamps both the first stage and OUT to VSS, so the Miller capacitor starts discharged and OUT first rises at the output stage's own rate, up to 60 to 70 % of 1.4 V, before it slews at the Miller rate. The line mixed the two parts | The start-up's slew line is taken over 75 to 95 % of final, the Miller-limited part. The agreement is now 4.45, 5.23 and 0.18 % at tt, ss_cold and ff_hot |
-| A time constant fitted to the log of a step's tail broke on the overshoot, and the rise tail alone gave -14 % at ff_hot | The fall's 20 mV crossing lies inside the slew at tt, and at ff_hot the fall tail is set by the tap's recovery through the divider and the tap capacitor | tau_ns is the time constant of the model's own tail that enters the 2 mV band when the transistor step does, and the longer of rise and fall is kept |
+| The model woke 13.4 % late against the transistors at ss_cold (2.7 % at tt, 0.2 % at ff_hot; signoff sim of the model bench on the extracted core, during design) | start_ns was the intercept of a slew line through 20 % and 80 % of final. Power-down clamps both the first stage and OUT to VSS, so the Miller capacitor starts discharged and OUT first rises at the output stage's own rate, up to 60 to 70 % of 1.4 V, before it slews at the Miller rate. The line mixed the two parts | The start-up's slew line is taken over 75 to 95 % of final, the Miller-limited part. The agreement is now 4.45, 5.23 and 0.18 % at tt, ss_cold and ff_hot (extracted core, CI run of commit d8c0682) |
+| A time constant fitted to the log of a step's tail broke on the overshoot, and the rise tail alone gave -14 % at ff_hot (signoff sim of the model bench on the extracted core, during design) | The fall's 20 mV crossing lies inside the slew at tt, and at ff_hot the fall tail is set by the tap's recovery through the divider and the tap capacitor | tau_ns is the time constant of the model's own tail that enters the 2 mV band when the transistor step does, and the longer of rise and fall is kept |
 
 ## Layout
 
