@@ -164,7 +164,9 @@ def main():
 
     try:
         if not arguments.reports_only:
-            run_flow(Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")))
+            if not os.environ.get("FLOW_HOME"):
+                raise FlowError("FLOW_HOME is not set")
+            run_flow(Path(os.environ["FLOW_HOME"]))
         routing, drc, antenna, slacks = read_figures(arguments.work)
     except FlowError as error:
         print(f"flow failed: {error}", file=sys.stderr)
