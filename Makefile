@@ -54,7 +54,7 @@ model-fault: rtl layout
 	cd $(FAULT_COPY)/copy && signoff sim signoff/hubpinscaler.toml model --corner tt --out ../fault -j 1
 
 # Whole circuit at the typical corner
-typical: rtl
+typical: all
 	signoff sim signoff/hubpinscaler.toml system --corner tt
 
 # Shortest benches at the crossings of the specification's ranges, outside CI

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module scaler_sequencer #(
-    parameter int WAKE_CYCLES = 45
+    parameter int WAKE_CYCLES = 15
 ) (
     input  logic clk,
     input  logic reset_n,
