@@ -5,20 +5,52 @@
 * Bias mirror, one 5 uA unit of w=4 l=4 per finger
 XMDIODE IREF IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, diode on IREF
 XMTAIL tail IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, 25 uA for slew
-XMSOURCE OUT IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 40 uA to slew 2 pF
+
+* Control current sources, 4.6 uA each from two fingers of w=4 l=8
+XMCONTROL_SOURCE pgate IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lifts pgate at four times the output slew, 64 um2 against offset
+XMFEED_SINK sink_feed IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as XMCONTROL_SOURCE, into the NMOS reference
+XMFEED_N control_n IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as XMCONTROL_SOURCE, into the NMOS diode pair
+
+* NMOS reference and control sink
+* Copies of the diode pairs' upper devices hold the feed's drain at the level of pgate
+* and the diode's drain at that of first_stage. The sink then matches the source at every
+* corner, also at ff_hot, where the source sits in the knee of its curve.
+XMSHIFT_P sink_bias control_p sink_feed AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMSTACK_P2, sink_feed at stack_p
+XMSHIFT_N sink_bias control_n sink_foot VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMSTACK_N2, sink_foot at stack_n
+XMSINK_DIODE sink_foot sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long, 64 um2 against offset and flicker
+XMCONTROL_SINK first_stage sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as XMSINK_DIODE, takes the control current out of first_stage
 
 * Input pair
 * The n-well sits on AVDD. The body effect costs input headroom, but the tail still keeps
 * more than 1 V at OUT 1.4 V on ss, -40 C and 4.5 V.
-XMINN mirror INN tail AVDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=2 ad=23.2 as=46.4 pd=160.6 ps=321.2 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
-XMINP first_stage INP tail AVDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=2 ad=23.2 as=46.4 pd=160.6 ps=321.2 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
+XMINN mirror INN tail AVDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
+XMINP first_stage INP tail AVDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
 
 * Mirror load
-XMLOAD_DIODE mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=188 l=2.5 nf=2 ad=27.26 as=54.52 pd=188.6 ps=377.2 $ 470 um2 for offset and flicker, current density of XMSINK
-XMLOAD_OUT first_stage mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=188 l=2.5 nf=2 ad=27.26 as=54.52 pd=188.6 ps=377.2 $ 470 um2 for offset and flicker, current density of XMSINK
+XMLOAD_DIODE mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=188 l=2.5 nf=8 ad=27.26 as=34.07 pd=190.3 ps=237.9 $ 470 um2 for offset and flicker, current density of XMSINK
+XMLOAD_OUT first_stage mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=188 l=2.5 nf=8 ad=27.26 as=34.07 pd=190.3 ps=237.9 $ 470 um2 for offset and flicker, current density of XMSINK
 
-* Output stage
-XMSINK OUT first_stage VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=4 ad=34.8 as=52.2 pd=241.2 ps=361.7 $ about 170 nA per square, saturated at OUT 0.15 V and 85 C
+* Output devices
+XMSINK OUT first_stage VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1 $ 125 nA per square at tt, saturated at OUT 0.15 V and 85 C
+XMSOURCE OUT pgate AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=100.8 l=0.5 nf=12 ad=14.62 as=17.05 pd=104.3 ps=121.7 $ short and wide, 1 mA with 0.5 V of overdrive
+
+* Floating control, each device at half the control current
+XMCONTROL_N pgate control_n first_stage VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of XMSTACK_N2, long against drain voltage
+XMCONTROL_P first_stage control_p pgate AVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of XMSTACK_P2, long against drain voltage
+
+* NMOS diode pair, XMSINK and XMCONTROL_N in series
+XMSTACK_N2 control_n control_n stack_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ twice XMCONTROL_N at twice its current
+XMSTACK_N1 stack_n stack_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ a sixth of XMSINK, sets the quiescent ratio
+
+* Feed of the PMOS diode pair
+* A cascoded copy of the NMOS diode pair, so that no loop through sink_bias can hold
+* both pairs in a zero-current state.
+XMFEED_P_CASCODE control_p control_n feed_p_foot VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMSTACK_N2, holds XMFEED_P at the drain voltage of XMSTACK_N1
+XMFEED_P feed_p_foot stack_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ copy of XMSTACK_N1
+
+* PMOS diode pair, XMSOURCE and XMCONTROL_P in series
+XMSTACK_P1 stack_p stack_p AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=58.8 l=0.5 nf=7 ad=9.744 as=9.744 pd=69.52 ps=69.52 $ seven fingers against twelve, since DIBL at 4 V on the drain of XMSOURCE adds about 70 %
+XMSTACK_P2 control_p control_p stack_p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ twice XMCONTROL_P at twice its current
 
 * Miller compensation
 XRZERO first_stage miller VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ about 3.1 kOhm, moves the zero into the left half-plane near the output pole
@@ -28,13 +60,28 @@ XCMILLER miller OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF sets the unity
 XMOFF_BIAS IREF ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
 XMOFF_MIRROR mirror ENABLE5_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
 XMOFF_STAGE first_stage ENABLE5_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, little load on the high-impedance node
+XMOFF_PGATE pgate ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, little load on pgate
 XMOFF_OUT OUT ENABLE5_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, only holds OUT at VSS
+XMOFF_CONTROL_N control_n ENABLE5_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
+XMOFF_STACK_N stack_n ENABLE5_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
+XMOFF_SINK sink_bias ENABLE5_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
+XMOFF_CONTROL_P control_p ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
+XMOFF_STACK_P stack_p ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
 
 * Wire loads
 Cw_tail tail VSS 10f $ estimated wire load
 Cw_mirror mirror VSS 10f $ estimated wire load
-Cw_first_stage first_stage VSS 10f $ estimated wire load
+Cw_first_stage first_stage VSS 15f $ estimated wire load, to the sink and the floating control
 Cw_miller miller VSS 5f $ estimated wire load
-Cw_IREF IREF VSS 10f $ estimated wire load, gate line to tail and output source
+Cw_IREF IREF VSS 10f $ estimated wire load, gate line along the unit row
+Cw_pgate pgate VSS 10f $ estimated wire load
+Cw_control_n control_n VSS 5f $ estimated wire load
+Cw_stack_n stack_n VSS 5f $ estimated wire load
+Cw_control_p control_p VSS 5f $ estimated wire load
+Cw_stack_p stack_p VSS 5f $ estimated wire load
+Cw_sink_bias sink_bias VSS 5f $ estimated wire load
+Cw_sink_feed sink_feed VSS 5f $ estimated wire load
+Cw_sink_foot sink_foot VSS 5f $ estimated wire load
+Cw_feed_p_foot feed_p_foot VSS 5f $ estimated wire load
 
 .ends scaler_buffer
