@@ -18,12 +18,45 @@ FIRST_CAPACITANCE = 1e-12
 FIRST_RESISTANCE = 1e10
 GM_DEFAULT = 20e-6
 EDGE = 10e-9
+CLOCK_PERIOD = 100e-9
+WAKE_PINS = [0.45, 2.325, 4.2, 5.0]
+KICK_DELAY = 2e-9 - 0.5e-9
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 
 
+def wake_cycles():
+    # Take the sequencer's default count, so that the system cases follow the design
+    text = (ROOT / "rtl" / "scaler_sequencer.sv").read_text()
+    match = re.search(r"parameter\s+int\s+WAKE_CYCLES\s*=\s*(\d+)", text)
+    if not match:
+        raise SystemExit("no WAKE_CYCLES default in rtl/scaler_sequencer.sv")
+    return int(match[1])
+
+
 def rise_time_constant(gm):
     return FIRST_CAPACITANCE / gm
+
+
+def wake_worst_us(slope=0.0, offset=0.0):
+    # OUT rises from 0 V to a third of the pin with a drive scaled by 1 + slope * V(INP)
+    times = []
+    for pin in WAKE_PINS:
+        tau = rise_time_constant(GM_DEFAULT * (1 + slope * pin / 3))
+        times.append(tau * math.log((pin / 3 + offset) / 2e-3))
+    if offset > 2e-3:
+        times.append(rise_time_constant(GM_DEFAULT) * math.log(offset / 2e-3))
+    return max(times) * 1e6
+
+
+def kick_ns(height, tau):
+    # A kick of OUT decays into the 1 mV band, timed from the sampling switch's half-swing
+    return (KICK_DELAY + tau * math.log(height / 1e-3)) * 1e9
+
+
+def window_mean(tau, start, stop):
+    # Mean of exp(-t / tau) over a window, the decay of the stand-in's dwell memory
+    return tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
 
 
 def ramp_settle_us(tau, step=1.0, band=1e-3):
@@ -58,7 +91,7 @@ def late_ready_margin_us():
     start, stop = 7.5e-6 - release, 8e-6 - release
     residue = 1.4 * tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start)
     last = tau * math.log(1.4 / (2e-3 + residue))
-    return (45 * 100e-9 - last) * 1e6
+    return (wake_cycles() * CLOCK_PERIOD - last) * 1e6
 
 
 def noise_total_uv(resistance, corner_hz=10e3):
@@ -72,6 +105,10 @@ def noise_density_nv(resistance):
 
 
 WAKE_US = rise_time_constant(GM_DEFAULT) * math.log(1.4 / 2e-3) * 1e6
+FULL_STEP = 5.0 / 3
+DWELL_SHARE = window_mean(5e-6, 10.81e-6, 11.01e-6)
+# OUT lags the decaying dwell offset by the loop's time constant
+DWELL_LAG_MV = rise_time_constant(GM_DEFAULT) * 20e-3 / 5e-6 * DWELL_SHARE * 1e3
 
 # Cases: bench, corner, figure, expected value (None: the run must give no value), tolerance
 CASES = [
@@ -81,10 +118,33 @@ CASES = [
     ("settle", "rise_slow", "settle_us", ramp_settle_us(rise_time_constant(12.5e-6)), 0.02),
     ("settle", "dead_output", "settle_us", None, 0),
     ("settle", "dead_second_step", "settle_us", None, 0),
-    ("wake", "base", "wake_us", WAKE_US, 0.01),
+    ("settle", "fall_slow", "settle_full_us", ramp_settle_us(rise_time_constant(10e-6), FULL_STEP), 0.02),
+    ("settle", "rise_slow", "settle_full_us", ramp_settle_us(rise_time_constant(12.5e-6), FULL_STEP), 0.02),
+    ("settle", "dead_output", "settle_full_us", None, 0),
+    ("settle", "dead_full_step", "settle_full_us", None, 0),
+    ("settle", "dwell", "dwell_error_mv", -1.0 + 20.0 * DWELL_SHARE + DWELL_LAG_MV, 0.02),
+    ("settle", "dead_output", "dwell_error_mv", None, 0),
+    ("wake", "base", "wake_us", wake_worst_us(), 0.01),
+    ("wake", "wake_low_pin_slow", "wake_us", wake_worst_us(slope=3), 0.005),
+    ("wake", "wake_high_pin_slow", "wake_us", wake_worst_us(slope=-0.3), 0.01),
+    ("wake", "wake_zero_pin_slow", "wake_us", wake_worst_us(slope=30, offset=10e-3), 0.005),
     ("wake", "dead_output", "wake_us", None, 0),
+    ("wake", "dead_probe", "wake_us", None, 0),
     ("power", "power_high_pin", "active_mw", 5.0 * (20e-6 + 10e-6 * 1.4 + 5e-6) * 1e3, 0.002),
     ("power", "power_low_pin", "active_mw", 5.0 * (40e-6 - 10e-6 * 0.15 + 5e-6) * 1e3, 0.002),
+    ("power", "power_high_pin", "dwell_avdd_ua", (20e-6 + 10e-6 * 2.325 / 3 + 5e-6) * 1e6, 0.02),
+    ("power", "dwell", "dwell_avdd_ua", (20e-6 + 5e-6 + 10e-6 * DWELL_SHARE) * 1e6, 0.02),
+    ("power", "dead_output", "dwell_avdd_ua", None, 0),
+    ("kickback", "kick_first_slow", "acquisition_ns", kick_ns(0.3, 40e-9), 2),
+    ("kickback", "kick_later_slow", "acquisition_ns", kick_ns(0.2, 40e-9), 2),
+    ("kickback", "kick_first_slow", "peak_mv", 300, 1.5),
+    ("kickback", "kick_later_slow", "peak_mv", 200, 1.5),
+    ("kickback", "kick_first_slow", "acquisition_high_ns", kick_ns(0.05, 30e-9), 2),
+    ("kickback", "kick_offset", "acquisition_ns", kick_ns(0.3, 40e-9), 2),
+    ("kickback", "kick_offset", "peak_mv", 303, 1.5),
+    ("kickback", "dead_output", "acquisition_ns", None, 0),
+    ("kickback", "dead_output", "peak_mv", None, 0),
+    ("kickback", "dead_output", "acquisition_high_ns", None, 0),
     ("powerdown", "base", "current_ua", 0.2 + 0.1, 0.005),
     ("noise", "base", "density_nv", noise_density_nv(100e3), 0.2),
     ("noise", "base", "total_uv", noise_total_uv(100e3), 0.05),
@@ -97,7 +157,7 @@ CASES = [
     ("startup", "startup_ramp", "current_ratio", 0.8, 0.002),
     ("system", "track_high_pin", "track_error_mv", 3e-3 * 1.4 * 1e3, 0.05),
     ("system", "track_low_pin", "track_error_mv", (5e-3 - 3e-3 * 0.15) * 1e3, 0.05),
-    ("system", "base", "ready_margin_us", 45 * 0.1 - WAKE_US, 0.02),
+    ("system", "base", "ready_margin_us", wake_cycles() * CLOCK_PERIOD * 1e6 - WAKE_US, 0.02),
     ("system", "ready_late", "ready_margin_us", late_ready_margin_us(), 0.02),
     ("system", "dead_output", "ready_margin_us", None, 0),
 ]

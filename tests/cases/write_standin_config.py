@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Write the sign-off configurations of the stand-in circuits for the testbench tests."""
 
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+PRODUCT = HERE.parent.parent / "signoff" / "hubpinscaler.toml"
 
 # Cases, each a corner whose parameters set the stand-ins' known behaviour
 CASES = [
@@ -24,17 +26,43 @@ CASES = [
     ("dead_output", {"test_gm_rise": 0, "test_gm_fall": 0}),
     ("dead_second_step", {"test_dead_start": 9e-6, "test_dead_stop": 12e-6}),
     ("bias_low", {"test_reference": 2e-6}),
+    ("dead_full_step", {"test_dead_start": 29e-6, "test_dead_stop": 35e-6}),
+    ("wake_low_pin_slow", {"test_gm_slope": 3}),
+    ("wake_high_pin_slow", {"test_gm_slope": -0.3}),
+    ("wake_zero_pin_slow", {"test_gm_slope": 30, "test_offset": 10e-3}),
+    ("dead_probe", {"test_dead_start": 10e-6, "test_dead_stop": 12e-6}),
+    ("dwell", {"test_offset": -1e-3, "test_dwell_offset": 20e-3, "test_dwell_current": 10e-6,
+               "test_dwell_tau": 5e-6}),
+    ("kick_first_slow", {"test_kick1_start": 3.002e-6, "test_kick1_height": 0.3, "test_kick1_tau": 40e-9,
+                         "test_kick2_start": 9.002e-6, "test_kick2_height": 0.1, "test_kick2_tau": 20e-9,
+                         "test_kick3_start": 12.002e-6, "test_kick3_height": 0.05, "test_kick3_tau": 30e-9}),
+    ("kick_offset", {"test_offset": 3e-3, "test_kick1_start": 3.002e-6, "test_kick1_height": 0.3,
+                     "test_kick1_tau": 40e-9}),
+    ("kick_later_slow", {"test_kick1_start": 3.002e-6, "test_kick1_height": 0.1, "test_kick1_tau": 20e-9,
+                         "test_kick2_start": 9.002e-6, "test_kick2_height": 0.2, "test_kick2_tau": 40e-9,
+                         "test_kick3_start": 6.5e-6, "test_kick3_height": 0.5, "test_kick3_tau": 20e-9}),
 ]
 
-BENCHES = ["error", "noise", "settle", "wake", "powerdown", "power", "system", "stability", "startup"]
+BENCHES = ["error", "noise", "settle", "wake", "powerdown", "power", "system", "stability", "startup", "kickback"]
 
 FIGURES = [
     ("error", "error_mv"), ("noise", "density_nv"), ("noise", "total_uv"), ("noise", "triode_devices"),
-    ("noise", "nan_contributions"), ("settle", "settle_us"),
-    ("wake", "wake_us"), ("powerdown", "current_ua"), ("power", "active_mw"),
-    ("system", "track_error_mv"), ("system", "ready_margin_us"),
-    ("stability", "phase_margin_deg"), ("startup", "current_ratio"),
+    ("noise", "nan_contributions"), ("settle", "settle_us"), ("settle", "settle_full_us"),
+    ("settle", "dwell_error_mv"), ("wake", "wake_us"), ("powerdown", "current_ua"), ("power", "active_mw"),
+    ("power", "dwell_avdd_ua"), ("system", "track_error_mv"), ("system", "ready_margin_us"),
+    ("stability", "phase_margin_deg"), ("startup", "current_ratio"), ("kickback", "acquisition_ns"),
+    ("kickback", "peak_mv"), ("kickback", "acquisition_high_ns"),
 ]
+
+
+def product_benches():
+    # Run each bench with the deck and settings of the product configuration
+    with PRODUCT.open("rb") as handle:
+        listed = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    missing = [name for name in BENCHES if name not in listed or "deck" not in listed[name]]
+    if missing:
+        raise SystemExit(f"no deck for {', '.join(missing)} in {PRODUCT}")
+    return [listed[name] for name in BENCHES]
 
 
 def configuration(cell_folder):
@@ -61,8 +89,11 @@ def configuration(cell_folder):
                   f"params = {{ {text} }}", ""]
 
     # Run the product testbenches
-    for bench in BENCHES:
-        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"', ""]
+    for bench in product_benches():
+        lines += ["[[bench]]", f'name = "{bench["name"]}"', f'deck = "{bench["deck"]}"']
+        if "may_fail" in bench:
+            lines.append("may_fail = [" + ", ".join(f'"{name}"' for name in bench["may_fail"]) + "]")
+        lines.append("")
 
     # Record every figure with bounds that never bind
     for bench, figure in FIGURES:

@@ -2,7 +2,11 @@
 
 .param test_gm_rise=20u test_gm_fall=20u test_offset=0 test_offset_slope=0
 .param test_second_pole=300meg test_pole_slope=0 test_noise_resistance=100k
-.param test_dead_start=0 test_dead_stop=0
+.param test_dead_start=0 test_dead_stop=0 test_gm_slope=0
+.param test_kick1_start=0 test_kick1_height=0 test_kick1_tau=10n
+.param test_kick2_start=0 test_kick2_height=0 test_kick2_tau=10n
+.param test_kick3_start=0 test_kick3_height=0 test_kick3_tau=10n
+.param test_dwell_offset=0 test_dwell_current=0 test_dwell_tau=1u
 
 .subckt scaler_buffer INP INN OUT IREF ENABLE5 ENABLE5_B AVDD VSS
 
@@ -13,18 +17,34 @@ XMDIODE IREF IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16
 RNOISE noise VSS {test_noise_resistance}
 CNOISE noise VSS {1 / (6.283185307 * 10k * test_noise_resistance)}
 
+* Remember a dwell at 0 V with the output enabled
+* The node is set in the operating point only and decays with test_dwell_tau in the
+* transient, shifting the offset and the AVDD current by known amounts.
+BDWELL VSS dwell I = time > 0 ? 0 : (V(ENABLE5) > V(AVDD) / 2) * (V(INP) < 0.05) - V(dwell)
+CDWELL dwell VSS 1p
+RDWELL dwell VSS {test_dwell_tau / 1p}
+BDWELL_SUPPLY AVDD VSS I = test_dwell_current * V(dwell)
+
 * Drive the first pole, a slower rise or fall from the sign of the input
-* Between test_dead_start and test_dead_stop the drive is off and OUT holds still.
+* Between test_dead_start and test_dead_stop the drive is off and OUT holds still. The
+* drive scales with the input level by test_gm_slope, and the loop sees OUT less the kick.
 BINPUT VSS first I = V(ENABLE5) > V(AVDD) / 2 ?
-+ ((V(INP) * (1 + test_offset_slope) + test_offset + V(noise) - V(INN)) > 0 ? test_gm_rise : test_gm_fall)
++ ((V(INP) * (1 + test_offset_slope) + test_offset + test_dwell_offset * V(dwell) + V(noise) - V(INN) + V(kick)) > 0
++ ? test_gm_rise : test_gm_fall) * (1 + test_gm_slope * V(INP))
 + * (1 - (time >= test_dead_start) * (time < test_dead_stop))
-+ * (V(INP) * (1 + test_offset_slope) + test_offset + V(noise) - V(INN)) : -1m * V(first)
++ * (V(INP) * (1 + test_offset_slope) + test_offset + test_dwell_offset * V(dwell) + V(noise) - V(INN) + V(kick))
++ : -1m * V(first)
 RFIRST first VSS 1e10 noisy=0
 CFIRST first VSS 1p
 
 * Follow with a second pole that can move with the input level
 BSECOND VSS second I = (V(first) - V(second)) * 6.283185307 * 1p * test_second_pole * (1 + test_pole_slope * V(INP))
 CSECOND second VSS 1p
-EOUT OUT VSS second VSS 1
+
+* Add up to three decaying kicks to OUT at set times, outside the loop
+BKICK kick VSS V = test_kick1_height * (time >= test_kick1_start) * exp(-max(time - test_kick1_start, 0) / test_kick1_tau)
++ + test_kick2_height * (time >= test_kick2_start) * exp(-max(time - test_kick2_start, 0) / test_kick2_tau)
++ + test_kick3_height * (time >= test_kick3_start) * exp(-max(time - test_kick3_start, 0) / test_kick3_tau)
+EOUT OUT kick second VSS 1
 
 .ends scaler_buffer
