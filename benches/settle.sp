@@ -23,7 +23,8 @@ XDUT PIN OUT ENABLE VDD AVDD 0 scaler_top
 XLOAD OUT 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
-save v(out) v(pin) v(avdd) v(vlogic) xdut.enable5 xdut.iref
+save v(out)
+save v(pin) v(avdd) v(vlogic) xdut.enable5 xdut.iref
 tran 1n 34u
 
 * Settle each step to 1 mV of its final value

@@ -23,6 +23,9 @@ XLOAD OUT 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .control
 save v(out) v(pin) v(enable) v(vlogic)
 
+* List the pin levels in one place, so that a script can narrow the run to one pin
+set pins = ( 0 0.45 2.325 4.2 5.0 )
+
 * Wake at each pin level from power-down, the worst taken
 * At a pin of 0 V, OUT can stay within 2 mV of its final value through the whole wake-up
 * and then has no exit from the band to time. That pin counts as awake at the release
@@ -31,14 +34,16 @@ save v(out) v(pin) v(enable) v(vlogic)
 * lie within 20 mV of a third of the pin, for the same reason.
 let worst = 0
 let woken = 0
-foreach level 0 0.45 2.325 4.2 5.0
+let runs = 0
+foreach level $pins
+  let runs = runs + 1
   alterparam pin_level = $level
   reset
+  set stop = 10u
   if $level eq 0
-    tran 2n 12u
-  else
-    tran 2n 10u
+    set stop = 12u
   end
+  tran 2n $stop
 
   * Find the release and the final value
   unlet half release final final_pin final_error_mv distance probe probe_pin probe_error_mv
@@ -77,7 +82,7 @@ foreach level 0 0.45 2.325 4.2 5.0
 end
 
 * Report the worst pin, only when every pin woke
-if woken eq 5
+if woken eq runs
   let wake_us = worst
   echo "wake_us = $&wake_us"
 end
