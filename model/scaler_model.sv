@@ -3,15 +3,21 @@
 `timescale 1ns / 1ps
 
 // Defaults are the tt characterisation of the model testbench. Noise is off by
-// default, as in the transistor transients (30.4 nV/rtHz white at tt).
+// default, as in the transistor transients.
 module scaler_model #(
     parameter real GAIN_ERROR_PCT = 0.03,
     parameter real OFFSET_MV = 0.06,
-    parameter real START_NS = 287.3,
+    parameter real START_NS = 339.5,
+    parameter real WAKE_SLEW_V_PER_US = 13.6,
+    parameter real WAKE_PEAK_V = 0.850,
+    parameter real WAKE_KICK_MV = 64.2,
+    parameter real TAP_TAU_NS = 45.2,
     parameter real SLEW_RISE_V_PER_US = 6.83,
     parameter real SLEW_FALL_V_PER_US = 7.40,
-    parameter real TAU_NS = 29.4,
+    parameter real TAU_RISE_NS = 26.5,
+    parameter real TAU_FALL_NS = 29.4,
     parameter real NOISE_NV_PER_RTHZ = 0.0,
+    parameter real FLICKER_NV_PER_RTHZ_1KHZ = 0.0,
     parameter real STEP_NS = 1.0,
     parameter int SEED = 1
 ) (
@@ -20,54 +26,100 @@ module scaler_model #(
     output real  out_v
 );
 
+    // Flicker noise as a sum of first-order processes, two poles a decade from 100 Hz to 1 MHz
+    localparam int FLICKER_POLES = 9;
+    localparam real FLICKER_LOWEST_HZ = 100.0;
+    localparam real FLICKER_POLE_RATIO = 3.1622776601683795;
+    localparam real PI = 3.141592653589793;
+
     real gain_error_pct;
     real offset_mv;
     real start_ns;
+    real wake_slew_v_per_us;
+    real wake_peak_v;
+    real wake_kick_mv;
+    real tap_tau_ns;
     real slew_rise_v_per_us;
     real slew_fall_v_per_us;
-    real tau_ns;
+    real tau_rise_ns;
+    real tau_fall_ns;
     real noise_nv_per_rthz;
+    real flicker_nv_per_rthz_1khz;
     real step_ns;
     integer seed;
 
     real target_v;
     real settled_v;
-    real noise_v;
+    real kick_v;
     real awake_at_ns;
+    bit  head_start;
+    bit  kicked;
     real error_v;
     real slew_v_per_ns;
+    real tau_ns;
+    real noise_v;
     real decay;
     real noise_rms_v;
+    real flicker_v [FLICKER_POLES];
+    real flicker_tau_ns [FLICKER_POLES];
+    real flicker_rms_v;
 
     // Take parameters, then any plusarg that overrides one
     initial begin
-        gain_error_pct     = GAIN_ERROR_PCT;
-        offset_mv          = OFFSET_MV;
-        start_ns           = START_NS;
-        slew_rise_v_per_us = SLEW_RISE_V_PER_US;
-        slew_fall_v_per_us = SLEW_FALL_V_PER_US;
-        tau_ns             = TAU_NS;
-        noise_nv_per_rthz  = NOISE_NV_PER_RTHZ;
-        step_ns            = STEP_NS;
-        seed               = SEED;
+        gain_error_pct           = GAIN_ERROR_PCT;
+        offset_mv                = OFFSET_MV;
+        start_ns                 = START_NS;
+        wake_slew_v_per_us       = WAKE_SLEW_V_PER_US;
+        wake_peak_v              = WAKE_PEAK_V;
+        wake_kick_mv             = WAKE_KICK_MV;
+        tap_tau_ns               = TAP_TAU_NS;
+        slew_rise_v_per_us       = SLEW_RISE_V_PER_US;
+        slew_fall_v_per_us       = SLEW_FALL_V_PER_US;
+        tau_rise_ns              = TAU_RISE_NS;
+        tau_fall_ns              = TAU_FALL_NS;
+        noise_nv_per_rthz        = NOISE_NV_PER_RTHZ;
+        flicker_nv_per_rthz_1khz = FLICKER_NV_PER_RTHZ_1KHZ;
+        step_ns                  = STEP_NS;
+        seed                     = SEED;
         void'($value$plusargs("gain_error_pct=%f", gain_error_pct));
         void'($value$plusargs("offset_mv=%f", offset_mv));
         void'($value$plusargs("start_ns=%f", start_ns));
+        void'($value$plusargs("wake_slew_v_per_us=%f", wake_slew_v_per_us));
+        void'($value$plusargs("wake_peak_v=%f", wake_peak_v));
+        void'($value$plusargs("wake_kick_mv=%f", wake_kick_mv));
+        void'($value$plusargs("tap_tau_ns=%f", tap_tau_ns));
         void'($value$plusargs("slew_rise_v_per_us=%f", slew_rise_v_per_us));
         void'($value$plusargs("slew_fall_v_per_us=%f", slew_fall_v_per_us));
-        void'($value$plusargs("tau_ns=%f", tau_ns));
+        void'($value$plusargs("tau_rise_ns=%f", tau_rise_ns));
+        void'($value$plusargs("tau_fall_ns=%f", tau_fall_ns));
         void'($value$plusargs("noise_nv_per_rthz=%f", noise_nv_per_rthz));
+        void'($value$plusargs("flicker_nv_per_rthz_1khz=%f", flicker_nv_per_rthz_1khz));
         void'($value$plusargs("step_ns=%f", step_ns));
         void'($value$plusargs("seed=%d", seed));
 
         settled_v   = 0.0;
+        kick_v      = 0.0;
         noise_v     = 0.0;
         awake_at_ns = 0.0;
+        head_start  = 1'b0;
+        kicked      = 1'b0;
         out_v       = 0.0;
+
+        // Each pole carries k ln(ratio) of variance, so that the sum has a density of k / f
+        flicker_rms_v = flicker_nv_per_rthz_1khz * 1e-9 * $sqrt(1000.0 * $ln(FLICKER_POLE_RATIO));
+        for (int pole = 0; pole < FLICKER_POLES; pole++) begin
+            flicker_tau_ns[pole] = 1e9 / (2.0 * PI * FLICKER_LOWEST_HZ * FLICKER_POLE_RATIO ** pole);
+            flicker_v[pole] = 0.0;
+        end
     end
 
-    // Start the dead time at each release
-    always @(posedge enable) awake_at_ns = $realtime + start_ns;
+    // Start the dead time and the head start at each release
+    always @(posedge enable) begin
+        awake_at_ns = $realtime + start_ns;
+        head_start  = wake_peak_v > 0.0;
+        kicked      = 1'b0;
+        kick_v      = 0.0;
+    end
 
     // Advance one fixed step
     always begin
@@ -76,24 +128,57 @@ module scaler_model #(
 
         if (enable !== 1'b1 || $realtime < awake_at_ns) begin
             settled_v = 0.0;
-            noise_v   = 0.0;
+            kick_v    = 0.0;
         end else begin
-            // Slew while the error is larger than slew times tau, then decay
+            // Kick the tap where OUT's first large-signal move hands over to its tail, since the
+            // input pair's tail current then shares out again, and let the tap recover
             error_v = target_v - settled_v;
             slew_v_per_ns = (error_v > 0.0 ? slew_rise_v_per_us : slew_fall_v_per_us) / 1000.0;
-            if ((error_v > 0.0 ? error_v : -error_v) > slew_v_per_ns * tau_ns)
-                settled_v = settled_v + (error_v > 0.0 ? 1.0 : -1.0) * slew_v_per_ns * step_ns;
-            else
-                settled_v = target_v - error_v * $exp(-step_ns / tau_ns);
+            tau_ns = error_v > 0.0 ? tau_rise_ns : tau_fall_ns;
+            if (!kicked && (error_v > 0.0 ? error_v : -error_v) <= slew_v_per_ns * tau_ns) begin
+                kicked = 1'b1;
+                kick_v = wake_kick_mv / 1000.0;
+            end
+            kick_v = tap_tau_ns > 0.0 ? kick_v * $exp(-step_ns / tap_tau_ns) : 0.0;
 
-            // Pass white noise through the output pole, so its rms is density over 2 sqrt(tau)
+            if (head_start) begin
+                // Rise at the output stage's own rate until the sink takes over at the peak
+                settled_v = settled_v + wake_slew_v_per_us / 1000.0 * step_ns;
+                if (settled_v >= wake_peak_v) begin
+                    settled_v  = wake_peak_v;
+                    head_start = 1'b0;
+                end
+            end else begin
+                // Slew while the error is larger than slew times tau, then decay
+                error_v = target_v + kick_v - settled_v;
+                slew_v_per_ns = (error_v > 0.0 ? slew_rise_v_per_us : slew_fall_v_per_us) / 1000.0;
+                tau_ns = error_v > 0.0 ? tau_rise_ns : tau_fall_ns;
+                if ((error_v > 0.0 ? error_v : -error_v) > slew_v_per_ns * tau_ns)
+                    settled_v = settled_v + (error_v > 0.0 ? 1.0 : -1.0) * slew_v_per_ns * step_ns;
+                else
+                    settled_v = target_v + kick_v - error_v * $exp(-step_ns / tau_ns);
+            end
+        end
+
+        // Pass white noise through the output pole, so its rms is density over 2 sqrt(tau)
+        if (enable !== 1'b1 || $realtime < awake_at_ns) begin
+            noise_v = 0.0;
+            foreach (flicker_v[pole]) flicker_v[pole] = 0.0;
+        end else begin
+            tau_ns = (tau_rise_ns + tau_fall_ns) / 2.0;
             decay = $exp(-step_ns / tau_ns);
             noise_rms_v = noise_nv_per_rthz * 1e-9 / (2.0 * $sqrt(tau_ns * 1e-9));
             noise_v = decay * noise_v
                     + $sqrt(1.0 - decay * decay) * noise_rms_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            foreach (flicker_v[pole]) begin
+                decay = $exp(-step_ns / flicker_tau_ns[pole]);
+                flicker_v[pole] = decay * flicker_v[pole]
+                    + $sqrt(1.0 - decay * decay) * flicker_rms_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            end
         end
 
         out_v = settled_v + noise_v;
+        foreach (flicker_v[pole]) out_v += flicker_v[pole];
     end
 
 endmodule

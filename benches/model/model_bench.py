@@ -12,8 +12,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 MODEL = ROOT / "model" / "scaler_model.sv"
-TESTBENCH = HERE / "model_wake_tb.sv"
+TESTBENCH = HERE / "model_tb.sv"
 WAKE_DECK = ROOT / "benches" / "wake.sp"
+SETTLE_DECK = ROOT / "benches" / "settle.sp"
 
 # Wake measurement of benches/wake.sp: band around final, and the window of final
 BAND_V = 2e-3
@@ -28,14 +29,28 @@ SETTLED_WINDOW = 0.5e-6
 LINE = (0.2, 0.8)
 
 # At release the Miller capacitor starts discharged, with the first stage and OUT both
-# clamped to VSS, so OUT first rises at the output stage's own rate until the first
-# stage reaches the output sink's threshold (near 60 % of 1.4 V at tt, 70 % at ss_cold),
-# and only then at the Miller slew that the steps show. The start-up's slew line is
-# taken over the Miller-limited part, so that the model's one slew from start_ns meets
-# the final value when the transistors do.
-STARTUP_LINE = (0.75, 0.95)
+# clamped to VSS, so OUT first rises at the output stage's own rate until the first stage
+# reaches the sink's threshold. At a low pin that head start carries OUT past its final
+# value. The head start's line runs through 20 % and 60 % of its peak.
+HEAD_START_LINE = (0.2, 0.6)
 
-# Pin levels of the static transfer, and the noise frequency the model takes
+# Pins of the wake-up comparison, and the pin the wake-up is fitted at
+WAKE_PINS = (0.45, 2.325, 4.2)
+FIT_PIN = 2.325
+
+# The tap's recovery time constant is taken between 30 % and 5 % of its kick, the late part
+# that sets when OUT enters the 2 mV band
+TAP_LINE = (0.3, 0.05)
+
+# Settle deck: steps at these times, each held 3 us, settled to 1 mV against the mean of
+# its last 0.2 us, as benches/settle.sp measures them
+SETTLE_STEPS = ((6e-6, "rise_0v45_3v45"), (9e-6, "fall_3v45_0v45"), (15e-6, "rise_1v2_4v2"),
+                (18e-6, "fall_4v2_1v2"))
+SETTLE_HOLD = 3e-6
+SETTLE_FINAL = 0.2e-6
+SETTLE_BAND_V = 1e-3
+
+# Pin levels of the static transfer, and the noise frequencies of the white and flicker fit
 OP_LEVELS = (0.45, 4.2)
 NOISE_HZ = 100e3
 NOISE_REFERENCE_HZ = 10e3
@@ -44,8 +59,9 @@ NOISE_REFERENCE_HZ = 10e3
 LOG_ERROR = re.compile(r"(?i)\berror\b|\baborted\b|timestep too small|\bfailed\b|singular matrix")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
-PARAMETERS = ("gain_error_pct", "offset_mv", "start_ns", "slew_rise_v_per_us", "slew_fall_v_per_us",
-              "tau_ns", "noise_nv_per_rthz")
+PARAMETERS = ("gain_error_pct", "offset_mv", "start_ns", "wake_slew_v_per_us", "wake_peak_v", "wake_kick_mv",
+              "tap_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us", "tau_rise_ns", "tau_fall_ns",
+              "noise_nv_per_rthz", "flicker_nv_per_rthz_1khz")
 
 
 class BenchError(Exception):
@@ -251,7 +267,7 @@ def step_edge(times, values, begin, end, initial, band=BAND_V):
 
 
 def step_figures(times, out):
-    """Rise and fall of the step deck: slews in V/us, tails in ns, and the worst (longest) tail."""
+    """Rise and fall of the step deck: slews in V/us and each edge's own tail in ns."""
     rise_at, fall_at, end = STEP_TIMES
     low = average(times, out, rise_at - SETTLED_WINDOW, rise_at)
     rise, tau_rise, high = step_edge(times, out, rise_at, fall_at, low)
@@ -263,20 +279,61 @@ def step_figures(times, out):
         "slew_fall_v_per_us": -fall * 1e-6,
         "tau_rise_ns": tau_rise * 1e9,
         "tau_fall_ns": tau_fall * 1e9,
-        "tau_ns": max(tau_rise, tau_fall) * 1e9,
     }
 
 
-def start_figures(times, out, enable, half_vdd, stop):
-    """Dead time after release: the intercept with 0 V of OUT's slew line over its Miller-limited
-    part (STARTUP_LINE), after ENABLE crosses half VDD. Also the slope of that line."""
+def head_start_figures(times, out, enable, half_vdd, stop, band=BAND_V):
+    """Dead time, head start and peak of OUT after release, as the model draws them.
+
+    With an overshoot (a peak more than the band above final), the head start's line runs
+    through HEAD_START_LINE of the peak, start_ns is its intercept with 0 V after ENABLE
+    crosses half VDD, and wake_peak_v is the peak. Without one, the line runs through the
+    same fractions of final and wake_peak_v is 0, which leaves the model no head start.
+    """
     release = crossing(times, enable, half_vdd, 1)
     final = average(times, out, stop - SETTLED_WINDOW, stop)
-    slope, line_end = slew_line(times, out, release, 0.0, final, STARTUP_LINE)
+    if final < 10 * band:
+        raise BenchError(f"OUT settles at {final:.4g} V after release, too low to fit a wake-up")
+    peak = max(value for time, value in zip(times, out) if time >= release)
+    overshoot = peak - final > band
+    slope, line_end = slew_line(times, out, release, 0.0, peak if overshoot else final, HEAD_START_LINE)
     if slope <= 0:
         raise BenchError("OUT falls after release")
-    intercept = line_end - final / slope
-    return {"start_ns": (intercept - release) * 1e9, "startup_slew_v_per_us": slope * 1e-6}
+    intercept = line_end - (peak if overshoot else final) / slope
+    return {"start_ns": (intercept - release) * 1e9, "wake_slew_v_per_us": slope * 1e-6,
+            "wake_peak_v": peak if overshoot else 0.0, "wake_overshoot_mv": (peak - final) * 1e3,
+            "head_start_at": intercept}
+
+
+def tap_kick_figures(times, tap, begin, stop, band=BAND_V):
+    """Kick of the tap after begin (the head start) above its final value, in mV, and the time
+    constant of its recovery in ns, from the falling crossings of TAP_LINE of the kick."""
+    final = average(times, tap, stop - SETTLED_WINDOW, stop)
+    after = [(time, value) for time, value in zip(times, tap) if time >= begin]
+    if not after:
+        raise BenchError(f"no tap record after {begin:.4g} s")
+    peak_at, peak = max(after, key=lambda point: point[1])
+    kick = peak - final
+    if kick <= band:
+        return {"wake_kick_mv": 0.0, "tap_tau_ns": 0.0}
+    upper = crossing(times, tap, final + TAP_LINE[0] * kick, -1, start=peak_at)
+    lower = crossing(times, tap, final + TAP_LINE[1] * kick, -1, start=upper)
+    if lower <= upper:
+        raise BenchError("the tap's recovery has no length")
+    return {"wake_kick_mv": kick * 1e3, "tap_tau_ns": (lower - upper) / math.log(TAP_LINE[0] / TAP_LINE[1]) * 1e9}
+
+
+def noise_figures(density_10k, density_100k):
+    """White density and flicker density at 1 kHz (both V/rtHz) of S(f) = white^2 + k / f through
+    the two .noise points. A spectrum that does not fall from 10 kHz to 100 kHz has no flicker."""
+    for density in (density_10k, density_100k):
+        if not (density > 0 and math.isfinite(density)):
+            raise BenchError(f"noise density {density!r}")
+    k = max(density_10k ** 2 - density_100k ** 2, 0.0) / (1 / NOISE_REFERENCE_HZ - 1 / NOISE_HZ)
+    if density_100k ** 2 <= k / NOISE_HZ:
+        raise BenchError(f"noise of {density_10k:.4g} and {density_100k:.4g} V/rtHz leaves no white part")
+    return {"noise_nv_per_rthz": math.sqrt(density_100k ** 2 - k / NOISE_HZ) * 1e9,
+            "flicker_nv_per_rthz_1khz": math.sqrt(k / 1e3) * 1e9}
 
 
 def wake(times, out, enable, half, band=BAND_V):
@@ -307,6 +364,36 @@ def density_at(frequencies, densities, frequency):
     raise BenchError(f"no noise point at {frequency:g} Hz")
 
 
+def settle_times(times, out, band=SETTLE_BAND_V):
+    """Settling time (s) of each step of the settle deck, as benches/settle.sp takes it."""
+    results = {}
+    for begin, name in SETTLE_STEPS:
+        # Take a record that ends within a picosecond of the last step's end as reaching it
+        finish = begin + SETTLE_HOLD
+        if times[-1] < finish < times[-1] + 1e-12:
+            finish = times[-1]
+        final = average(times, out, finish - SETTLE_FINAL, finish)
+        before = average(times, out, begin - SETTLE_FINAL, begin)
+        if abs(final - before) < 100 * band:
+            raise BenchError(f"step {name} moves OUT by {(final - before) * 1e3:.3g} mV only")
+        distance = [abs(value - final) for value in out]
+        settled = crossing(times, distance, band, start=begin, stop=finish, last=True)
+        results[name] = settled - begin
+    return results
+
+
+def worst_error(errors):
+    """The largest magnitude of a set of signed differences in %, and its key."""
+    if not errors:
+        raise BenchError("no wake-up to compare")
+    key = max(errors, key=lambda name: abs(errors[name]))
+    return abs(errors[key]), key
+
+
+def pin_name(pin):
+    return f"pin{pin:g}".replace(".", "v")
+
+
 def error_pct(model, transistor):
     if not transistor > 0:
         raise BenchError(f"transistor wake-up {transistor!r} is not positive")
@@ -323,19 +410,51 @@ def render(template, header, netlist):
     return text
 
 
-def wake_deck(header, netlist):
-    """benches/wake.sp with the signoff netlist in place of the top cell's include, and its record written."""
-    text = WAKE_DECK.read_text()
+def include_netlist(text, name, header, netlist):
+    """A bench deck with the signoff netlist in place of the top cell's include, and its record written."""
     include = ".include $ROOT/cells/scaler_top.spice"
     if text.count(include) != 1:
-        raise BenchError(f"{WAKE_DECK.name}: expected one line {include!r}")
+        raise BenchError(f"{name}: expected one line {include!r}")
     text = text.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT}/cells/scaler_top.spice")
-    text = text.replace("$ROOT", str(ROOT))
+    return text.replace("$ROOT", str(ROOT))
+
+
+def write_after_tran(text, name, record):
     lines = text.splitlines()
     trans = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
     if len(trans) != 1:
-        raise BenchError(f"{WAKE_DECK.name}: expected one tran line")
-    lines[trans[0] + 1:trans[0] + 1] = ["set wr_singlescale", "set wr_vecnames", "wrdata wake.txt v(out) v(enable)"]
+        raise BenchError(f"{name}: expected one tran line")
+    lines[trans[0] + 1:trans[0] + 1] = ["set wr_singlescale", "set wr_vecnames", record]
+    return "\n".join(lines) + "\n"
+
+
+def wake_deck(header, netlist, pin):
+    """benches/wake.sp at another pin voltage, with its record of OUT, ENABLE and PIN."""
+    text = include_netlist(WAKE_DECK.read_text(), WAKE_DECK.name, header, netlist)
+    source = re.findall(r"(?m)^VSOURCE SOURCE 0 (\S+)$", text)
+    if len(source) != 1:
+        raise BenchError(f"{WAKE_DECK.name}: expected one line 'VSOURCE SOURCE 0 level'")
+    text = re.sub(r"(?m)^VSOURCE SOURCE 0 \S+$", f"VSOURCE SOURCE 0 {pin:g}", text)
+    return write_after_tran(text, WAKE_DECK.name, f"wrdata wake_{pin_name(pin)}.txt v(out) v(enable) v(pin)")
+
+
+def settle_deck(header, netlist):
+    """benches/settle.sp with its record of OUT, ENABLE and PIN."""
+    text = include_netlist(SETTLE_DECK.read_text(), SETTLE_DECK.name, header, netlist)
+    text = text.replace("save v(out)\n", "save v(out) v(enable) v(pin)\n")
+    return write_after_tran(text, SETTLE_DECK.name, "wrdata settle.txt v(out) v(enable) v(pin)")
+
+
+def stimulus(times, pin, enable, half_vdd, step_v=1e-5):
+    """Lines of time in ns, pin voltage and enable for the model testbench: the first point, then
+    every point where enable crosses half VDD or the pin has moved by step_v since the last line."""
+    lines = []
+    last_pin, last_enable = None, None
+    for time, volts, logic in zip(times, pin, enable):
+        state = 1 if logic > half_vdd else 0
+        if last_pin is None or state != last_enable or abs(volts - last_pin) >= step_v:
+            lines.append(f"{time * 1e9:.6f} {volts:.9f} {state}")
+            last_pin, last_enable = volts, state
     return "\n".join(lines) + "\n"
 
 
@@ -363,14 +482,18 @@ def read_output(folder, name, what):
     return read_table(path.read_text(), what)
 
 
-def simulate_model(parameters, release_ns, folder):
-    build = folder / "model_wake.vvp"
-    run(["iverilog", "-g2012", "-o", build.name, str(MODEL), str(TESTBENCH)], folder, "model_build.log", "iverilog")
-    plusargs = [f"+{name}={value:.6f}" for name, value in parameters.items()]
-    run(["vvp", "-n", build.name, f"+release_ns={release_ns:.6f}", *plusargs], folder, "model_wake.log", "vvp")
-    path = folder / "model_wake.txt"
+def simulate_model(parameters, stimulus_text, stop_ns, folder, name):
+    """The model in Icarus under a stimulus; returns its record as (times, out, enable)."""
+    build = folder / "model_tb.vvp"
+    if not build.exists():
+        run(["iverilog", "-g2012", "-o", build.name, str(MODEL), str(TESTBENCH)], folder, "model_build.log", "iverilog")
+    (folder / f"{name}_stimulus.txt").write_text(stimulus_text)
+    plusargs = [f"+{key}={value:.6f}" for key, value in parameters.items()]
+    run(["vvp", "-n", build.name, f"+stimulus={name}_stimulus.txt", f"+record={name}.txt", f"+stop_ns={stop_ns:.3f}",
+         *plusargs], folder, f"{name}.log", f"vvp {name}")
+    path = folder / f"{name}.txt"
     if not path.exists():
-        raise BenchError("vvp: no model_wake.txt")
+        raise BenchError(f"vvp: no {name}.txt")
     return read_model_record(path.read_text())
 
 
@@ -394,17 +517,19 @@ def main():
     def deck(name):
         return ngspice(name, render((HERE / f"{name}.sp").read_text(), header, netlist), folder)
 
-    # Dead time from the bias with the buffer attached
+    # Dead time, head start and tap kick from the top cell's wake-up at the fit pin
     deck("startup")
     table = read_output(folder, "startup.txt", "startup")
-    results.update(start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1]))
+    head = head_start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1])
+    results.update(head)
+    results.update(tap_kick_figures(table["time"], table["v(xdut.tap)"], head["head_start_at"], table["time"][-1]))
 
-    # Slew and tail from pin steps through the core
+    # Slews and tails from pin steps through the core
     deck("step")
     table = read_output(folder, "step.txt", "step")
     results.update(step_figures(table["time"], table["v(out)"]))
 
-    # Gain and offset from the running operating point at two pin levels
+    # Gain and offset from the running operating point at two pin levels, against V(PIN)
     figures = read_figures(deck("op"), "op")
     levels = figures.get("op_level", [])
     if levels != list(OP_LEVELS):
@@ -416,7 +541,7 @@ def main():
         raise BenchError(f"op: not the running state at every level: {figures['op_running']}")
     results.update(transfer(figures["op_pin_v"], figures["op_out_v"]))
 
-    # White output density
+    # White and flicker density from the output noise at 100 kHz and 10 kHz
     figures = read_figures(deck("noise"), "noise")
     if figure(figures, "noise_running", "noise") != 1:
         raise BenchError("noise: not the running state")
@@ -425,46 +550,69 @@ def main():
     if figure(figures, "noise_nan_contributions", "noise") != 0:
         raise BenchError("noise: NaN contributions")
     table = read_output(folder, "noise.txt", "noise")
-    results["noise_nv_per_rthz"] = density_at(table["frequency"], table["onoise_spectrum"], NOISE_HZ) * 1e9
+    results["noise_density_100k_nv"] = density_at(table["frequency"], table["onoise_spectrum"], NOISE_HZ) * 1e9
     results["noise_density_10k_nv"] = density_at(table["frequency"], table["onoise_spectrum"], NOISE_REFERENCE_HZ) * 1e9
+    results.update(noise_figures(results["noise_density_10k_nv"] * 1e-9, results["noise_density_100k_nv"] * 1e-9))
 
-    # Transistor wake-up, the wake deck itself
-    figures = read_figures(ngspice("wake", wake_deck(header, netlist), folder), "wake")
-    printed_wake = figure(figures, "wake_us", "wake") * 1e-6
-    printed_release = figure(figures, "release", "wake")
-    table = read_output(folder, "wake.txt", "wake")
-    final, release, transistor = wake(table["time"], table["v(out)"], table["v(enable)"], vdd / 2)
-    if abs(transistor - printed_wake) > 0.5e-9 or abs(release - printed_release) > 0.5e-9:
-        raise BenchError(f"wake: measured {transistor * 1e6:.6f} us from the record against "
-                         f"{printed_wake * 1e6:.6f} us printed by the deck")
-
-    # The model with the same stimulus, its noise off
+    # The model runs silent, as the transistor transients do, and takes V(PIN) as its pin
     parameters = {name: results[name] for name in PARAMETERS}
-    run_parameters = dict(parameters, noise_nv_per_rthz=0.0)
-    times, out, enable = simulate_model(run_parameters, printed_release * 1e9, folder)
-    model_final, model_release, model = wake(times, out, enable, 0.5)
+    quiet = dict(parameters, noise_nv_per_rthz=0.0, flicker_nv_per_rthz_1khz=0.0)
+
+    # Wake-up of the transistors and the model at each pin
+    errors = {}
+    for pin in WAKE_PINS:
+        name = pin_name(pin)
+        figures = read_figures(ngspice(f"wake_{name}", wake_deck(header, netlist, pin), folder), f"wake {name}")
+        printed_wake = figure(figures, "wake_us", f"wake {name}") * 1e-6
+        printed_release = figure(figures, "release", f"wake {name}")
+        table = read_output(folder, f"wake_{name}.txt", f"wake {name}")
+        final, release, transistor = wake(table["time"], table["v(out)"], table["v(enable)"], vdd / 2)
+        if abs(transistor - printed_wake) > 0.5e-9 or abs(release - printed_release) > 0.5e-9:
+            raise BenchError(f"wake {name}: measured {transistor * 1e6:.6f} us from the record against "
+                             f"{printed_wake * 1e6:.6f} us printed by the deck")
+        times, out, enable = simulate_model(quiet, stimulus(table["time"], table["v(pin)"], table["v(enable)"], vdd / 2),
+                                            FINAL_TO * 1e9, folder, f"model_wake_{name}")
+        model_final, _, model = wake(times, out, enable, 0.5)
+        errors[name] = (model - transistor) / transistor * 100
+        results.update({f"wake_us_{name}": model * 1e6, f"transistor_wake_us_{name}": transistor * 1e6,
+                        f"wake_difference_pct_{name}": errors[name], f"model_final_v_{name}": model_final,
+                        f"transistor_final_v_{name}": final})
+    results["wake_error_pct"], worst = worst_error(errors)
+
+    # Settling of the locked steps, transistors and model
+    figures = read_figures(ngspice("settle", settle_deck(header, netlist), folder), "settle")
+    table = read_output(folder, "settle.txt", "settle")
+    transistor_steps = settle_times(table["time"], table["v(out)"])
+    if abs(max(transistor_steps.values()) * 1e6 - figure(figures, "settle_us", "settle")) > 0.5e-3:
+        raise BenchError(f"settle: the record's worst step of {max(transistor_steps.values()) * 1e6:.6f} us "
+                         f"differs from the deck's {figure(figures, 'settle_us', 'settle'):.6f} us")
+    stop_ns = table["time"][-1] * 1e9 + 10
+    times, out, _ = simulate_model(quiet, stimulus(table["time"], table["v(pin)"], table["v(enable)"], vdd / 2),
+                                   stop_ns, folder, "model_settle")
+    model_steps = settle_times(times, out)
+    for name, transistor in transistor_steps.items():
+        results[f"settle_us_{name}"] = model_steps[name] * 1e6
+        results[f"transistor_settle_us_{name}"] = transistor * 1e6
+        results[f"settle_difference_pct_{name}"] = (model_steps[name] - transistor) / transistor * 100
 
     # Keep the derived parameters
     (folder / "scaler_model.plusargs").write_text("".join(f"+{name}={value:.6f}\n" for name, value in parameters.items()))
     (folder / "scaler_model.json").write_text(json.dumps(
-        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters,
-         "noise_frequency_hz": NOISE_HZ}, indent=2) + "\n")
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters, "fit_pin_v": FIT_PIN}, indent=2) + "\n")
 
-    results.update({
-        "wake_error_pct": error_pct(model, transistor),
-        "wake_difference_pct": (model - transistor) / transistor * 100,
-        "wake_us": model * 1e6,
-        "transistor_wake_us": transistor * 1e6,
-        "model_final_v": model_final,
-        "transistor_final_v": final,
-        "release_us": release * 1e6,
-    })
-    for name in ("wake_error_pct", "wake_difference_pct", "wake_us", "transistor_wake_us", "start_ns",
-                 "startup_slew_v_per_us", "slew_rise_v_per_us", "slew_fall_v_per_us", "tau_ns", "tau_rise_ns",
-                 "tau_fall_ns", "gain_error_pct", "offset_mv", "noise_nv_per_rthz", "noise_density_10k_nv",
-                 "model_final_v", "transistor_final_v", "release_us"):
+    # Print the parameters, then the comparisons
+    for name in ("wake_error_pct", *PARAMETERS, "wake_overshoot_mv", "noise_density_10k_nv", "noise_density_100k_nv"):
         print(f"{name} = {results[name]:.6g}", flush=True)
-    print("noise_nv_per_rthz is the white output density at 100 kHz; the wake run sets it to 0", flush=True)
+    for pin in WAKE_PINS:
+        name = pin_name(pin)
+        for key in ("wake_difference_pct", "wake_us", "transistor_wake_us", "model_final_v", "transistor_final_v"):
+            print(f"{key}_{name} = {results[f'{key}_{name}']:.6g}", flush=True)
+    for _, name in SETTLE_STEPS:
+        for key in ("settle_difference_pct", "settle_us", "transistor_settle_us"):
+            print(f"{key}_{name} = {results[f'{key}_{name}']:.6g}", flush=True)
+    print(f"The worst wake-up difference is at {worst}; the model was fitted at a pin of {FIT_PIN} V", flush=True)
+    print("noise_nv_per_rthz is the white part and flicker_nv_per_rthz_1khz the flicker part at 1 kHz; "
+          "the comparison runs set both to 0", flush=True)
     return 0
 
 
