@@ -34,17 +34,34 @@ STANDINS = [
     ("ready_drop_late", ("drop",), ("enable", "never"), False),
     ("ready_one_clock", ("hold",), (), False),
     ("no_reset", (), KINDS, True),
+    ("no_reset_enable", (), (), True),
+    ("no_reset_ready", (), ("settle", "early", "never"), True),
+    ("no_reset_count", ("early",), ("settle",), False),
 ]
 
-# Model with no slewing, so OUT closes on its final value as exp(-t / tau) from the end of the dead time
+def default_wake_cycles():
+    """WAKE_CYCLES as the sequencer's own source sets it."""
+    found = re.findall(r"parameter\s+int\s+WAKE_CYCLES\s*=\s*(\d+)", SEQUENCER.read_text())
+    if len(found) != 1:
+        raise SystemExit(f"no single WAKE_CYCLES default in {SEQUENCER}")
+    return int(found[0])
+
+
+# Model with no slewing, head start or kick, so OUT closes on its final value as exp(-t / tau)
+# from the end of the dead time, and ready comes WAKE_CYCLES clocks of 100 ns after enable
 START_NS = 350.0
-WAKE_NS = 45 * 100.0
+WAKE_NS = default_wake_cycles() * 100.0
 HIGHEST_OUT_V = 4.2 / 3
 
 
 def band_args(tau_ns):
-    return [f"start_ns={START_NS}", "slew_rise_v_per_us=1e6", "slew_fall_v_per_us=1e6",
-            "gain_error_pct=0", "offset_mv=0", f"tau_ns={tau_ns}"]
+    return [f"start_ns={START_NS}", "slew_rise_v_per_us=1e6", "slew_fall_v_per_us=1e6", "wake_peak_v=0",
+            "wake_kick_mv=0", "gain_error_pct=0", "offset_mv=0", f"tau_rise_ns={tau_ns}", f"tau_fall_ns={tau_ns}"]
+
+
+def tau_for_error_ns(error_mv):
+    """Time constant that leaves error_mv at the highest pin level when ready rises."""
+    return (WAKE_NS - START_NS) / math.log(HIGHEST_OUT_V * 1e3 / error_mv)
 
 
 def error_at_ready_mv(tau_ns):
@@ -53,8 +70,8 @@ def error_at_ready_mv(tau_ns):
 
 # Model settings for the design's own sequencer: settles within the band (None) or must break it
 MODEL_RUNS = [
-    ("1.4 mV left at ready", band_args(600), error_at_ready_mv(600), False),
-    ("3.0 mV left at ready", band_args(675), error_at_ready_mv(675), True),
+    ("1.4 mV left at ready", band_args(tau_for_error_ns(1.4)), 1.4, False),
+    ("3.0 mV left at ready", band_args(tau_for_error_ns(3.0)), 3.0, True),
     ("gain error and offset", ["gain_error_pct=-1.5", "offset_mv=6"], None, False),
 ]
 
@@ -70,7 +87,8 @@ BENCH_TEXT = """logic_bench stimulus: 81 releases, 23 pulses during the count, 8
 logic_bench failures 45 over 3717 edges and 49 ready rises: settle 1, drop 2, order 3, enable 4, early 5, restart 6, late 7, never 8, hold 9
 logic_bench end
 """
-RESET_TEXT = "reset_test unknown_outputs 3 over 1012 edges after 14 resets\nreset_test end\n"
+RESET_TEXT = ("reset_test unknown_outputs 3 over 1012 edges after 14 resets, unknown or high in reset 2 over 40 edges\n"
+              "reset_test end\n")
 BENCH_LINE = BENCH_TEXT.splitlines()[1]
 
 # Logs that the parsers must refuse
@@ -92,6 +110,9 @@ BROKEN_RESET = [
     ("count with a trailing word", RESET_TEXT.replace("14 resets", "14 resets or so")),
     ("no end marker", RESET_TEXT.replace("reset_test end\n", "")),
     ("no edge counted", RESET_TEXT.replace("over 1012 edges", "over 0 edges")),
+    ("no edge in reset", RESET_TEXT.replace("over 40 edges", "over 0 edges")),
+    ("more wrong in reset than in all", RESET_TEXT.replace("in reset 2", "in reset 4")),
+    ("count without the reset part", RESET_TEXT.replace(", unknown or high in reset 2 over 40 edges", "")),
 ]
 
 SUMMARY = re.compile(r"Logic bench: \d+ failures over \d+ edges and \d+ ready rises \((.*)\)")
@@ -142,7 +163,7 @@ def check_standin(name, required, allowed, unknown_expected):
         return ("pass" if clean else "FAIL"), detail
     caught = figures["unknown_outputs"] > 0 if unknown_expected else figures["failures"] > 0
     if not caught:
-        return "MISS", detail
+        return "MISS", detail + ", not caught"
     wrong = (set(required) - counted) | (counted - set(required) - set(allowed))
     if not unknown_expected and figures["unknown_outputs"] != 0:
         return "FAIL", detail + ", unknown outputs where none were expected"
@@ -190,9 +211,9 @@ def main():
     expected = dict(zip(KINDS, range(1, len(KINDS) + 1)))
     report("pass" if (total, counts, edges, rises) == (45, expected, 3717, 49) else "FAIL",
            f"logic bench log read as {total} failures over {edges} edges and {rises} rises, {counts}")
-    unknown, reset_edges = runner.parse_reset(RESET_TEXT)
-    report("pass" if (unknown, reset_edges) == (3, 1012) else "FAIL",
-           f"reset test log read as {unknown} unknown outputs over {reset_edges} edges")
+    unknown, reset_edges, in_reset = runner.parse_reset(RESET_TEXT)
+    report("pass" if (unknown, reset_edges, in_reset) == (3, 1012, 2) else "FAIL",
+           f"reset test log read as {unknown} wrong outputs over {reset_edges} edges, {in_reset} in reset")
 
     # Refuse broken logs
     for title, text in BROKEN_BENCH:
@@ -215,6 +236,8 @@ def main():
     failed = results.count("FAIL")
     misses = results.count("MISS")
     print(f"{failed} of {len(results)} logic bench tests failed, {misses} stand-ins missed")
+    if misses:
+        print("Missed stand-ins are listed above as MISS; they do not fail the test")
     return 1 if failed else 0
 
 

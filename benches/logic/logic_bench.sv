@@ -4,7 +4,6 @@
 
 module logic_bench;
 
-    localparam int WAKE_CYCLES = 45;
     localparam real PERIOD_NS = 100.0;
     localparam real BAND_V = 2.0e-3;
     localparam int EPISODES = 48;
@@ -20,9 +19,11 @@ module logic_bench;
     real out_v;
 
     integer seed = 7321;
+    int wake_cycles;
     int level_index = 0;
 
-    scaler_sequencer #(.WAKE_CYCLES(WAKE_CYCLES)) sequencer (
+    // The sequencer's own default count
+    scaler_sequencer sequencer (
         .clk(clk),
         .reset_n(reset_n),
         .power_down(power_down),
@@ -94,7 +95,7 @@ module logic_bench;
     // Close the release being followed
     task automatic finish_release();
         if (released) begin
-            if (!rose && since_release >= WAKE_CYCLES)
+            if (!rose && since_release >= wake_cycles)
                 fail("never", never_failures);
             after_release = 1'b1;
             released = 1'b0;
@@ -162,17 +163,17 @@ module logic_bench;
                     enable_flagged = 1'b1;
                 end
 
-                // Ready must rise exactly WAKE_CYCLES edges after the release edge and then stay
+                // Ready must rise exactly wake_cycles edges after the release edge and then stay
                 if (ready === 1'b1 && last_ready !== 1'b1) begin
                     rose = 1'b1;
                     rises++;
                     // An early ready after a power-down of one or two clocks means a count that did not restart
-                    if (since_release < WAKE_CYCLES) begin
+                    if (since_release < wake_cycles) begin
                         if (after_pulse)
                             fail("restart", restart_failures);
                         else
                             fail("early", early_failures);
-                    end else if (since_release > WAKE_CYCLES) begin
+                    end else if (since_release > wake_cycles) begin
                         fail("late", late_failures);
                     end
                 end else if (ready !== 1'b1 && last_ready === 1'b1) begin
@@ -239,7 +240,7 @@ module logic_bench;
     endtask
 
     function automatic int full_release();
-        return WAKE_CYCLES + pick(1, 16);
+        return wake_cycles + pick(1, 16);
     endfunction
 
     function automatic int rest();
@@ -256,7 +257,7 @@ module logic_bench;
             // One-clock pulses during the count
             1: begin
                 repeat (pick(1, 3)) begin
-                    release_for(pick(1, WAKE_CYCLES));
+                    release_for(pick(1, wake_cycles));
                     power_down_for(1);
                     count_pulses++;
                 end
@@ -265,7 +266,7 @@ module logic_bench;
             end
             // Two-clock power-down during the count
             2: begin
-                release_for(pick(1, WAKE_CYCLES));
+                release_for(pick(1, wake_cycles));
                 power_down_for(2);
                 count_pulses++;
                 release_for(full_release());
@@ -284,7 +285,7 @@ module logic_bench;
             end
             // Reset during the count
             4: begin
-                release_for(pick(1, WAKE_CYCLES));
+                release_for(pick(1, wake_cycles));
                 reset_for(pick(1, 3));
                 release_for(full_release());
                 power_down_for(rest());
@@ -298,7 +299,7 @@ module logic_bench;
             end
             // Release too short for ready
             6: begin
-                release_for(pick(1, WAKE_CYCLES));
+                release_for(pick(1, wake_cycles));
                 power_down_for(rest());
             end
             // Reset during power-down
@@ -310,6 +311,8 @@ module logic_bench;
     endtask
 
     initial begin
+        wake_cycles = sequencer.WAKE_CYCLES;
+
         // Reset, then every kind of episode once and a seeded mix after them
         wait_clocks(3);
         reset_n = 1'b1;

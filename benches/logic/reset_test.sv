@@ -4,23 +4,27 @@
 
 module reset_test;
 
-    localparam int WAKE_CYCLES = 45;
     localparam real PERIOD_NS = 100.0;
     localparam int EDGES = 1000;
 
+    // Drive reset_n low from time 0, because Icarus takes the else branch of an
+    // unknown condition and would give an unreset register a known value
     logic clk = 1'b0;
-    logic reset_n;
-    logic power_down;
+    logic reset_n = 1'b0;
+    logic power_down = 1'bx;
     logic enable;
     logic ready;
 
     integer seed = 5113;
-    bit counting = 1'b0;
+    int wake_cycles;
     int edges = 0;
+    int reset_edges = 0;
     int unknown_outputs = 0;
-    int resets = 0;
+    int reset_outputs = 0;
+    int resets = 1;
 
-    scaler_sequencer #(.WAKE_CYCLES(WAKE_CYCLES)) sequencer (
+    // The sequencer's own default count
+    scaler_sequencer sequencer (
         .clk(clk),
         .reset_n(reset_n),
         .power_down(power_down),
@@ -34,12 +38,14 @@ module reset_test;
         return low + int'($unsigned($random(seed)) % (high - low + 1));
     endfunction
 
-    // Count edges from the first assertion of reset
-    always @(negedge reset_n) counting = 1'b1;
-
+    // Check the outputs a tenth of a period after every clock edge
     always @(posedge clk) begin
-        if (counting) begin
-            #(PERIOD_NS / 10);
+        #(PERIOD_NS / 10);
+        if (reset_n === 1'b0) begin
+            reset_edges++;
+            if (enable !== 1'b0 || ready !== 1'b0)
+                reset_outputs++;
+        end else begin
             edges++;
             if ((^{enable, ready}) === 1'bx)
                 unknown_outputs++;
@@ -59,11 +65,13 @@ module reset_test;
     endtask
 
     initial begin
-        // Start with every input unknown
-        reset_n = 1'bx;
-        power_down = 1'bx;
+        wake_cycles = sequencer.WAKE_CYCLES;
+
+        // Leave the first reset with a known power_down
         repeat (3) @(negedge clk);
-        reset_for(2);
+        power_down = pick(0, 1);
+        @(negedge clk);
+        reset_n = 1'b1;
 
         // Seeded power_down runs with a reset now and then
         while (edges < EDGES) begin
@@ -75,12 +83,13 @@ module reset_test;
                 end
                 default: begin
                     power_down = 1'b0;
-                    repeat (pick(1, WAKE_CYCLES + 20)) @(negedge clk);
+                    repeat (pick(1, wake_cycles + 20)) @(negedge clk);
                 end
             endcase
         end
 
-        $display("reset_test unknown_outputs %0d over %0d edges after %0d resets", unknown_outputs, edges, resets);
+        $display("reset_test unknown_outputs %0d over %0d edges after %0d resets, unknown or high in reset %0d over %0d edges",
+            unknown_outputs + reset_outputs, edges, resets, reset_outputs, reset_edges);
         $display("reset_test end");
         $finish;
     end

@@ -19,7 +19,8 @@ TIME_OUT_S = 300
 BENCH_LINE = re.compile(
     r"logic_bench failures (\d+) over (\d+) edges and (\d+) ready rises: "
     + ", ".join(rf"{name} (\d+)" for name in CATEGORIES))
-RESET_LINE = re.compile(r"reset_test unknown_outputs (\d+) over (\d+) edges after (\d+) resets")
+RESET_LINE = re.compile(r"reset_test unknown_outputs (\d+) over (\d+) edges after (\d+) resets, "
+                        r"unknown or high in reset (\d+) over (\d+) edges")
 
 
 class BenchError(Exception):
@@ -55,10 +56,14 @@ def parse_bench(text):
 
 def parse_reset(text):
     check_end(text, "reset_test end")
-    unknown, edges, resets = only_line(text, "reset_test unknown_outputs", RESET_LINE)
+    unknown, edges, resets, in_reset, reset_edges = only_line(text, "reset_test unknown_outputs", RESET_LINE)
     if edges == 0 or resets == 0:
         raise BenchError("the reset test counted no edge after a reset")
-    return unknown, edges
+    if reset_edges == 0:
+        raise BenchError("the reset test counted no edge during reset")
+    if in_reset > unknown:
+        raise BenchError(f"{in_reset} outputs wrong in reset, more than the {unknown} counted in all")
+    return unknown, edges, in_reset
 
 
 def simulate(top, sources, work, plusargs=()):
@@ -117,8 +122,9 @@ def main():
 
     try:
         text = simulate("reset_test", [BENCHES / "reset_test.sv", sequencer], work)
-        unknown_outputs, reset_edges = parse_reset(text)
-        print(f"Reset test: {unknown_outputs} edges with unknown outputs out of {reset_edges}")
+        unknown_outputs, reset_edges, in_reset = parse_reset(text)
+        print(f"Reset test: {unknown_outputs} edges with wrong outputs, {in_reset} of them unknown or high "
+              f"during reset, {unknown_outputs - in_reset} unknown after reset over {reset_edges} edges")
     except BenchError as error:
         errors.append(f"reset test: {error}")
 
