@@ -1,4 +1,4 @@
-# Final timing at the slow and fast corners
+# Final timing at every corner
 
 # Load the routed block with both corners' Liberty and its extracted wires
 source $::env(SCRIPTS_DIR)/util.tcl
@@ -6,8 +6,9 @@ source $::env(SCRIPTS_DIR)/read_liberty.tcl
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
-# Read the design's own SDC, which carries the 5 percent derate
+# Read the design's own SDC, which carries the 5 percent derate, and name it for the script's check
 read_sdc $::env(SDC_FILE)
+puts "sdc_file $::env(SDC_FILE)"
 set_propagated_clock [all_clocks]
 report_parasitic_annotation
 

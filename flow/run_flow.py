@@ -15,7 +15,10 @@ CONFIG = ROOT / "flow" / "config.mk"
 TIMING_SCRIPT = ROOT / "flow" / "final_timing.tcl"
 WORK = ROOT / "build" / "flow" / "orfs"
 STAGE_PATH = Path("sky130hd") / "scaler_sequencer" / "base"
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast", "fast_hot")
+
+# The derate that timing must read, early and late
+DERATE = {"early": 0.95, "late": 1.05}
 
 # A slack this large means that no path was timed
 UNTIMED_NS = 1e6
@@ -103,6 +106,37 @@ def corner_slacks(timing_text):
     return slacks
 
 
+def sdc_path(timing_text):
+    paths = matching_lines(timing_text, "sdc_file", r"^sdc_file (\S+)\s*$")
+    if len(paths) != 1:
+        raise FlowError(f"timing names {len(paths)} SDC files")
+    return Path(paths[0])
+
+
+def sdc_derates(sdc_text):
+    """The early and late derates of an SDC, which must be exactly DERATE on cells and nets alike."""
+    derates = {}
+    for line in sdc_text.splitlines():
+        words = line.split("#", 1)[0].split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        if len(words) != 3 or words[1] not in ("-early", "-late"):
+            raise FlowError(f"unrecognised derate: {line.strip()}")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise FlowError(f"unreadable derate: {line.strip()}") from None
+        kind = words[1][1:]
+        if kind in derates:
+            raise FlowError(f"two {kind} derates")
+        derates[kind] = value
+    wrong = [f"{kind} {derates.get(kind, 'missing')} against {value}" for kind, value in DERATE.items()
+             if kind not in derates or abs(derates[kind] - value) > 1e-9]
+    if wrong:
+        raise FlowError(f"SDC derate off: {', '.join(wrong)}")
+    return derates
+
+
 def worst_slacks(slacks):
     setup = min(value for (_, check), value in slacks.items() if check == "setup")
     hold = min(value for (_, check), value in slacks.items() if check == "hold")
@@ -121,7 +155,9 @@ def read_figures(work):
     routing = route_violations(read_report(reports / "5_route_drc.rpt"), read_report(logs / "5_2_route.log"))
     antenna = antenna_violations(read_report(logs / "5_2_route.log"))
     drc = drc_violations(read_report(reports / "6_drc.lyrdb"))
-    slacks = corner_slacks(read_report(logs / "final_timing.log"))
+    timing = read_report(logs / "final_timing.log")
+    sdc_derates(read_report(sdc_path(timing)))
+    slacks = corner_slacks(timing)
     return routing, drc, antenna, slacks
 
 
@@ -174,6 +210,7 @@ def main():
 
     # Show each part before the figures
     print(f"Routing DRC {routing}, final DRC {drc}, antenna {antenna}")
+    print(f"Timing read the SDC with derates {DERATE['early']} early and {DERATE['late']} late")
     for corner in CORNERS:
         print(f"Corner {corner}: setup slack {slacks[(corner, 'setup')]:.4f} ns, "
               f"hold slack {slacks[(corner, 'hold')]:.4f} ns")

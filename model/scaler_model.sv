@@ -58,10 +58,10 @@ module scaler_model #(
     real slew_v_per_ns;
     real tau_ns;
     real noise_v;
-    real decay;
+    real noise_decay;
     real noise_rms_v;
     real flicker_v [FLICKER_POLES];
-    real flicker_tau_ns [FLICKER_POLES];
+    real flicker_decay [FLICKER_POLES];
     real flicker_rms_v;
 
     // Take parameters, then any plusarg that overrides one
@@ -105,10 +105,15 @@ module scaler_model #(
         kicked      = 1'b0;
         out_v       = 0.0;
 
-        // Each pole carries k ln(ratio) of variance, so that the sum has a density of k / f
+        // White noise passes the output pole, the mean of the two tails, so its rms is
+        // density over 2 sqrt(tau) whatever the step
+        noise_decay = $exp(-2.0 * step_ns / (tau_rise_ns + tau_fall_ns));
+        noise_rms_v = noise_nv_per_rthz * 1e-9 / (2.0 * $sqrt((tau_rise_ns + tau_fall_ns) / 2.0 * 1e-9));
+
+        // Each flicker pole carries k ln(ratio) of variance, so that the sum has a density of k / f
         flicker_rms_v = flicker_nv_per_rthz_1khz * 1e-9 * $sqrt(1000.0 * $ln(FLICKER_POLE_RATIO));
         for (int pole = 0; pole < FLICKER_POLES; pole++) begin
-            flicker_tau_ns[pole] = 1e9 / (2.0 * PI * FLICKER_LOWEST_HZ * FLICKER_POLE_RATIO ** pole);
+            flicker_decay[pole] = $exp(-step_ns * 2.0 * PI * FLICKER_LOWEST_HZ * FLICKER_POLE_RATIO ** pole / 1e9);
             flicker_v[pole] = 0.0;
         end
     end
@@ -160,21 +165,18 @@ module scaler_model #(
             end
         end
 
-        // Pass white noise through the output pole, so its rms is density over 2 sqrt(tau)
+        // Advance the noise by one step, exactly for any step
         if (enable !== 1'b1 || $realtime < awake_at_ns) begin
             noise_v = 0.0;
             foreach (flicker_v[pole]) flicker_v[pole] = 0.0;
         end else begin
-            tau_ns = (tau_rise_ns + tau_fall_ns) / 2.0;
-            decay = $exp(-step_ns / tau_ns);
-            noise_rms_v = noise_nv_per_rthz * 1e-9 / (2.0 * $sqrt(tau_ns * 1e-9));
-            noise_v = decay * noise_v
-                    + $sqrt(1.0 - decay * decay) * noise_rms_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
-            foreach (flicker_v[pole]) begin
-                decay = $exp(-step_ns / flicker_tau_ns[pole]);
-                flicker_v[pole] = decay * flicker_v[pole]
-                    + $sqrt(1.0 - decay * decay) * flicker_rms_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
-            end
+            noise_v = noise_decay * noise_v + $sqrt(1.0 - noise_decay * noise_decay) * noise_rms_v
+                    * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            if (flicker_rms_v > 0.0)
+                foreach (flicker_v[pole])
+                    flicker_v[pole] = flicker_decay[pole] * flicker_v[pole]
+                        + $sqrt(1.0 - flicker_decay[pole] * flicker_decay[pole]) * flicker_rms_v
+                        * $dist_normal(seed, 0, 1000000) / 1.0e6;
         end
 
         out_v = settled_v + noise_v;

@@ -3,7 +3,6 @@
 
 import importlib.util
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -38,6 +37,14 @@ def timing(log):
     return lambda: flow.worst_slacks(flow.corner_slacks(case(log)))
 
 
+def derate(sdc):
+    return lambda: tuple(flow.sdc_derates(case(sdc))[kind] for kind in ("early", "late"))
+
+
+def sdc_named(log):
+    return lambda: flow.sdc_path(case(log).replace("@SDC@", "/some/flow/constraint.sdc")).name
+
+
 # Cases: name, reading, expected value (None: the reading must fail)
 PARSER_CASES = [
     ("routing clean", routing("route_clean.rpt", "route_clean.log"), 0),
@@ -57,26 +64,43 @@ PARSER_CASES = [
     ("final DRC from a log", drc("route_clean.log"), None),
     ("setup worst at slow, hold at fast", timing("timing_slow_setup.log"), (12.5, 0.25)),
     ("setup worst at fast, hold at slow", timing("timing_fast_setup.log"), (12.5, 0.25)),
+    ("hold worst at the hot fast corner", timing("timing_hot_hold.log"), (30.0, 0.131)),
+    ("hold worst at the cold fast corner", timing("timing_fast_hold.log"), (30.0, 0.131)),
     ("negative slacks", timing("timing_negative.log"), (-1.5, -0.08)),
     ("fast corner missing", timing("timing_no_fast.log"), None),
+    ("hot fast corner missing", timing("timing_no_hot.log"), None),
     ("slack garbled", timing("timing_garbled.log"), None),
     ("no path timed", timing("timing_untimed.log"), None),
     ("drivers without wires", timing("timing_unannotated.log"), None),
+    ("SDC named by timing", sdc_named("timing_hot_hold.log"), "constraint.sdc"),
+    ("SDC not named by timing", sdc_named("timing_no_sdc.log"), None),
+    ("SDC with the derate", derate("sdc_derate.sdc"), (0.95, 1.05)),
+    ("SDC without a derate", derate("sdc_no_derate.sdc"), None),
+    ("SDC with the derate commented out", derate("sdc_derate_commented.sdc"), None),
+    ("SDC with the late derate only", derate("sdc_late_only.sdc"), None),
+    ("SDC with a 2 percent late derate", derate("sdc_derate_low.sdc"), None),
+    ("SDC with an early derate on cells only", derate("sdc_derate_cells_only.sdc"), None),
 ]
 
-# Work folders for the whole script: routing report, routing log, DRC database, timing log
-CLEAN = ("route_clean.rpt", "route_clean.log", "drc_clean.lyrdb", "timing_slow_setup.log")
-DIRTY = ("route_dirty.rpt", "route_dirty.log", "drc_three.lyrdb", "timing_negative.log")
+# Work folders for the whole script: routing report, routing log, DRC database, timing log, SDC
+CLEAN = ("route_clean.rpt", "route_clean.log", "drc_clean.lyrdb", "timing_slow_setup.log", "sdc_derate.sdc")
+DIRTY = ("route_dirty.rpt", "route_dirty.log", "drc_three.lyrdb", "timing_negative.log", "sdc_derate.sdc")
+HOT = ("route_clean.rpt", "route_clean.log", "drc_clean.lyrdb", "timing_hot_hold.log", "sdc_derate.sdc")
+NO_DERATE = ("route_clean.rpt", "route_clean.log", "drc_clean.lyrdb", "timing_slow_setup.log", "sdc_no_derate.sdc")
 
 # Cases: name, files, file left out, expected figures (None: the script must fail)
 SCRIPT_CASES = [
     ("clean run", CLEAN, None, {"violations": 0, "setup_slack_ns": 12.5, "hold_slack_ns": 0.25}),
     ("run with every kind of violation", DIRTY, None,
      {"violations": 2 + 3 + 1, "setup_slack_ns": -1.5, "hold_slack_ns": -0.08}),
+    ("run with hold worst at the hot fast corner", HOT, None,
+     {"violations": 0, "setup_slack_ns": 30.0, "hold_slack_ns": 0.131}),
     ("routing report missing", CLEAN, "route_clean.rpt", None),
     ("routing log missing", CLEAN, "route_clean.log", None),
     ("final DRC missing", CLEAN, "drc_clean.lyrdb", None),
     ("timing log missing", CLEAN, "timing_slow_setup.log", None),
+    ("SDC missing", CLEAN, "sdc_derate.sdc", None),
+    ("SDC without the derate", NO_DERATE, None, None),
 ]
 
 
@@ -99,11 +123,12 @@ def lay_out(work, files, left_out):
     logs = work / "logs" / flow.STAGE_PATH
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
+    sdc = work / "constraint.sdc"
     targets = [reports / "5_route_drc.rpt", logs / "5_2_route.log", reports / "6_drc.lyrdb",
-               logs / "final_timing.log"]
+               logs / "final_timing.log", sdc]
     for name, target in zip(files, targets):
         if name != left_out:
-            shutil.copy(CASES / name, target)
+            target.write_text(case(name).replace("@SDC@", str(sdc)))
 
 
 def script_case(files, left_out, expected):

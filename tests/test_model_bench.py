@@ -77,7 +77,6 @@ def test_steps(results):
         check(results, f"{title}: slew_fall", figures["slew_fall_v_per_us"], fall[0], 0.01 * fall[0])
         check(results, f"{title}: tau_rise", figures["tau_rise_ns"], rise[1], 0.01 * rise[1])
         check(results, f"{title}: tau_fall", figures["tau_fall_ns"], fall[1], 0.01 * fall[1])
-        check(results, f"{title}: tau (worst)", figures["tau_ns"], max(rise[1], fall[1]), 0.01 * max(rise[1], fall[1]))
 
     # A step that still moves inside the window of its final value gives no figure
     times, out = step_record((5.0, 40.0), (8.0, 20.0))
@@ -92,19 +91,53 @@ def test_tail(results):
     check_raises(results, "settled before the slew line met final", lambda: bench.tail_tau(-5 * NS, slew))
 
 
-def test_startup(results):
-    # OUT held at 0 V, a head start at 15 V/us from 1.35 us, then the Miller slew at 6 V/us
-    # along a line whose intercept with 0 V is 1.3 us; ENABLE crosses half VDD at 1.001 us.
+def test_head_start(results):
+    # OUT held at 0 V, a head start at 14 V/us from 1.335 us to a peak of 0.875 V, then an
+    # exponential return to 0.775 V; ENABLE crosses half VDD at 1.001 us
     times = grid(4 * US, 0.5 * NS)
-    out = [0.0 if t < 1.35 * US else min(15 / US * (t - 1.35 * US), edge(t, 1.3 * US, 0.0, 1.4, 6 / US, 10 * NS))
-           for t in times]
+    peak_at = 1.335 * US + 0.875 / (14 / US)
+    out = [0.0 if t < 1.335 * US else 14 / US * (t - 1.335 * US) if t < peak_at
+           else 0.775 + 0.1 * math.exp(-(t - peak_at) / (30 * NS)) for t in times]
     enable = enable_ramp(times, 1.0 * US, 1.8)
-    figures = bench.start_figures(times, out, enable, 0.9, times[-1])
-    check(results, "start-up intercept of the Miller slew line", figures["start_ns"], 299.0, 0.5)
-    check(results, "start-up slew of that line", figures["startup_slew_v_per_us"], 6.0, 0.06)
+    figures = bench.head_start_figures(times, out, enable, 0.9, times[-1])
+    check(results, "head start dead time", figures["start_ns"], 334.0, 0.5)
+    check(results, "head start slew", figures["wake_slew_v_per_us"], 14.0, 0.14)
+    check(results, "wake-up peak", figures["wake_peak_v"], 0.875, 1e-3)
+    check(results, "head start line meets 0 V", figures["head_start_at"] / US, 1.335, 0.5e-3)
 
-    # No release, no start
-    check_raises(results, "start-up without a release", lambda: bench.start_figures(times, out, [0.0] * len(times), 0.9, times[-1]))
+    # No overshoot: a ramp at 6 V/us from 1.3 us, then an exponential approach from below, so
+    # the line runs through the same fractions of final and the model gets no peak
+    switch = 1.3 * US + (0.775 - 0.06) / (6 / US)
+    out = [0.0 if t < 1.3 * US else 6 / US * (t - 1.3 * US) if t < switch
+           else 0.775 - 0.06 * math.exp(-(t - switch) / (10 * NS)) for t in times]
+    figures = bench.head_start_figures(times, out, enable, 0.9, times[-1])
+    check(results, "rise without overshoot: dead time", figures["start_ns"], 299.0, 0.5)
+    check(results, "rise without overshoot: slew", figures["wake_slew_v_per_us"], 6.0, 0.06)
+    check(results, "rise without overshoot: no peak", figures["wake_peak_v"], 0.0, 0.0)
+
+    # No release, no start; an output that never rises gives no fit
+    check_raises(results, "head start without a release",
+                 lambda: bench.head_start_figures(times, out, [0.0] * len(times), 0.9, times[-1]))
+    check_raises(results, "head start of an output that stays at 0 V",
+                 lambda: bench.head_start_figures(times, [0.0] * len(times), enable, 0.9, times[-1]))
+
+
+def test_tap_kick(results):
+    # The tap settles at 0.775 V, rises by 60 mV over 20 ns from 1.38 us, and recovers with 40 ns
+    times = grid(4 * US, 0.5 * NS)
+    top = 1.4 * US
+    tap = [0.775 + (0.06 * (t - 1.38 * US) / (20 * NS) if 1.38 * US <= t < top else
+                    0.06 * math.exp(-(t - top) / (40 * NS)) if t >= top else 0.0) for t in times]
+    figures = bench.tap_kick_figures(times, tap, 1.3 * US, times[-1])
+    check(results, "tap kick", figures["wake_kick_mv"], 60.0, 0.1)
+    check(results, "tap recovery time constant", figures["tap_tau_ns"], 40.0, 0.4)
+
+    # A tap that only falls back from the pin before the head start has no kick after it
+    falling = [0.775 + 3.0 * math.exp(-t / (40 * NS)) for t in times]
+    figures = bench.tap_kick_figures(times, falling, 1.3 * US, times[-1])
+    check(results, "tap without a kick", figures["wake_kick_mv"], 0.0, 0.0)
+    check_raises(results, "tap record that ends before the head start",
+                 lambda: bench.tap_kick_figures(times, tap, 5 * US, times[-1]))
 
 
 def test_wake(results):
@@ -145,6 +178,105 @@ def test_transfer(results):
     check(results, "offset", figures["offset_mv"], -1.2, 1e-9)
     check(results, "error against the transistors, model slower", bench.error_pct(0.66, 0.6), 10.0, 1e-9)
     check(results, "error against the transistors, model faster", bench.error_pct(0.54, 0.6), 10.0, 1e-9)
+
+
+def test_noise_fit(results):
+    # Densities of 30 nV/rtHz white and 80 nV/rtHz of flicker at 1 kHz give back both parts
+    def density(frequency):
+        return math.sqrt((30e-9) ** 2 + (80e-9) ** 2 * 1e3 / frequency)
+    figures = bench.noise_figures(density(10e3), density(100e3))
+    check(results, "white part of the noise", figures["noise_nv_per_rthz"], 30.0, 1e-6)
+    check(results, "flicker part at 1 kHz", figures["flicker_nv_per_rthz_1khz"], 80.0, 1e-6)
+
+    # The two points swapped: a spectrum rising with frequency has no flicker
+    figures = bench.noise_figures(density(100e3), density(10e3))
+    check(results, "rising spectrum: white part", figures["noise_nv_per_rthz"], density(10e3) * 1e9, 1e-6)
+    check(results, "rising spectrum: no flicker", figures["flicker_nv_per_rthz_1khz"], 0.0, 0.0)
+    check_raises(results, "noise with no white part", lambda: bench.noise_figures(100e-9, 20e-9))
+    check_raises(results, "noise density of NaN", lambda: bench.noise_figures(math.nan, 30e-9))
+
+
+def settle_record(rise, fall):
+    """Settle deck record: 0.15 V, up at 6 us, down at 9 us, to 0.4 V at 12 us, up at 15 us and
+    down at 18 us, each edge the model's own with rise and fall as (V/us, ns)."""
+    levels = [(6 * US, 0.15, 1.15), (9 * US, 1.15, 0.15), (12 * US, 0.15, 0.4), (15 * US, 0.4, 1.4),
+              (18 * US, 1.4, 0.4)]
+    times = grid(21 * US, 1 * NS)
+    out = []
+    for t in times:
+        value = 0.15
+        for begin, initial, final in levels:
+            if t >= begin:
+                slew, tau = rise if final > initial else fall
+                value = edge(t, begin, initial, final, slew / US, tau * NS)
+        out.append(value)
+    return times, out
+
+
+def settled_after(step, slew, tau, band=1e-3):
+    """Time for the model's own edge of size step to enter the band."""
+    slew, tau = slew / US, tau * NS
+    return (abs(step) - slew * tau) / slew + tau * math.log(slew * tau / band)
+
+
+def test_settle(results):
+    # Unequal edges in both orders keep each step with its own time
+    for rise, fall in (((5.0, 40.0), (8.0, 20.0)), ((8.0, 20.0), (5.0, 40.0))):
+        times, out = settle_record(rise, fall)
+        figures = bench.settle_times(times, out)
+        for name, step, (slew, tau) in (("rise_0v45_3v45", 1.0, rise), ("fall_3v45_0v45", -1.0, fall),
+                                        ("rise_1v2_4v2", 1.0, rise), ("fall_4v2_1v2", -1.0, fall)):
+            expected = settled_after(step, slew, tau) / US
+            check(results, f"settle {name} with rise {rise}, fall {fall}", figures[name] / US, expected, 2e-3)
+
+    # A step that never moves gives no time
+    times, out = settle_record((5.0, 40.0), (8.0, 20.0))
+    out = [1.15 if 9 * US <= t < 12 * US else value for t, value in zip(times, out)]
+    check_raises(results, "settle step that never moves", lambda: bench.settle_times(times, out))
+    check_raises(results, "settle record cut short", lambda: bench.settle_times(times[:15000], out[:15000]))
+
+
+def test_worst(results):
+    for errors, expected in (({"pin0v45": -9.5, "pin4v2": 3.0}, (9.5, "pin0v45")),
+                             ({"pin0v45": 3.0, "pin4v2": -9.5}, (9.5, "pin4v2")),
+                             ({"pin0v45": 2.0, "pin2v325": 2.5, "pin4v2": -2.4}, (2.5, "pin2v325"))):
+        worst, key = bench.worst_error(errors)
+        passed = abs(worst - expected[0]) < 1e-12 and key == expected[1]
+        results.append(passed)
+        print(f"{'pass' if passed else 'FAIL'}  worst of {errors}: {worst} at {key}", flush=True)
+    check_raises(results, "worst of no wake-up", lambda: bench.worst_error({}))
+
+
+def test_stimulus(results):
+    # Every change of enable and every move of the pin by 10 uV makes a line, nothing else
+    times = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    pin = [4.2, 4.2, 4.199995, 4.19998, 4.19998]
+    enable = [0.0, 0.0, 1.8, 1.8, 0.0]
+    text = bench.stimulus(times, pin, enable, 0.9)
+    expected = "0.000000 4.200000000 0\n2.000000 4.199995000 1\n3.000000 4.199980000 1\n4.000000 4.199980000 0\n"
+    passed = text == expected
+    results.append(passed)
+    print(f"{'pass' if passed else 'FAIL'}  model stimulus lines: {text.splitlines()}", flush=True)
+
+
+def test_decks(results):
+    # The wake deck at another pin, with its record; a deck without its source line fails
+    text = bench.wake_deck(Path("header.spice"), Path("cells.spice"), 0.45)
+    passed = ("VSOURCE SOURCE 0 0.45\n" in text and "VSOURCE SOURCE 0 4.2" not in text
+              and "wrdata wake_pin0v45.txt v(out) v(enable) v(pin)" in text)
+    results.append(passed)
+    print(f"{'pass' if passed else 'FAIL'}  wake deck at a pin of 0.45 V", flush=True)
+    text = bench.settle_deck(Path("header.spice"), Path("cells.spice"))
+    passed = "save v(out) v(enable) v(pin)\n" in text and "wrdata settle.txt v(out) v(enable) v(pin)" in text
+    results.append(passed)
+    print(f"{'pass' if passed else 'FAIL'}  settle deck with its record", flush=True)
+    saved = bench.WAKE_DECK
+    with tempfile.TemporaryDirectory() as name:
+        bench.WAKE_DECK = Path(name) / "wake.sp"
+        bench.WAKE_DECK.write_text(saved.read_text().replace("VSOURCE SOURCE 0 4.2", "VSOURCE SOURCE 0 PWL(0 4.2)"))
+        check_raises(results, "wake deck without a plain source level",
+                     lambda: bench.wake_deck(Path("header.spice"), Path("cells.spice"), 0.45))
+    bench.WAKE_DECK = saved
 
 
 def test_noise_point(results):
@@ -222,30 +354,56 @@ def test_command(results):
 def test_model(results):
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
+        release = "0 4.2 0\n1001.3 4.2 1\n"
 
-        # The model's wake: slew to slew * tau from final, then the exponential down to 2 mV
-        parameters = {"start_ns": 300.0, "slew_rise_v_per_us": 5.0, "slew_fall_v_per_us": 8.0, "tau_ns": 40.0,
-                      "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0}
-        times, out, enable = bench.simulate_model(parameters, 1001.3, folder)
+        # The model's rise: slew to slew * tau from final, then the exponential down to 2 mV
+        parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 14.0, "wake_peak_v": 0.0, "wake_kick_mv": 0.0,
+                      "tap_tau_ns": 0.0, "slew_rise_v_per_us": 5.0, "slew_fall_v_per_us": 8.0, "tau_rise_ns": 40.0,
+                      "tau_fall_ns": 20.0, "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0,
+                      "flicker_nv_per_rthz_1khz": 0.0}
+        times, out, enable = bench.simulate_model(parameters, release, 10000, folder, "rise")
         _, _, wake = bench.wake(times, out, enable, 0.5)
         expected = 300 + (1.4 - 0.2) / 5e-3 + 40 * math.log(0.2 / 2e-3)
         check(results, "model wake in Icarus", wake / NS, expected, 2.0)
 
+        # A low pin: the head start to the peak, then the fall back with its own slew and tail
+        low = dict(parameters, wake_peak_v=0.85)
+        times, out, enable = bench.simulate_model(low, release.replace("4.2", "0.45"), 10000, folder, "low")
+        _, _, wake = bench.wake(times, out, enable, 0.5)
+        expected = 300 + 0.85 / 14e-3 + (0.85 - 0.15 - 8e-3 * 20) / 8e-3 + 20 * math.log(8e-3 * 20 / 2e-3)
+        check(results, "model wake with an overshoot in Icarus", wake / NS, expected, 2.0)
+        check(results, "model wake-up peak in Icarus", max(out), 0.85, 1e-3)
+
+        # A kick of the tap where the slew ends (540 ns after release) raises the target by 50 mV,
+        # which decays with the tap's 1 us; OUT follows within its 40 ns tail
+        kicked = dict(parameters, wake_kick_mv=50.0, tap_tau_ns=1000.0)
+        times, out, enable = bench.simulate_model(kicked, release, 10000, folder, "kick")
+        check(results, "model output 1 us after the tap's kick (V)",
+              bench.value_at(times, out, (1001.3 + 540 + 1000) * NS), 1.4 + 0.05 / math.e, 1e-3)
+        check(results, "model output 3 us after the tap's kick (V)",
+              bench.value_at(times, out, (1001.3 + 540 + 3000) * NS), 1.4 + 0.05 * math.exp(-3), 1e-3)
+
         # R12: the output noise has the rms of its pole whatever the step
-        expected = 30e-9 / (2 * math.sqrt(40e-9))
+        expected = 30e-9 / (2 * math.sqrt(30e-9))
+        quiet = dict(parameters, tau_rise_ns=30.0, tau_fall_ns=30.0)
         for step in (0.25, 2.0):
-            noisy = dict(parameters, noise_nv_per_rthz=30.0, step_ns=step, stop_ns=40000.0)
-            times, out, enable = bench.simulate_model(noisy, 1000.0, folder)
+            noisy = dict(quiet, noise_nv_per_rthz=30.0, step_ns=step)
+            times, out, enable = bench.simulate_model(noisy, "0 4.2 0\n1000 4.2 1\n", 40000, folder, f"noise_{step}")
             mean = bench.average(times, out, 4 * US, 40 * US)
             square = [(value - mean) ** 2 for value in out]
             rms = math.sqrt(bench.average(times, square, 4 * US, 40 * US))
             check(results, f"model noise rms at a {step} ns step (uV)", rms * 1e6, expected * 1e6, 0.1 * expected * 1e6)
 
+        # A garbled stimulus stops the model
+        check_raises(results, "model stimulus with a garbled line",
+                     lambda: bench.simulate_model(parameters, "0 4.2 0\n1001.3 4.x 1\n", 10000, folder, "garbled"))
+
 
 def main():
     results = []
-    for test in (test_steps, test_tail, test_startup, test_wake, test_transfer, test_noise_point,
-                 test_broken_output, test_command, test_model):
+    for test in (test_steps, test_tail, test_head_start, test_tap_kick, test_wake, test_transfer, test_noise_fit,
+                 test_noise_point, test_settle, test_worst, test_stimulus, test_decks, test_broken_output,
+                 test_command, test_model):
         test(results)
     failures = results.count(False)
     print(f"{failures} of {len(results)} model bench tests failed")

@@ -12,7 +12,7 @@ module noise_tb;
     real mean_v;
     integer samples;
 
-    scaler_model #(.NOISE_NV_PER_RTHZ(40.0), .TAU_NS(40.0)) model (
+    scaler_model #(.NOISE_NV_PER_RTHZ(40.0), .TAU_RISE_NS(40.0), .TAU_FALL_NS(40.0)) model (
         .pin_v(pin_v), .enable(enable), .out_v(out_v));
 
     // Wake the model, let it settle, then take the rms every 5 ns for 0.2 ms
