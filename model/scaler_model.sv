@@ -7,11 +7,11 @@
 module scaler_model #(
     parameter real GAIN_ERROR_PCT = 0.03,
     parameter real OFFSET_MV = 0.06,
-    parameter real START_NS = 339.5,
-    parameter real WAKE_SLEW_V_PER_US = 13.6,
-    parameter real WAKE_PEAK_V = 0.850,
+    parameter real START_NS = 341.0,
+    parameter real WAKE_SLEW_V_PER_US = 14.0,
+    parameter real WAKE_PEAK_V = 0.876,
     parameter real WAKE_KICK_MV = 64.2,
-    parameter real TAP_TAU_NS = 45.2,
+    parameter real TAP_TAU_NS = 41.5,
     parameter real SLEW_RISE_V_PER_US = 6.83,
     parameter real SLEW_FALL_V_PER_US = 7.40,
     parameter real TAU_RISE_NS = 26.5,
@@ -121,7 +121,7 @@ module scaler_model #(
     // Start the dead time and the head start at each release
     always @(posedge enable) begin
         awake_at_ns = $realtime + start_ns;
-        head_start  = wake_peak_v > 0.0;
+        head_start  = 1'b1;
         kicked      = 1'b0;
         kick_v      = 0.0;
     end
@@ -146,11 +146,15 @@ module scaler_model #(
             end
             kick_v = tap_tau_ns > 0.0 ? kick_v * $exp(-step_ns / tap_tau_ns) : 0.0;
 
+            // Rise at the output stage's own rate until the sink takes over at the peak, or with
+            // no peak until the rise hands over to its tail
             if (head_start) begin
-                // Rise at the output stage's own rate until the sink takes over at the peak
                 settled_v = settled_v + wake_slew_v_per_us / 1000.0 * step_ns;
-                if (settled_v >= wake_peak_v) begin
+                if (wake_peak_v > 0.0 && settled_v >= wake_peak_v) begin
                     settled_v  = wake_peak_v;
+                    head_start = 1'b0;
+                end else if (wake_peak_v <= 0.0
+                             && settled_v >= target_v - slew_rise_v_per_us / 1000.0 * tau_rise_ns) begin
                     head_start = 1'b0;
                 end
             end else begin

@@ -64,10 +64,6 @@ def tau_for_error_ns(error_mv):
     return (WAKE_NS - START_NS) / math.log(HIGHEST_OUT_V * 1e3 / error_mv)
 
 
-def error_at_ready_mv(tau_ns):
-    return HIGHEST_OUT_V * math.exp(-(WAKE_NS - START_NS) / tau_ns) * 1e3
-
-
 # Model settings for the design's own sequencer: settles within the band (None) or must break it
 MODEL_RUNS = [
     ("1.4 mV left at ready", band_args(tau_for_error_ns(1.4)), 1.4, False),

@@ -356,8 +356,8 @@ def test_model(results):
         folder = Path(name)
         release = "0 4.2 0\n1001.3 4.2 1\n"
 
-        # The model's rise: slew to slew * tau from final, then the exponential down to 2 mV
-        parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 14.0, "wake_peak_v": 0.0, "wake_kick_mv": 0.0,
+        # No peak: the head start at 5 V/us to slew * tau from final, then the exponential down to 2 mV
+        parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 5.0, "wake_peak_v": 0.0, "wake_kick_mv": 0.0,
                       "tap_tau_ns": 0.0, "slew_rise_v_per_us": 5.0, "slew_fall_v_per_us": 8.0, "tau_rise_ns": 40.0,
                       "tau_fall_ns": 20.0, "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0,
                       "flicker_nv_per_rthz_1khz": 0.0}
@@ -367,7 +367,7 @@ def test_model(results):
         check(results, "model wake in Icarus", wake / NS, expected, 2.0)
 
         # A low pin: the head start to the peak, then the fall back with its own slew and tail
-        low = dict(parameters, wake_peak_v=0.85)
+        low = dict(parameters, wake_peak_v=0.85, wake_slew_v_per_us=14.0)
         times, out, enable = bench.simulate_model(low, release.replace("4.2", "0.45"), 10000, folder, "low")
         _, _, wake = bench.wake(times, out, enable, 0.5)
         expected = 300 + 0.85 / 14e-3 + (0.85 - 0.15 - 8e-3 * 20) / 8e-3 + 20 * math.log(8e-3 * 20 / 2e-3)

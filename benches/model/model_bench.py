@@ -518,6 +518,8 @@ def main():
         return ngspice(name, render((HERE / f"{name}.sp").read_text(), header, netlist), folder)
 
     # Dead time, head start and tap kick from the top cell's wake-up at the fit pin
+    if f"VSOURCE source 0 {FIT_PIN:g}\n" not in (HERE / "startup.sp").read_text():
+        raise BenchError(f"startup.sp does not hold the pin at {FIT_PIN:g} V")
     deck("startup")
     table = read_output(folder, "startup.txt", "startup")
     head = head_start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1])
