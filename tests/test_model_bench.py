@@ -262,21 +262,32 @@ def test_stimulus(results):
 def test_decks(results):
     # The wake deck at another pin, with its record; a deck without its source line fails
     text = bench.wake_deck(Path("header.spice"), Path("cells.spice"), 0.45)
-    passed = ("VSOURCE SOURCE 0 0.45\n" in text and "VSOURCE SOURCE 0 4.2" not in text
+    passed = ("set pins = ( 0.45 )\n" in text and text.count("set pins =") == 1
               and "wrdata wake_pin0v45.txt v(out) v(enable) v(pin)" in text)
     results.append(passed)
     print(f"{'pass' if passed else 'FAIL'}  wake deck at a pin of 0.45 V", flush=True)
     text = bench.settle_deck(Path("header.spice"), Path("cells.spice"))
-    passed = "save v(out) v(enable) v(pin)\n" in text and "wrdata settle.txt v(out) v(enable) v(pin)" in text
+    first = text.index("\ntran ")
+    passed = ("save v(out) v(enable) v(pin)\n" in text
+              and text.index("wrdata settle.txt v(out) v(enable) v(pin)") < text.index("\ntran ", first + 1))
     results.append(passed)
     print(f"{'pass' if passed else 'FAIL'}  settle deck with its record", flush=True)
     saved = bench.WAKE_DECK
     with tempfile.TemporaryDirectory() as name:
         bench.WAKE_DECK = Path(name) / "wake.sp"
-        bench.WAKE_DECK.write_text(saved.read_text().replace("VSOURCE SOURCE 0 4.2", "VSOURCE SOURCE 0 PWL(0 4.2)"))
-        check_raises(results, "wake deck without a plain source level",
+        bench.WAKE_DECK.write_text(saved.read_text().replace("set pins = (", "set levels = ("))
+        check_raises(results, "wake deck without its list of pins",
                      lambda: bench.wake_deck(Path("header.spice"), Path("cells.spice"), 0.45))
     bench.WAKE_DECK = saved
+    saved = bench.SETTLE_DECK
+    with tempfile.TemporaryDirectory() as name:
+        bench.SETTLE_DECK = Path(name) / "settle.sp"
+        text = saved.read_text()
+        last = text.rindex("\ntran ")
+        bench.SETTLE_DECK.write_text(text[:last] + "\n* tran " + text[last + 6:])
+        check_raises(results, "settle deck without its dwell transient",
+                     lambda: bench.settle_deck(Path("header.spice"), Path("cells.spice")))
+    bench.SETTLE_DECK = saved
 
 
 def test_noise_point(results):

@@ -419,30 +419,34 @@ def include_netlist(text, name, header, netlist):
     return text.replace("$ROOT", str(ROOT))
 
 
-def write_after_tran(text, name, record):
+def write_after_tran(text, name, record, count=1):
+    """The deck with its record written after its first tran line, where it has count of them."""
     lines = text.splitlines()
     trans = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
-    if len(trans) != 1:
-        raise BenchError(f"{name}: expected one tran line")
+    if len(trans) != count:
+        raise BenchError(f"{name}: expected {count} tran line{'s' if count > 1 else ''}, found {len(trans)}")
     lines[trans[0] + 1:trans[0] + 1] = ["set wr_singlescale", "set wr_vecnames", record]
     return "\n".join(lines) + "\n"
 
 
 def wake_deck(header, netlist, pin):
-    """benches/wake.sp at another pin voltage, with its record of OUT, ENABLE and PIN."""
+    """benches/wake.sp narrowed to one pin voltage, with its record of OUT, ENABLE and PIN."""
     text = include_netlist(WAKE_DECK.read_text(), WAKE_DECK.name, header, netlist)
-    source = re.findall(r"(?m)^VSOURCE SOURCE 0 (\S+)$", text)
-    if len(source) != 1:
-        raise BenchError(f"{WAKE_DECK.name}: expected one line 'VSOURCE SOURCE 0 level'")
-    text = re.sub(r"(?m)^VSOURCE SOURCE 0 \S+$", f"VSOURCE SOURCE 0 {pin:g}", text)
+    pins = re.findall(r"(?m)^set pins = \(.*\)$", text)
+    if len(pins) != 1:
+        raise BenchError(f"{WAKE_DECK.name}: expected one line 'set pins = ( ... )'")
+    text = re.sub(r"(?m)^set pins = \(.*\)$", f"set pins = ( {pin:g} )", text)
     return write_after_tran(text, WAKE_DECK.name, f"wrdata wake_{pin_name(pin)}.txt v(out) v(enable) v(pin)")
 
 
 def settle_deck(header, netlist):
-    """benches/settle.sp with its record of OUT, ENABLE and PIN."""
+    """benches/settle.sp with its record of OUT, ENABLE and PIN, written after the steps' transient.
+    The deck's second transient, the dwell at a pin of 0 V, is left to run unrecorded."""
     text = include_netlist(SETTLE_DECK.read_text(), SETTLE_DECK.name, header, netlist)
+    if text.count("save v(out)\n") != 1:
+        raise BenchError(f"{SETTLE_DECK.name}: expected one line 'save v(out)'")
     text = text.replace("save v(out)\n", "save v(out) v(enable) v(pin)\n")
-    return write_after_tran(text, SETTLE_DECK.name, "wrdata settle.txt v(out) v(enable) v(pin)")
+    return write_after_tran(text, SETTLE_DECK.name, "wrdata settle.txt v(out) v(enable) v(pin)", count=2)
 
 
 def stimulus(times, pin, enable, half_vdd, step_v=1e-5):
