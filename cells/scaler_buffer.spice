@@ -4,7 +4,7 @@
 
 * Bias mirror, one 5 uA unit of w=4 l=4 per finger
 XMDIODE IREF IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, diode on IREF
-XMTAIL tail IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, 25 uA for slew
+XMTAIL tail IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=28 l=4 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ seven units, 35 uA for slew and for the first stage's pull on OUT near ground
 
 * Control current sources, 4.6 uA each from two fingers of w=4 l=8
 XMCONTROL_SOURCE pgate IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lifts pgate at four times the output slew, 64 um2 against offset
@@ -52,8 +52,15 @@ XMFEED_P feed_p_foot stack_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 
 XMSTACK_P1 stack_p stack_p AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=58.8 l=0.5 nf=7 ad=9.744 as=9.744 pd=69.52 ps=69.52 $ seven fingers against twelve, since DIBL at 4 V on the drain of XMSOURCE adds about 70 %
 XMSTACK_P2 control_p control_p stack_p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ twice XMCONTROL_P at twice its current
 
+* Gate coupling
+* The capacitor makes pgate follow first_stage within nanoseconds in both directions. Without
+* it, a kick-back dip lets XMCONTROL_N pull pgate down, and only the few-uA source lifts it
+* again, so the PMOS keeps driving and OUT overshoots by up to 1.3 V. The DC loops still set
+* both nodes, and first_stage barely moves while OUT slews, so no step drags pgate.
+XCCOUPLE pgate first_stage sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF against about 0.3 pF on pgate, bottom plate on first_stage
+
 * Miller compensation
-XRZERO first_stage miller VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ about 3.1 kOhm, moves the zero into the left half-plane near the output pole
+XRZERO first_stage miller VSS sky130_fd_pr__res_high_po w=1.41 l=3 $ about 1.1 kOhm, short so that first_stage follows a kick-back dip of OUT within a few ns
 XCMILLER miller OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF sets the unity-gain frequency, bottom plate on OUT
 
 * Power-down clamps
