@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout core-picture datasheet model-fault typical crossings flow test-benches check clean
+.PHONY: all rtl layout core-picture datasheet model-fault typical quiescent crossings flow test-benches check clean
 
 all: rtl layout
 
@@ -56,6 +56,10 @@ model-fault: rtl layout
 # Whole circuit at the typical corner
 typical: all
 	signoff sim signoff/hubpinscaler.toml system --corner tt
+
+# Quiescent current of the output stage on the schematic, outside CI
+quiescent: all
+	signoff sim benches/design.toml quiescent --schematic
 
 # Shortest benches at the crossings of the specification's ranges, outside CI
 crossings: rtl layout

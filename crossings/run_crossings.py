@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
-BENCHES = ["wake", "settle", "stability", "startup", "system", "powerdown", "error"]
+BENCHES = ["wake", "settle", "stability", "startup", "system", "powerdown", "error", "kickback"]
 OUT = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings.md"
 
