@@ -39,13 +39,16 @@ def main():
     print("running " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, end="", flush=True)
-    if result.returncode != 0:
-        print(result.stderr, end="", file=sys.stderr)
-        print(f"signoff sim exited with {result.returncode}", file=sys.stderr)
-        return 1
+    print(result.stderr, end="", file=sys.stderr)
 
     # Read the figures and signoff's own table
-    table = (OUT / "spec" / "table.md").read_text().strip()
+    # signoff sim exits with 1 when a row is missed. The report is still written then, since a
+    # miss at a crossing is a result, and make crossings fails afterwards.
+    table_file = OUT / "spec" / "table.md"
+    if not table_file.exists():
+        print(f"signoff sim exited with {result.returncode} and wrote no table", file=sys.stderr)
+        return 1
+    table = table_file.read_text().strip()
     with (OUT / "spec" / "values.csv").open() as handle:
         values = list(csv.DictReader(handle))
     if not values:
@@ -109,7 +112,10 @@ schematic, which the buffer and bias are.
         text += "\nNo figure was printed for " + ", ".join(missing) + ".\n"
     REPORT.write_text(text)
     print(f"wrote {REPORT.relative_to(ROOT)}")
-    return 0
+    if result.returncode != 0:
+        print(f"signoff sim exited with {result.returncode}: a row is missed or not measured at a crossing",
+              file=sys.stderr)
+    return result.returncode
 
 
 if __name__ == "__main__":
