@@ -129,3 +129,113 @@ The first circuit on transistors was read as netlists and waveforms at the three
      - low
      - method=gear in the powerdown testbench. The figure at ff_hot moved by 0.45 % (schematic, signoff sim of the powerdown bench).
      - ``powerdown`` bench, row ``powerdown_current`` at ff_hot
+
+Review of the drawn core, the model, the logic and the flow
+-----------------------------------------------------------
+
+The landed macro was read as a designer would at a review: the core's script, its GDS and extraction, the model and its testbench, the logic testbench, the reset test and the flow. It was also run from a fresh clone as a new user would. The findings on the core's layout (D2 to D7) are repaired when the buffer and the bias are drawn, and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``make typical``, the README's command for the main job, failed on a fresh clone, because the target built only the sequencer while the models configuration needs the core's GDS. CI never saw it, since it ran ``make all`` first.
+     - high
+     - ``make typical`` depends on the whole build, layout included.
+     - ``.ci/run`` runs ``make typical`` on a clean tree before ``make check``
+   * - M1
+     - The model's start-up time was fitted on the same release (pin 4.2 V) as the wake-up that ``model_agreement`` judged, so the row compared two nearly identical runs.
+     - medium
+     - The parameters are fitted at a pin of 2.325 V, and ``model.wake_error_pct`` is the worst of pins 0.45, 2.325 and 4.2 V.
+     - ``model`` bench, row ``model_agreement`` at every corner
+   * - M2
+     - At a pin of 0.45 V the transistors woke in 633 ns at tt and the model in 415 ns, because OUT overshoots on waking, which the model could not show. The model also settled the 3 V steps 13 to 17 % away from the transistors.
+     - medium
+     - The model gains a wake-up head start with its overshoot, the input pair's kick of the tap, and rise and fall tails from their own fits.
+     - ``model`` bench at three pins, and the datasheet's table of the model against the transistors
+   * - M3
+     - The gain was fitted against V(PIN) but the model was driven with the source voltage, so its final value was 0.5 mV high at 4.2 V.
+     - low
+     - The model is driven with the transistor run's V(PIN), the node that the gain is fitted at.
+     - ``model`` bench, model_final_v against transistor_final_v at each pin
+   * - M4
+     - The model's noise was the white density at 100 kHz, 22 % below the .noise figure at 10 kHz.
+     - low
+     - A flicker term, fitted with the white part from the .noise points at 10 kHz and 100 kHz.
+     - ``tests/test_model_noise.py``, the model's density against the .noise figures at 10 kHz and 100 kHz
+   * - M5
+     - The reset test started with reset_n unknown. Icarus takes the else branch of an unknown condition, so a sequencer whose enable or count had no reset passed both the reset test and the logic testbench.
+     - high
+     - reset_n is low from time 0, and enable and ready must be known and low throughout reset. The testbenches take WAKE_CYCLES from the sequencer itself.
+     - row ``logic_reset``, and the patched sequencers ``no_reset_enable``, ``no_reset_ready`` and ``no_reset_count`` of ``tests/test_logic_bench.py``, each caught
+   * - M6
+     - The flow's fast corner was ff at -40 C, while hold is worst at ff and 100 C, and nothing checked that the 5 % derate was in the SDC that timing read.
+     - low
+     - Hold is also timed at the ff 100 C Liberty, and ``flow/run_flow.py`` fails unless the SDC named in the timing log carries the derate.
+     - rows ``flow_hold_slack`` and ``flow_setup_slack``, and the SDC cases of ``tests/test_flow_reports.py``
+
+Review of the sampling and drawn-macro plan
+-------------------------------------------
+
+The plan's sections on sampling, the full pin range and the drawn macro were added once every row was met. A reviewer who had no part in them read them against the requirements and the circuits, by reading, hand calculation and single-device simulations. The first version used a quasi-floating-gate boost for the pull-up, and its faults (R14 to R16) led to the floating class-AB control. A second reviewer then read the revised section (R19 to R23). R17 belongs to the drawn macro and stands in ``signoff/pending`` until the top is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The boost gate of a quasi-floating-gate pull-up is clamped to AVDD in power-down and recovers through picoamperes, so the first acquisitions after ready recover through the class-A path (550 ns and a 2.0 V peak at ss_cold).
+     - high
+     - A floating class-AB control, whose gates are set by DC loops from the bias and follow the wake-up.
+     - ``kickback`` bench, rows ``kickback_acquisition`` and ``kickback_peak``, judged on the first acquisition after ready and a later one
+   * - R15
+     - The rest current of a quasi-floating boost is set by leakage and by ngspice's gmin, not by the bias.
+     - high
+     - The class-AB quiescent current is a multiple of the bias current through the diode pairs.
+     - ``make quiescent`` (``benches/quiescent.sp`` on the schematic): ratio within 20 % of 6 at the three corners
+   * - R16
+     - A dwell at a pin of 0 V equalises a quasi-floating gate with the pair's tail, so a step to 2.325 V draws about 1.7 mA until it recovers.
+     - high
+     - No gate stores charge. The power and settle benches hold a pin of 0 V in a DC operating point with the macro enabled, step it to 2.325 V and print the AVDD current and the error 10 us later.
+     - ``power`` bench (dwell_avdd_ua) and ``settle`` bench (dwell_error_mv)
+   * - R18
+     - A pin of 5.0 V gives OUT = 1.667 V, above the ADC's lowest supply of 1.62 V, and the kick-back and wake-up rows stopped at 4.2 V.
+     - medium
+     - The kick-back rows run at 5.0 V, and the wake-up at 0 and 5.0 V. The datasheet tells you to keep the pin within your ADC's input range.
+     - ``kickback`` rows at 5.0 V, ``wake`` bench over five pins
+   * - R19
+     - No fixed multiple of IREF, which spans 3.34 to 7.51 uA, holds the quiescent output current within 20 to 40 uA at every corner.
+     - high
+     - The quiescent current is held within 20 % of its design ratio of 6, and phase margin is shown at the lowest current.
+     - ``make quiescent`` on the schematic, and row ``buffer_stability`` at ss_cold
+   * - R20
+     - With half the Miller capacitor on pgate, a falling step drags pgate down by about 1.3 V, and the PMOS then fights the sink until the few-uA source restores it.
+     - high
+     - The whole Miller capacitor stays on first_stage. The falling steps of 5.0 to 0 V and 4.2 to 1.2 V and the kick-back were run at ss_cold before anything else depended on the stage.
+     - rows ``settling``, ``settling_full_range`` and the ``kickback`` rows at ss_cold
+   * - R21
+     - pgate follows first_stage only below gm of the control device over pgate's capacitance, about 2.8 MHz at 1 uA, which leaves a doublet and a slow tail.
+     - high
+     - No Miller capacitor on pgate. A 2 pF capacitor from pgate to first_stage, which the plan did not have, makes pgate follow first_stage at every frequency (see doc/failures.md).
+     - row ``buffer_stability`` at every corner, rows ``settling`` and ``kickback_acquisition``
+   * - R22
+     - A row on the output stage's quiescent current cannot be measured on the extracted macro.
+     - medium
+     - No such row. The ratio is shown on the schematic, and the active power is printed at ss_cold and ff_hot.
+     - stretch row ``active_power_corners``, printed beside ``active_power``
+   * - R23
+     - An acquisition judged against V(PIN)/3 mostly measures static error, so "within 1 mV" may never happen.
+     - medium
+     - The acquisition is judged against the sampled node's own value at the end of a 2 us acquisition.
+     - ``kickback`` bench, row ``kickback_acquisition``, and its known-answer cases in ``tests/test_benches.py``

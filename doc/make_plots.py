@@ -118,7 +118,7 @@ def plot_wake(source):
 def plot_settle(source):
     out = RUNS / "settle_tt"
     simulate("settle", "tt", out)
-    columns = rerun_with_vectors(out / "spec" / "settle" / "tt", ["wrdata settle.txt v(out)"],
+    columns = rerun_with_vectors(out / "spec" / "settle" / "tt", ["setplot tran1", "wrdata settle.txt v(out)"],
                                  "settle.txt")
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     time_us = [value * 1e6 - 15.0 for value in columns[0]]

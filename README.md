@@ -1,6 +1,6 @@
 # hubpinscaler
 
-hubpinscaler is a SKY130 hard macro that scales a 5 V analog pin by one third into the input range of a 1.8 V ADC. A pin voltage of 0.45 to 4.2 V, driven from a 50 ohm source, appears at the output as 0.15 to 1.4 V, buffered into the 2 pF sampling capacitor of the ADC. The macro powers down to leakage, and a wake-up sequencer raises a ready flag a counted time after power-down is released.
+hubpinscaler is a SKY130 hard macro that scales a 5 V analog pin by one third into the input range of a 1.8 V ADC. A pin voltage of 0.45 to 4.2 V, driven from a 50 ohm source, appears at the output as 0.15 to 1.4 V, buffered into the 2 pF sampling capacitor of the ADC, and the pin may run over the full range of 0 to 5.0 V (0 to 1.667 V at the output). The buffer's class-AB output stage absorbs the charge that the ADC's sampling capacitor throws back at each acquisition. The macro powers down to leakage, and a wake-up sequencer raises a ready flag 1.5 us after power-down is released.
 
 ```
                 AVDD 4.5 to 5.5 V                                VDD 1.62 to 1.98 V
@@ -16,7 +16,7 @@ hubpinscaler is a SKY130 hard macro that scales a 5 V analog pin by one third in
                      VSS
 ```
 
-The divider is a row of 12 equal res_high_po units (w = 2.85 um, l = 100 um) in the order D A A B A A B B A A B A A D. Both legs have their centroid at the middle of the row, so a linear gradient cancels, and the end dummies are tied to the potential of their neighbours. A 1 pF MIM capacitor sits on the tap. A 5 V NMOS foot switch opens the string in power-down, driven through a cross-coupled level shifter from the 1.8 V enable. The buffer is a two-stage Miller amplifier in unity gain with a 5 V PMOS input pair, biased from a beta multiplier with start-up.
+The divider is a row of 12 equal res_high_po units (w = 2.85 um, l = 100 um) in the order D A A B A A B B A A B A A D. Both legs have their centroid at the middle of the row, so a linear gradient cancels, and the end dummies are tied to the potential of their neighbours. A 1 pF MIM capacitor sits on the tap. A 5 V NMOS foot switch opens the string in power-down, driven through a cross-coupled level shifter from the 1.8 V enable. The buffer is a two-stage Miller amplifier in unity gain with a 5 V PMOS input pair, biased from a beta multiplier with start-up. Its output stage is class AB: a floating control between the first stage and the PMOS output device's gate sets a quiescent current of six times the bias current through two diode pairs, and a 2 pF capacitor from that gate to the first stage makes both output devices follow a kick-back within nanoseconds.
 
 The divider, its tap capacitor, the foot switch and the level shifter form the drawn core, about 81 um by 125 um. It is drawn by one Magic script, `layout/scaler_core.tcl`, from the PDK's device generators. The switch sits under the FOOT end of the row, the level shifter to its right with its 5 V and 1.8 V n-wells apart, and the capacitor beside the row. The buffer and the bias are not drawn yet and are simulated from their schematics.
 
@@ -24,7 +24,7 @@ The divider, its tap capacitor, the foot switch and the level shifter form the d
 
 The picture is rendered by `layout/plot_core.py` from the GDS that `make layout` writes, here from the script of commit 21e8f06.
 
-A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, covers gain, offset, the start-up dead time, slewing, settling, noise and power-down for simulations too long for transistors. Its command testbench takes the model's parameters from block simulations at each corner and compares its wake-up time with the transistors'. The sequencer is checked by a self-checking testbench around the model and a reset test in Icarus, and goes through the PDK's stock OpenROAD flow on sky130hd. The user guide is the [datasheet](doc/datasheet.md).
+A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, covers gain, offset, the start-up dead time and overshoot, slewing, settling, white and flicker noise and power-down for simulations too long for transistors. Its command testbench takes the model's parameters from block simulations at each corner at a pin of 2.325 V and compares its wake-up time with the transistors' at pins of 0.45, 2.325 and 4.2 V. The sequencer is checked by a self-checking testbench around the model and a reset test in Icarus, and goes through the PDK's stock OpenROAD flow on sky130hd, timed at a slow and two fast corners. The user guide is the [datasheet](doc/datasheet.md).
 
 ## Results
 
@@ -95,10 +95,16 @@ make layout
 make core-picture
 ```
 
-To run the shortest testbench of each block at the seven crossings of the specification's ranges and write `doc/crossings.md`, which takes about 20 s on 8 cores and is not part of CI:
+To run the shortest testbench of each block at the seven crossings of the specification's ranges and write `doc/crossings.md`, which takes about 3 minutes on 5 cores and is not part of CI (the target fails when a row is missed at a crossing, after writing the report):
 
 ```
 make crossings
+```
+
+To show the output stage's quiescent current and its ratio to the bias current at the three corners, which only the schematic allows:
+
+```
+make quiescent
 ```
 
 To run the sequencer through the OpenROAD flow (about 1.5 minutes on 2 cores) and print its violations and slack:
@@ -133,8 +139,8 @@ make check
 | tests/test_benches.py | the testbenches on stand-in circuits with known answers |
 | tests/test_logic_bench.py | the logic testbench and reset test on copies of the sequencer, each patched with a known fault, and its runner on broken logs |
 | tests/test_model_bench.py | the model testbench's measurements on synthetic records with known answers, and on missing or garbled simulator output |
-| tests/test_model_noise.py | the model's noise rms at three time steps |
-| tests/test_flow_reports.py | the flow script's reading of report excerpts with known answers, and of missing or garbled reports |
+| tests/test_model_noise.py | the model's noise rms at three time steps, and its density at 10 and 100 kHz against .noise |
+| tests/test_flow_reports.py | the flow script's reading of report excerpts with known answers, of missing or garbled reports, and of constraints without the 5 % derate |
 
 It then prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. Each run writes its reports to `build/signoff/NAME/`.
 
@@ -143,7 +149,7 @@ It then prints `signoff/pending` and runs `signoff run` on every configuration i
 | Folder | Contents |
 |---|---|
 | cells | one block a file, as hand-written SPICE subcircuits |
-| benches | the ngspice testbenches |
+| benches | the ngspice testbenches, and the design configuration of the quiescent-current testbench |
 | rtl | the wake-up sequencer in SystemVerilog |
 | model | the real-number model of the analog path |
 | flow | the sequencer's configuration and constraints for the OpenROAD flow, and the script that runs it |
@@ -157,7 +163,7 @@ It then prints `signoff/pending` and runs `signoff run` on every configuration i
 
 | Port | Domain | Function |
 |---|---|---|
-| PIN | pin | divider top, 0.45 to 4.2 V from a 50 ohm source |
+| PIN | pin | divider top, 0.45 to 4.2 V from a 50 ohm source, 0 to 5.0 V over the full range |
 | OUT | 5 V | a third of PIN into 2 pF, pulled to VSS in power-down |
 | ENABLE | 1.8 V | high for active, low for power-down |
 | VDD, AVDD, VSS | | 1.8 V logic supply, 5 V supply, ground |
@@ -165,4 +171,4 @@ It then prints `signoff/pending` and runs `signoff run` on every configuration i
 | power_down | 1.8 V | power-down request, synchronous to clk |
 | enable, ready | 1.8 V | sequencer outputs to ENABLE (through a buffer) and to the ADC |
 
-The sequencer raises enable on the first clock after power_down falls and raises ready WAKE_CYCLES clocks later (45 by default, 4.5 us at 10 MHz). When power_down rises, ready falls on the next clock and enable one clock after that. A power_down pulse during the count restarts it, and reset_n low holds the power-down state with ready low.
+The sequencer raises enable on the first clock after power_down falls and raises ready WAKE_CYCLES clocks later (15 by default, 1.5 us at 10 MHz). When power_down rises, ready falls on the next clock and enable one clock after that. A power_down pulse during the count restarts it, and reset_n low holds the power-down state with ready low.

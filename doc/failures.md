@@ -7,9 +7,15 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | Failure | Cause | Fix |
 |---|---|---|
 | Buffer phase margin of 61.5 degrees at ff_hot with the divider on INP, 54.8 degrees with the reference 30 % low | The 2.6 kOhm nulling resistor left the zero too far above the output pole | XRZERO lengthened to l = 12 um (about 3.1 kOhm), which gives 73.5 to 75 degrees at every corner |
-| Buffer slew rate of 4.1 V/us at ss_cold against the plan's 5 V/us | The bias gives 3.34 uA there (33 % low), and the 3.2 pF Miller capacitor is needed to keep the unity-gain frequency under 12 MHz at ff_hot, where the bias gives 7.5 uA | Open. A 3.0 pF capacitor reaches 12.1 MHz at ff_hot, and a ninth output unit reaches only 4.3 V/us. Settling and wake-up still meet their rows with wide margin. A tighter bias spread is needed |
+| Buffer slew rate of 4.1 V/us at ss_cold against the plan's 5 V/us | The bias gives 3.34 uA there (33 % low), and the 3.2 pF Miller capacitor is needed to keep the unity-gain frequency under 12 MHz at ff_hot, where the bias gives 7.5 uA | A 3.0 pF capacitor reached 12.1 MHz at ff_hot, and a ninth class-A output unit only 4.3 V/us. The class-AB stage's seven-unit tail gives 6.27 V/us rising and 6.11 V/us falling at ss_cold (slew fits of the model bench, extracted core, commit f420290) |
 | Reference current of -34 % at ss_cold and +48 % at ff_hot against the plan's +-30 % | A constant-gm current goes with 1/(mu R^2), so the low resistor corner, ff and 85 C add up | Open |
 | Weak pull-up of the start-up sense node as one pfet_g5v0d10v5 of l = 50 or 100 um gave "could not find a valid modelname" | The PDK bins the 5 V devices only up to l = 20 um | Six devices of w = 0.42 um and l = 20 um in series |
+| Quiescent output current of 12.1 times IREF against the design ratio of 6 (class-AB stage, tt) | XMSTACK_P1 was a sixth of XMSOURCE, but drain-induced barrier lowering at the 4 V drain of XMSOURCE makes it carry about 70 % more than its diode | XMSTACK_P1 is seven fingers against XMSOURCE's twelve. The ratio is 5.98, 5.33 and 6.61 at tt, ss_cold and ff_hot (`make quiescent`, schematic) |
+| The floating control's sink took 0.19 uA more than its source at tt and 0.35 uA more at ff_hot, 1.1 and 1.7 mV of offset | Their drain voltages differed from their references', and at ff_hot the source sits at 0.76 V, in the knee of its curve | XMSHIFT_P and XMSHIFT_N hold each reference's drain at the level of the device it sets. The difference at ff_hot is now 4 nA |
+| After wake-up OUT sat 28 mV low and oscillated | The PMOS pair's feed, mirrored from the shifted reference, had a zero-current state | The feed is a cascoded copy of the NMOS diode pair |
+| Output noise of 44.9 nV/rtHz at tt | Flicker noise of the w = 4, l = 4 NMOS control sink and its reference | Both are w = 8, l = 8 in two fingers, which gives 40.7 nV/rtHz (noise bench, schematic buffer) |
+| OUT overshot by 0.63 to 1.29 V during a kick-back from 0 V at ss_cold, worse than the class-A stage's 0.61 V (kickback bench, schematic buffer) | The dip of OUT drags first_stage down, and XMCONTROL_N pulls pgate down with it. Only the 4.6 uA source lifts pgate again, so the PMOS keeps driving after OUT is back. Three attempts failed: twice the control current (0.55 to 1.09 V), a longer and narrower XMCONTROL_N (0.37 to 0.79 V), and a pull-up on pgate switched by a copy of the sink, which latched with OUT at 0 V | A 2 pF MIM capacitor from pgate to first_stage makes pgate follow first_stage both ways, and XRZERO is shortened from l = 12 to l = 3 um so that first_stage follows OUT within a few ns. The peak falls to 44 to 78 mV and the acquisition to 76 to 224 ns over the three corners and pins, with 57 to 61 degrees of phase margin (signoff sim of the kickback and stability benches at the three corners on commit 9c5dab8, extracted core and schematic buffer) |
+| The falling full-range step from 5.0 to 0 V settled in 1.01 to 1.04 us at tt and ff_hot | Near ground the sink is in triode and the loop's gain is small, so OUT creeps to its final value at a rate set by the first stage's transconductance over the Miller capacitor | The tail has seven units instead of five (35 uA at tt), which gives 0.78 to 0.98 us (signoff sim of the settle bench on commit 9c5dab8). A narrower XMCONTROL_P, which lowers the PMOS's idle current at the bottom, gave 0.44 us but moved the offset to -11 mV at ff_hot, and twice the control current gave -23 mV there, so neither was kept |
 
 ## Testbenches
 
@@ -29,6 +35,11 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | A settle step whose output never moved gave the testbench's own log a passing settle_us, the time of the step before | A failed meas inside a loop keeps the value of the previous pass, and the dead step's negative time was then passed over as not the worst | The settle and stability loops clear each result with unlet before its measure and print the figure only when every step or level was measured. The stand-in case dead_second_step, whose output holds still from 9 to 12 us, gives no settle value, and the testbench tests check that the deck printed none |
 | The supply currents of the power-down transient alternated from point to point at ff_hot, 17 uA peak to peak on AVDD over the averaging window | Ringing of the trapezoidal method, around the right average | The powerdown testbench integrates with method=gear. The AVDD current then spans 37 pA over the window, and powerdown_current at ff_hot moves from 0.0018882 to 0.0018959 uA |
 | The planted fault startup_without_enable, which removes the start-up branch's series device on ENABLE5, was not caught by powerdown_current (0.0025 uA at ff_hot with the fault, 0.0019 uA without) | The sense node held low by ENABLE5_B keeps the start-up device off in power-down by itself, so the two guards cover for each other | Both guards stay in the design, and the fault stays listed as a miss. The fault pullup_on_enable gates the sense pull-up chain with ENABLE5 instead of ENABLE5_B, and bias_startup catches it at every corner, where the reference never leaves its zero state (current ratio about 2e-6) |
+| A compound if in the new testbenches was always false, with the message "vector enable5_vgt0.9 is not available" | ngspice's if joined the tokens of the comparison | Each flag is computed with let and tested as `if flag eq 1` |
+| Measures that may rightly find nothing voided the run (the wake-up at a pin of 0 V, which never leaves the 2 mV band, and an acquisition whose capacitor starts within 1 mV of its end value) | signoff voids a run whose failed measure is used again | The value is preset before the measure, and the bench lists the measure in may_fail. The wake testbench counts a pin of 0 V as awake at the release only if OUT then follows a probe step of the pin |
+| The falling full-range step settled in 1.31 us with a 3 us hold against 1.53 us with 5 us (class-A buffer, tt) | OUT still crept towards its value near ground after 3 us, so the final value was taken too early | The full-range steps are held 5 us |
+| A stand-in's dead window hid a dead output in the settle cases | The window ended on the last point of the transient, where the drive resumed | The window runs past the end, and a full-range step must end within 20 mV of a third of the pin |
+| The model testbench stopped on the new wake and settle testbenches ("expected one line 'VSOURCE SOURCE 0 level'") | The wake testbench now runs five pins from one list, and the settle testbench has a second transient for the dwell case | The model testbench narrows the wake testbench's list of pins to one, and writes its record after the settle testbench's first transient |
 
 ## Model
 
@@ -36,6 +47,15 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 |---|---|---|
 | The model woke 13.4 % late against the transistors at ss_cold (2.7 % at tt, 0.2 % at ff_hot; signoff sim of the model bench on the extracted core, during design) | start_ns was the intercept of a slew line through 20 % and 80 % of final. Power-down clamps both the first stage and OUT to VSS, so the Miller capacitor starts discharged and OUT first rises at the output stage's own rate, up to 60 to 70 % of 1.4 V, before it slews at the Miller rate. The line mixed the two parts | The start-up's slew line is taken over 75 to 95 % of final, the Miller-limited part. The agreement is now 4.45, 5.23 and 0.18 % at tt, ss_cold and ff_hot (extracted core, CI run of commit d8c0682) |
 | A time constant fitted to the log of a step's tail broke on the overshoot, and the rise tail alone gave -14 % at ff_hot (signoff sim of the model bench on the extracted core, during design) | The fall's 20 mV crossing lies inside the slew at tt, and at ff_hot the fall tail is set by the tap's recovery through the divider and the tap capacitor | tau_ns is the time constant of the model's own tail that enters the 2 mV band when the transistor step does, and the longer of rise and fall is kept |
+| The settle record ended at exactly 21 us, but 18 us plus 3 us rounds to just above that, so the model testbench refused the last step | Floating-point rounding | A record that ends within 1 ps of a step's end is taken as reaching it |
+| The model's noise density at 10 kHz first came out 34 % low in its test | The least-squares weights were taken from the noisy points themselves, which biases the fit low | The weights come from an unweighted first fit |
+| The model's noise run took 3 min 17 s for 2 million steps | The decay factors of the flicker processes were recomputed with $exp at every step | They are computed once |
+
+## Logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The planted sequencer ready_late raised ready early once WAKE_CYCLES fell to 15 | Its comparison with WAKE_CYCLES + 1 = 16 wrapped to 0 in a 4-bit counter | The patch widens its counter by one bit and keeps the slip |
 
 ## Layout
 
