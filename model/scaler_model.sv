@@ -5,17 +5,20 @@
 // Defaults are the tt characterisation of the model testbench. Noise is off by
 // default, as in the transistor transients.
 module scaler_model #(
-    parameter real GAIN_ERROR_PCT = 0.03,
-    parameter real OFFSET_MV = 0.06,
-    parameter real START_NS = 341.0,
-    parameter real WAKE_SLEW_V_PER_US = 14.0,
-    parameter real WAKE_PEAK_V = 0.876,
-    parameter real WAKE_KICK_MV = 64.2,
-    parameter real TAP_TAU_NS = 41.5,
-    parameter real SLEW_RISE_V_PER_US = 6.83,
-    parameter real SLEW_FALL_V_PER_US = 7.40,
-    parameter real TAU_RISE_NS = 26.5,
-    parameter real TAU_FALL_NS = 29.4,
+    parameter real GAIN_ERROR_PCT = 0.02894,
+    parameter real OFFSET_MV = -0.1384,
+    parameter real START_NS = 469.6,
+    parameter real WAKE_SLEW_V_PER_US = 63.9,
+    parameter real WAKE_PEAK_V = 1.018,
+    parameter real WAKE_LOW_PEAK_V = 0.6885,
+    parameter real WAKE_PEAK_V_PER_V = 0.4254,
+    parameter real WAKE_TAU_NS = 36.14,
+    parameter real WAKE_KICK_MV = 75.39,
+    parameter real TAP_TAU_NS = 10.71,
+    parameter real SLEW_RISE_V_PER_US = 10.47,
+    parameter real SLEW_FALL_V_PER_US = 10.08,
+    parameter real TAU_RISE_NS = 35.47,
+    parameter real TAU_FALL_NS = 35.77,
     parameter real NOISE_NV_PER_RTHZ = 0.0,
     parameter real FLICKER_NV_PER_RTHZ_1KHZ = 0.0,
     parameter real STEP_NS = 1.0,
@@ -37,6 +40,9 @@ module scaler_model #(
     real start_ns;
     real wake_slew_v_per_us;
     real wake_peak_v;
+    real wake_low_peak_v;
+    real wake_peak_v_per_v;
+    real wake_tau_ns;
     real wake_kick_mv;
     real tap_tau_ns;
     real slew_rise_v_per_us;
@@ -52,7 +58,10 @@ module scaler_model #(
     real settled_v;
     real kick_v;
     real awake_at_ns;
+    real peak_v;
+    real woken_target_v;
     bit  head_start;
+    bit  waking;
     bit  kicked;
     real error_v;
     real slew_v_per_ns;
@@ -71,6 +80,9 @@ module scaler_model #(
         start_ns                 = START_NS;
         wake_slew_v_per_us       = WAKE_SLEW_V_PER_US;
         wake_peak_v              = WAKE_PEAK_V;
+        wake_low_peak_v          = WAKE_LOW_PEAK_V;
+        wake_peak_v_per_v        = WAKE_PEAK_V_PER_V;
+        wake_tau_ns              = WAKE_TAU_NS;
         wake_kick_mv             = WAKE_KICK_MV;
         tap_tau_ns               = TAP_TAU_NS;
         slew_rise_v_per_us       = SLEW_RISE_V_PER_US;
@@ -86,6 +98,9 @@ module scaler_model #(
         void'($value$plusargs("start_ns=%f", start_ns));
         void'($value$plusargs("wake_slew_v_per_us=%f", wake_slew_v_per_us));
         void'($value$plusargs("wake_peak_v=%f", wake_peak_v));
+        void'($value$plusargs("wake_low_peak_v=%f", wake_low_peak_v));
+        void'($value$plusargs("wake_peak_v_per_v=%f", wake_peak_v_per_v));
+        void'($value$plusargs("wake_tau_ns=%f", wake_tau_ns));
         void'($value$plusargs("wake_kick_mv=%f", wake_kick_mv));
         void'($value$plusargs("tap_tau_ns=%f", tap_tau_ns));
         void'($value$plusargs("slew_rise_v_per_us=%f", slew_rise_v_per_us));
@@ -102,6 +117,7 @@ module scaler_model #(
         noise_v     = 0.0;
         awake_at_ns = 0.0;
         head_start  = 1'b0;
+        waking      = 1'b0;
         kicked      = 1'b0;
         out_v       = 0.0;
 
@@ -122,6 +138,7 @@ module scaler_model #(
     always @(posedge enable) begin
         awake_at_ns = $realtime + start_ns;
         head_start  = 1'b1;
+        waking      = 1'b1;
         kicked      = 1'b0;
         kick_v      = 0.0;
     end
@@ -132,14 +149,20 @@ module scaler_model #(
         target_v = pin_v * (1.0 + gain_error_pct / 100.0) / 3.0 + offset_mv / 1000.0;
 
         if (enable !== 1'b1 || $realtime < awake_at_ns) begin
-            settled_v = 0.0;
-            kick_v    = 0.0;
+            settled_v      = 0.0;
+            kick_v         = 0.0;
+            woken_target_v = target_v;
         end else begin
+            // Use the buffer's own tail until the pin moves, since at release the tap has settled
+            // before OUT starts, while a pin step drags the tap through the divider's pole as well
+            if (waking && (target_v - woken_target_v > 0.01 || woken_target_v - target_v > 0.01))
+                waking = 1'b0;
+
             // Kick the tap where OUT's first large-signal move hands over to its tail, since the
             // input pair's tail current then shares out again, and let the tap recover
             error_v = target_v - settled_v;
             slew_v_per_ns = (error_v > 0.0 ? slew_rise_v_per_us : slew_fall_v_per_us) / 1000.0;
-            tau_ns = error_v > 0.0 ? tau_rise_ns : tau_fall_ns;
+            tau_ns = waking ? wake_tau_ns : error_v > 0.0 ? tau_rise_ns : tau_fall_ns;
             if (!kicked && (error_v > 0.0 ? error_v : -error_v) <= slew_v_per_ns * tau_ns) begin
                 kicked = 1'b1;
                 kick_v = wake_kick_mv / 1000.0;
@@ -147,21 +170,24 @@ module scaler_model #(
             kick_v = tap_tau_ns > 0.0 ? kick_v * $exp(-step_ns / tap_tau_ns) : 0.0;
 
             // Rise at the output stage's own rate until the sink takes over at the peak, or with
-            // no peak until the rise hands over to its tail
+            // no peak until the rise hands over to its tail. At a low pin the input pair turns the
+            // first stage round soon after OUT passes the tap, so the peak falls with the target.
+            peak_v = wake_low_peak_v + wake_peak_v_per_v * target_v;
+            if (wake_peak_v_per_v <= 0.0 || peak_v > wake_peak_v)
+                peak_v = wake_peak_v;
             if (head_start) begin
                 settled_v = settled_v + wake_slew_v_per_us / 1000.0 * step_ns;
-                if (wake_peak_v > 0.0 && settled_v >= wake_peak_v) begin
-                    settled_v  = wake_peak_v;
+                if (wake_peak_v > 0.0 && settled_v >= peak_v) begin
+                    settled_v  = peak_v;
                     head_start = 1'b0;
-                end else if (wake_peak_v <= 0.0
-                             && settled_v >= target_v - slew_rise_v_per_us / 1000.0 * tau_rise_ns) begin
+                end else if (wake_peak_v <= 0.0 && settled_v >= target_v - slew_rise_v_per_us / 1000.0 * tau_ns) begin
                     head_start = 1'b0;
                 end
             end else begin
                 // Slew while the error is larger than slew times tau, then decay
                 error_v = target_v + kick_v - settled_v;
                 slew_v_per_ns = (error_v > 0.0 ? slew_rise_v_per_us : slew_fall_v_per_us) / 1000.0;
-                tau_ns = error_v > 0.0 ? tau_rise_ns : tau_fall_ns;
+                tau_ns = waking ? wake_tau_ns : error_v > 0.0 ? tau_rise_ns : tau_fall_ns;
                 if ((error_v > 0.0 ? error_v : -error_v) > slew_v_per_ns * tau_ns)
                     settled_v = settled_v + (error_v > 0.0 ? 1.0 : -1.0) * slew_v_per_ns * step_ns;
                 else

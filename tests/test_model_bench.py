@@ -122,6 +122,39 @@ def test_head_start(results):
                  lambda: bench.head_start_figures(times, [0.0] * len(times), enable, 0.9, times[-1]))
 
 
+def test_peak_line(results):
+    # Peaks of 1.0 V at 0.775 V and 0.8 V at 0.4 V give a slope of 0.5333 and 0.5867 V at 0 V,
+    # whichever pin is named first
+    fit = {"wake_peak_v": 1.0, "final_v": 0.775}
+    low = {"wake_peak_v": 0.8, "final_v": 0.4}
+    figures = bench.peak_line(fit, low)
+    check(results, "peak slope with the target", figures["wake_peak_v_per_v"], 0.2 / 0.375, 1e-9)
+    check(results, "peak at a 0 V target", figures["wake_low_peak_v"], 1.0 - 0.2 / 0.375 * 0.775, 1e-9)
+    check_raises(results, "lower fit pin that settles above the fit pin", lambda: bench.peak_line(low, fit))
+
+    # A peak that rises as the target falls, or a run without an overshoot, keeps the fixed peak
+    figures = bench.peak_line(fit, {"wake_peak_v": 1.1, "final_v": 0.4})
+    check(results, "peak that rises as the target falls: no slope", figures["wake_peak_v_per_v"], 0.0, 0.0)
+    figures = bench.peak_line(fit, {"wake_peak_v": 0.0, "final_v": 0.4})
+    check(results, "lower pin without an overshoot: no slope", figures["wake_peak_v_per_v"], 0.0, 0.0)
+    check(results, "lower pin without an overshoot: fixed peak", figures["wake_low_peak_v"], 1.0, 0.0)
+
+
+def test_wake_tail(results):
+    # The model's own recovery from a peak 0.3 V above final at 10 V/us, once with a slew part
+    # (tau 20 ns, slew * tau 0.2 V) and once without (tau 40 ns, slew * tau 0.4 V)
+    for tau in (20.0, 40.0):
+        times = grid(2 * US, 0.25 * NS)
+        out = [edge(t, 1 * US, 1.075, 0.775, 10 / US, tau * NS) if t >= 1 * US else 1.075 for t in times]
+        if tau > 30:
+            out = [0.775 + 0.3 * math.exp(-(t - 1 * US) / (tau * NS)) if t >= 1 * US else 1.075 for t in times]
+        check(results, f"wake-up tail of {tau:g} ns", bench.wake_tail(times, out, 1 * US, 0.775, 10 / US), tau, 0.05)
+    check_raises(results, "wake-up tail from a peak inside the band",
+                 lambda: bench.wake_tail(times, [0.776] * len(times), 1 * US, 0.775, 10 / US))
+    check_raises(results, "wake-up tail from a peak after the record",
+                 lambda: bench.wake_tail(times, out, 3 * US, 0.775, 10 / US))
+
+
 def test_tap_kick(results):
     # The tap settles at 0.775 V, rises by 60 mV over 20 ns from 1.38 us, and recovers with 40 ns
     times = grid(4 * US, 0.5 * NS)
@@ -331,7 +364,7 @@ if mode == "fail":
     print("Error: fake simulator failure")
     sys.exit(1)
 if mode == "garbled":
-    open("startup.txt", "w").write(" time v(out) v(enable)\\n 0.0 0.0 0.0\\n 1e-9 0.x 1.8\\n")
+    open("step.txt", "w").write(" time v(out)\\n 0.0 0.0\\n 1e-9 0.x\\n")
 print("fake run of", sys.argv[-1])
 """
 
@@ -368,7 +401,8 @@ def test_model(results):
         release = "0 4.2 0\n1001.3 4.2 1\n"
 
         # No peak: the head start at 5 V/us to slew * tau from final, then the exponential down to 2 mV
-        parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 5.0, "wake_peak_v": 0.0, "wake_kick_mv": 0.0,
+        parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 5.0, "wake_peak_v": 0.0, "wake_low_peak_v": 0.0,
+                      "wake_peak_v_per_v": 0.0, "wake_tau_ns": 40.0, "wake_kick_mv": 0.0,
                       "tap_tau_ns": 0.0, "slew_rise_v_per_us": 5.0, "slew_fall_v_per_us": 8.0, "tau_rise_ns": 40.0,
                       "tau_fall_ns": 20.0, "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0,
                       "flicker_nv_per_rthz_1khz": 0.0}
@@ -377,13 +411,31 @@ def test_model(results):
         expected = 300 + (1.4 - 0.2) / 5e-3 + 40 * math.log(0.2 / 2e-3)
         check(results, "model wake in Icarus", wake / NS, expected, 2.0)
 
-        # A low pin: the head start to the peak, then the fall back with its own slew and tail
-        low = dict(parameters, wake_peak_v=0.85, wake_slew_v_per_us=14.0)
+        # A low pin: the head start to the peak, then the fall back at the fall's slew and the
+        # wake-up's own tail of 25 ns, not the step tails
+        low = dict(parameters, wake_peak_v=0.85, wake_slew_v_per_us=14.0, wake_tau_ns=25.0)
         times, out, enable = bench.simulate_model(low, release.replace("4.2", "0.45"), 10000, folder, "low")
         _, _, wake = bench.wake(times, out, enable, 0.5)
-        expected = 300 + 0.85 / 14e-3 + (0.85 - 0.15 - 8e-3 * 20) / 8e-3 + 20 * math.log(8e-3 * 20 / 2e-3)
+        expected = 300 + 0.85 / 14e-3 + (0.85 - 0.15 - 8e-3 * 25) / 8e-3 + 25 * math.log(8e-3 * 25 / 2e-3)
         check(results, "model wake with an overshoot in Icarus", wake / NS, expected, 2.0)
         check(results, "model wake-up peak in Icarus", max(out), 0.85, 1e-3)
+
+        # The peak falls with the target below the cap: 0.5 + 1.2 * 0.15 = 0.68 V at a pin of 0.45 V,
+        # and stays at the cap of 0.85 V at 2.325 V, where the line would give 1.43 V
+        line = dict(low, wake_low_peak_v=0.5, wake_peak_v_per_v=1.2)
+        times, out, enable = bench.simulate_model(line, release.replace("4.2", "0.45"), 10000, folder, "line_low")
+        check(results, "model wake-up peak on the line in Icarus", max(out), 0.68, 1e-3)
+        times, out, enable = bench.simulate_model(line, release.replace("4.2", "2.325"), 10000, folder, "line_high")
+        check(results, "model wake-up peak at its cap in Icarus", max(out), 0.85, 1e-3)
+
+        # A pin step after the wake-up falls with the step tail of 20 ns, not the wake-up's 25 ns:
+        # 1.25 V at 8 V/us to 0.16 V from final, then 20 ln(160) ns to 1 mV
+        stepped = release.replace("4.2", "0.45") + "5000 4.2 1\n8000 0.45 1\n"
+        times, out, enable = bench.simulate_model(low, stepped, 11000, folder, "stepped")
+        distance = [abs(value - 0.15) for value in out]
+        settled = bench.crossing(times, distance, 1e-3, start=8 * US, last=True) - 8 * US
+        expected = (1.25 - 0.16) / 8e-3 + 20 * math.log(0.16 / 1e-3)
+        check(results, "model pin step after the wake-up in Icarus", settled / NS, expected, 2.0)
 
         # A kick of the tap where the slew ends (540 ns after release) raises the target by 50 mV,
         # which decays with the tap's 1 us; OUT follows within its 40 ns tail
@@ -412,7 +464,7 @@ def test_model(results):
 
 def main():
     results = []
-    for test in (test_steps, test_tail, test_head_start, test_tap_kick, test_wake, test_transfer, test_noise_fit,
+    for test in (test_steps, test_tail, test_head_start, test_peak_line, test_wake_tail, test_tap_kick, test_wake, test_transfer, test_noise_fit,
                  test_noise_point, test_settle, test_worst, test_stimulus, test_decks, test_broken_output,
                  test_command, test_model):
         test(results)

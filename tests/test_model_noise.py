@@ -22,9 +22,9 @@ STEPS_NS = (0.2, 1.0, 5.0)
 
 # Output density of the transistors at tt, typed in from the noise deck of the model bench
 # (signoff sim signoff/hubpinscaler.toml model --corner tt, extracted core, buffer and bias
-# on their schematics, commit 62f7a47)
-DENSITY_10K_NV = 39.022
-DENSITY_100K_NV = 30.359
+# on their schematics, class-AB buffer of commit 9c5dab8)
+DENSITY_10K_NV = 40.248
+DENSITY_100K_NV = 30.392
 
 # Record of the model's noise: window means of 200 ns over 3 ms, cut into 1 ms segments
 WINDOW_NS = 200.0

@@ -34,9 +34,11 @@ LINE = (0.2, 0.8)
 # value. The head start's line runs through 20 % and 60 % of its peak.
 HEAD_START_LINE = (0.2, 0.6)
 
-# Pins of the wake-up comparison, and the pin the wake-up is fitted at
+# Pins of the wake-up comparison, the pin the wake-up is fitted at, and the lower pin that
+# gives the fall of the peak with the target
 WAKE_PINS = (0.45, 2.325, 4.2)
 FIT_PIN = 2.325
+LOW_FIT_PIN = 1.2
 
 # The tap's recovery time constant is taken between 30 % and 5 % of its kick, the late part
 # that sets when OUT enters the 2 mV band
@@ -59,7 +61,8 @@ NOISE_REFERENCE_HZ = 10e3
 LOG_ERROR = re.compile(r"(?i)\berror\b|\baborted\b|timestep too small|\bfailed\b|singular matrix")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
-PARAMETERS = ("gain_error_pct", "offset_mv", "start_ns", "wake_slew_v_per_us", "wake_peak_v", "wake_kick_mv",
+PARAMETERS = ("gain_error_pct", "offset_mv", "start_ns", "wake_slew_v_per_us", "wake_peak_v", "wake_low_peak_v",
+              "wake_peak_v_per_v", "wake_tau_ns", "wake_kick_mv",
               "tap_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us", "tau_rise_ns", "tau_fall_ns",
               "noise_nv_per_rthz", "flicker_nv_per_rthz_1khz")
 
@@ -300,9 +303,56 @@ def head_start_figures(times, out, enable, half_vdd, stop, band=BAND_V):
     if slope <= 0:
         raise BenchError("OUT falls after release")
     intercept = line_end - (peak if overshoot else final) / slope
+    peak_at = next(time for time, value in zip(times, out) if time >= release and value == peak)
     return {"start_ns": (intercept - release) * 1e9, "wake_slew_v_per_us": slope * 1e-6,
             "wake_peak_v": peak if overshoot else 0.0, "wake_overshoot_mv": (peak - final) * 1e3,
-            "head_start_at": intercept}
+            "head_start_at": intercept, "peak_at": peak_at, "final_v": final}
+
+
+def peak_line(fit, low):
+    """Peak of the wake-up against the target below the fit pin, from the head starts at the fit
+    pin and a lower pin: wake_low_peak_v + wake_peak_v_per_v * target, capped at the fit pin's
+    peak. Without an overshoot at both pins, or with a peak that does not fall with the target,
+    the peak stays at the fit pin's."""
+    if fit["wake_peak_v"] <= 0 or low["wake_peak_v"] <= 0:
+        return {"wake_low_peak_v": fit["wake_peak_v"], "wake_peak_v_per_v": 0.0}
+    if fit["final_v"] - low["final_v"] < 10 * BAND_V:
+        raise BenchError(f"the lower fit pin settles at {low['final_v']:.4g} V, not below {fit['final_v']:.4g} V")
+    slope = (fit["wake_peak_v"] - low["wake_peak_v"]) / (fit["final_v"] - low["final_v"])
+    if slope <= 0:
+        return {"wake_low_peak_v": fit["wake_peak_v"], "wake_peak_v_per_v": 0.0}
+    return {"wake_low_peak_v": fit["wake_peak_v"] - slope * fit["final_v"], "wake_peak_v_per_v": slope}
+
+
+def recovery_time(error, slew, tau, band=BAND_V):
+    """Time for the model to bring an error down to the band: slew until slew * tau, then decay."""
+    if error > slew * tau:
+        return (error - slew * tau) / slew + tau * math.log(slew * tau / band)
+    return tau * math.log(error / band)
+
+
+def wake_tail(times, out, peak_at, final, slew_v_per_s, band=BAND_V):
+    """Time constant (ns) with which the model, from the transistors' peak and at slew_v_per_s,
+    enters the band when the transistors last do. At release the tap has settled before OUT
+    starts, so this tail is the buffer's own, without the divider's pole of a pin step."""
+    peak = value_at(times, out, peak_at)
+    error = peak - final
+    if error <= band:
+        raise BenchError(f"wake-up peak of {error * 1e3:.3g} mV above final leaves no tail")
+    distance = [abs(value - final) for value in out]
+    span = crossing(times, distance, band, start=peak_at, last=True) - peak_at
+    if span <= 0:
+        raise BenchError("OUT settles before its peak")
+    low, high = 1e-12, 1e-6
+    if recovery_time(error, slew_v_per_s, high) < span:
+        raise BenchError(f"wake-up tail of {span:.3g} s is beyond reach")
+    for _ in range(200):
+        middle = (low + high) / 2
+        if recovery_time(error, slew_v_per_s, middle) < span:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2 * 1e9
 
 
 def tap_kick_figures(times, tap, begin, stop, band=BAND_V):
@@ -521,19 +571,35 @@ def main():
     def deck(name):
         return ngspice(name, render((HERE / f"{name}.sp").read_text(), header, netlist), folder)
 
-    # Dead time, head start and tap kick from the top cell's wake-up at the fit pin
-    if f"VSOURCE source 0 {FIT_PIN:g}\n" not in (HERE / "startup.sp").read_text():
-        raise BenchError(f"startup.sp does not hold the pin at {FIT_PIN:g} V")
-    deck("startup")
-    table = read_output(folder, "startup.txt", "startup")
-    head = head_start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1])
-    results.update(head)
-    results.update(tap_kick_figures(table["time"], table["v(xdut.tap)"], head["head_start_at"], table["time"][-1]))
-
     # Slews and tails from pin steps through the core
     deck("step")
     table = read_output(folder, "step.txt", "step")
     results.update(step_figures(table["time"], table["v(out)"]))
+
+    # Dead time, head start, wake-up tail and tap kick from the top cell's wake-up at the fit pin,
+    # and the peak's fall with the target from a lower pin
+    heads = {}
+    for pin in (FIT_PIN, LOW_FIT_PIN):
+        name = f"startup_{pin_name(pin)}"
+        template = (HERE / "startup.sp").read_text()
+        if "@PIN@" not in template:
+            raise BenchError("startup.sp has no @PIN@ for its pin level")
+        text = render(template.replace("@PIN@", f"{pin:g}").replace("@RUN@", pin_name(pin)), header, netlist)
+        ngspice(name, text, folder)
+        table = read_output(folder, f"{name}.txt", name)
+        heads[pin] = head_start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1])
+        if pin == FIT_PIN:
+            fit_table = table
+    head = heads[FIT_PIN]
+    results.update(head)
+    results.update(peak_line(head, heads[LOW_FIT_PIN]))
+    if head["wake_peak_v"] > 0:
+        results["wake_tau_ns"] = wake_tail(fit_table["time"], fit_table["v(out)"], head["peak_at"], head["final_v"],
+                                           results["slew_fall_v_per_us"] * 1e6)
+    else:
+        results["wake_tau_ns"] = results["tau_rise_ns"]
+    results.update(tap_kick_figures(fit_table["time"], fit_table["v(xdut.tap)"], head["head_start_at"],
+                                    fit_table["time"][-1]))
 
     # Gain and offset from the running operating point at two pin levels, against V(PIN)
     figures = read_figures(deck("op"), "op")
@@ -604,7 +670,8 @@ def main():
     # Keep the derived parameters
     (folder / "scaler_model.plusargs").write_text("".join(f"+{name}={value:.6f}\n" for name, value in parameters.items()))
     (folder / "scaler_model.json").write_text(json.dumps(
-        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters, "fit_pin_v": FIT_PIN}, indent=2) + "\n")
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters, "fit_pin_v": FIT_PIN,
+         "low_fit_pin_v": LOW_FIT_PIN}, indent=2) + "\n")
 
     # Print the parameters, then the comparisons
     for name in ("wake_error_pct", *PARAMETERS, "wake_overshoot_mv", "noise_density_10k_nv", "noise_density_100k_nv"):
@@ -616,7 +683,8 @@ def main():
     for _, name in SETTLE_STEPS:
         for key in ("settle_difference_pct", "settle_us", "transistor_settle_us"):
             print(f"{key}_{name} = {results[f'{key}_{name}']:.6g}", flush=True)
-    print(f"The worst wake-up difference is at {worst}; the model was fitted at a pin of {FIT_PIN} V", flush=True)
+    print(f"The worst wake-up difference is at {worst}; the model was fitted at a pin of {FIT_PIN} V, its peak "
+          f"also at {LOW_FIT_PIN} V", flush=True)
     print("noise_nv_per_rthz is the white part and flicker_nv_per_rthz_1khz the flicker part at 1 kHz; "
           "the comparison runs set both to 0", flush=True)
     return 0

@@ -1,4 +1,4 @@
-Model characterisation: wake-up of the top cell at a pin of 2.325 V
+Model characterisation: wake-up of the top cell at one pin level
 
 .include @HEADER@
 .include @NETLIST@
@@ -13,10 +13,10 @@ VLOGIC vlogic 0 {vdd}
 VREQUEST request 0 PWL(0 0 1u 0 1.002u {vdd})
 XDRIVER request 0 0 vlogic vlogic enable sky130_fd_sc_hd__buf_2
 
-* Pin at mid range through the source resistance
+* Pin through the source resistance
 * The buffer takes its input from the core's tap, so that the kick of the input pair's
 * charge on the tap and its recovery through the divider are part of the run.
-VSOURCE source 0 2.325
+VSOURCE source 0 @PIN@
 RSOURCE source pin 50
 XDUT pin out enable vdd avdd 0 scaler_top
 
@@ -28,7 +28,7 @@ save v(out) v(enable) v(xdut.tap)
 tran 1n 4u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(out) v(enable) v(xdut.tap)
+wrdata startup_@RUN@.txt v(out) v(enable) v(xdut.tap)
 .endc
 
 .end
