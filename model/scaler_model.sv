@@ -12,7 +12,7 @@ module scaler_model #(
     parameter real WAKE_PEAK_V = 1.018,
     parameter real WAKE_LOW_PEAK_V = 0.6885,
     parameter real WAKE_PEAK_V_PER_V = 0.4254,
-    parameter real WAKE_TAU_NS = 36.14,
+    parameter real WAKE_TAU_NS = 33.28,
     parameter real WAKE_KICK_MV = 75.39,
     parameter real TAP_TAU_NS = 10.71,
     parameter real SLEW_RISE_V_PER_US = 10.47,

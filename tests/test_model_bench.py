@@ -141,18 +141,37 @@ def test_peak_line(results):
 
 
 def test_wake_tail(results):
-    # The model's own recovery from a peak 0.3 V above final at 10 V/us, once with a slew part
-    # (tau 20 ns, slew * tau 0.2 V) and once without (tau 40 ns, slew * tau 0.4 V)
-    for tau in (20.0, 40.0):
-        times = grid(2 * US, 0.25 * NS)
-        out = [edge(t, 1 * US, 1.075, 0.775, 10 / US, tau * NS) if t >= 1 * US else 1.075 for t in times]
-        if tau > 30:
-            out = [0.775 + 0.3 * math.exp(-(t - 1 * US) / (tau * NS)) if t >= 1 * US else 1.075 for t in times]
-        check(results, f"wake-up tail of {tau:g} ns", bench.wake_tail(times, out, 1 * US, 0.775, 10 / US), tau, 0.05)
-    check_raises(results, "wake-up tail from a peak inside the band",
-                 lambda: bench.wake_tail(times, [0.776] * len(times), 1 * US, 0.775, 10 / US))
-    check_raises(results, "wake-up tail from a peak after the record",
-                 lambda: bench.wake_tail(times, out, 3 * US, 0.775, 10 / US))
+    # A start-up record drawn by the model itself with a 25 ns tail, a peak and the tap's kick on
+    parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 14.0, "wake_peak_v": 0.85, "wake_low_peak_v": 0.85,
+                  "wake_peak_v_per_v": 0.0, "wake_tau_ns": 25.0, "wake_kick_mv": 40.0, "tap_tau_ns": 30.0,
+                  "slew_rise_v_per_us": 5.0, "slew_fall_v_per_us": 8.0, "tau_rise_ns": 40.0, "tau_fall_ns": 20.0,
+                  "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0, "flicker_nv_per_rthz_1khz": 0.0}
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        times, out, enable = bench.simulate_model(parameters, "0 0.45 0\n1001.3 0.45 1\n", 4000, folder, "drawn")
+        record = {"time": times, "v(out)": out, "v(enable)": [value * 1.8 for value in enable],
+                  "v(pin)": [0.45] * len(times)}
+        fitting = dict(parameters, wake_tau_ns=0.0)
+        check(results, "wake-up tail refitted with the kick on (ns)",
+              bench.model_tail(fitting, record, 0.9, folder, "fit"), 25.0, 0.3)
+
+        # A record drawn with a 35 ns tail
+        slow = bench.simulate_model(dict(parameters, wake_tau_ns=35.0), "0 0.45 0\n1001.3 0.45 1\n", 4000,
+                                    folder, "drawn_slow")
+        slow_record = {"time": slow[0], "v(out)": slow[1], "v(enable)": [value * 1.8 for value in slow[2]],
+                       "v(pin)": [0.45] * len(slow[0])}
+        check(results, "wake-up tail of a slower record (ns)", bench.model_tail(fitting, slow_record, 0.9, folder, "slow"),
+              35.0, 0.3)
+
+        # A record that settles before the model could, a record without PIN, one never released
+        early = [0.15 if time > 1.35 * US else value for time, value in zip(times, out)]
+        check_raises(results, "wake-up tail beyond reach",
+                     lambda: bench.model_tail(fitting, dict(record, **{"v(out)": early}), 0.9, folder, "early"))
+        check_raises(results, "wake-up tail from a record without PIN",
+                     lambda: bench.model_tail(fitting, {key: record[key] for key in ("time", "v(out)", "v(enable)")},
+                                              0.9, folder, "no_pin"))
+        check_raises(results, "wake-up of a start-up record that never releases",
+                     lambda: bench.record_wake(times, out, [0.0] * len(times), 0.9))
 
 
 def test_tap_kick(results):

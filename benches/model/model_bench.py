@@ -324,35 +324,43 @@ def peak_line(fit, low):
     return {"wake_low_peak_v": fit["wake_peak_v"] - slope * fit["final_v"], "wake_peak_v_per_v": slope}
 
 
-def recovery_time(error, slew, tau, band=BAND_V):
-    """Time for the model to bring an error down to the band: slew until slew * tau, then decay."""
-    if error > slew * tau:
-        return (error - slew * tau) / slew + tau * math.log(slew * tau / band)
-    return tau * math.log(error / band)
-
-
-def wake_tail(times, out, peak_at, final, slew_v_per_s, band=BAND_V):
-    """Time constant (ns) with which the model, from the transistors' peak and at slew_v_per_s,
-    enters the band when the transistors last do. At release the tap has settled before OUT
-    starts, so this tail is the buffer's own, without the divider's pole of a pin step."""
-    peak = value_at(times, out, peak_at)
-    error = peak - final
-    if error <= band:
-        raise BenchError(f"wake-up peak of {error * 1e3:.3g} mV above final leaves no tail")
+def record_wake(times, out, enable, half, band=BAND_V):
+    """Wake-up (s) of a start-up record: the last time OUT leaves the band around its mean over
+    the record's last SETTLED_WINDOW, less the time ENABLE crosses half its swing."""
+    release = crossing(times, enable, half, 1)
+    final = average(times, out, times[-1] - SETTLED_WINDOW, times[-1])
     distance = [abs(value - final) for value in out]
-    span = crossing(times, distance, band, start=peak_at, last=True) - peak_at
-    if span <= 0:
-        raise BenchError("OUT settles before its peak")
-    low, high = 1e-12, 1e-6
-    if recovery_time(error, slew_v_per_s, high) < span:
-        raise BenchError(f"wake-up tail of {span:.3g} s is beyond reach")
-    for _ in range(200):
+    return crossing(times, distance, band, start=release, last=True) - release
+
+
+def model_tail(parameters, table, half_vdd, folder, name, low_ns=3.0, high_ns=200.0):
+    """wake_tau_ns with which the model, every other term on and the tap's kick among them,
+    wakes when the transistors do in a start-up record of OUT, ENABLE and PIN."""
+    missing = [key for key in ("time", "v(out)", "v(enable)", "v(pin)") if key not in table]
+    if missing:
+        raise BenchError(f"{name}: the start-up record has no {', '.join(missing)}")
+    transistor = record_wake(table["time"], table["v(out)"], table["v(enable)"], half_vdd)
+    text = stimulus(table["time"], table["v(pin)"], table["v(enable)"], half_vdd)
+    stop_ns = table["time"][-1] * 1e9
+
+    def model(tau_ns):
+        times, out, enable = simulate_model(dict(parameters, wake_tau_ns=tau_ns), text, stop_ns, folder, name)
+        return record_wake(times, out, enable, 0.5)
+
+    # Bisect on the wake-up, which grows with the tail above a few model steps
+    # At a tail of one step the kick alone keeps OUT out of the band longer, so the search
+    # starts at 3 ns.
+    if not model(low_ns) <= transistor <= model(high_ns):
+        raise BenchError(f"{name}: no wake-up tail from {low_ns:g} to {high_ns:g} ns gives the transistors' "
+                         f"{transistor * 1e9:.4g} ns")
+    low, high = low_ns, high_ns
+    while high - low > 0.01:
         middle = (low + high) / 2
-        if recovery_time(error, slew_v_per_s, middle) < span:
+        if model(middle) < transistor:
             low = middle
         else:
             high = middle
-    return (low + high) / 2 * 1e9
+    return (low + high) / 2
 
 
 def tap_kick_figures(times, tap, begin, stop, band=BAND_V):
@@ -576,9 +584,9 @@ def main():
     table = read_output(folder, "step.txt", "step")
     results.update(step_figures(table["time"], table["v(out)"]))
 
-    # Dead time, head start, wake-up tail and tap kick from the top cell's wake-up at the fit pin,
-    # and the peak's fall with the target from a lower pin
-    heads = {}
+    # Dead time, head start and tap kick from the top cell's wake-up at the fit pin, and the
+    # peak's fall with the target from a lower pin
+    starts = {}
     for pin in (FIT_PIN, LOW_FIT_PIN):
         name = f"startup_{pin_name(pin)}"
         template = (HERE / "startup.sp").read_text()
@@ -586,20 +594,14 @@ def main():
             raise BenchError("startup.sp has no @PIN@ for its pin level")
         text = render(template.replace("@PIN@", f"{pin:g}").replace("@RUN@", pin_name(pin)), header, netlist)
         ngspice(name, text, folder)
-        table = read_output(folder, f"{name}.txt", name)
-        heads[pin] = head_start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1])
-        if pin == FIT_PIN:
-            fit_table = table
+        starts[pin] = read_output(folder, f"{name}.txt", name)
+    heads = {pin: head_start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1])
+             for pin, table in starts.items()}
     head = heads[FIT_PIN]
     results.update(head)
     results.update(peak_line(head, heads[LOW_FIT_PIN]))
-    if head["wake_peak_v"] > 0:
-        results["wake_tau_ns"] = wake_tail(fit_table["time"], fit_table["v(out)"], head["peak_at"], head["final_v"],
-                                           results["slew_fall_v_per_us"] * 1e6)
-    else:
-        results["wake_tau_ns"] = results["tau_rise_ns"]
-    results.update(tap_kick_figures(fit_table["time"], fit_table["v(xdut.tap)"], head["head_start_at"],
-                                    fit_table["time"][-1]))
+    results.update(tap_kick_figures(starts[FIT_PIN]["time"], starts[FIT_PIN]["v(xdut.tap)"], head["head_start_at"],
+                                    starts[FIT_PIN]["time"][-1]))
 
     # Gain and offset from the running operating point at two pin levels, against V(PIN)
     figures = read_figures(deck("op"), "op")
@@ -625,6 +627,15 @@ def main():
     results["noise_density_100k_nv"] = density_at(table["frequency"], table["onoise_spectrum"], NOISE_HZ) * 1e9
     results["noise_density_10k_nv"] = density_at(table["frequency"], table["onoise_spectrum"], NOISE_REFERENCE_HZ) * 1e9
     results.update(noise_figures(results["noise_density_10k_nv"] * 1e-9, results["noise_density_100k_nv"] * 1e-9))
+
+    # Fit the wake-up tail by running the model with its kick on, at both start-up pins
+    # The tail is the mean of the two fits, because the one tail must serve a peak that lands
+    # far above final at a low pin and close to it at a high one.
+    fitting = {name: results[name] for name in PARAMETERS if name != "wake_tau_ns"}
+    fitting.update(wake_tau_ns=0.0, noise_nv_per_rthz=0.0, flicker_nv_per_rthz_1khz=0.0)
+    for pin, key in ((FIT_PIN, "wake_tau_fit_ns"), (LOW_FIT_PIN, "wake_tau_low_ns")):
+        results[key] = model_tail(fitting, starts[pin], vdd / 2, folder, f"model_startup_{pin_name(pin)}")
+    results["wake_tau_ns"] = (results["wake_tau_fit_ns"] + results["wake_tau_low_ns"]) / 2
 
     # The model runs silent, as the transistor transients do, and takes V(PIN) as its pin
     parameters = {name: results[name] for name in PARAMETERS}
@@ -674,7 +685,8 @@ def main():
          "low_fit_pin_v": LOW_FIT_PIN}, indent=2) + "\n")
 
     # Print the parameters, then the comparisons
-    for name in ("wake_error_pct", *PARAMETERS, "wake_overshoot_mv", "noise_density_10k_nv", "noise_density_100k_nv"):
+    for name in ("wake_error_pct", *PARAMETERS, "wake_tau_fit_ns", "wake_tau_low_ns", "wake_overshoot_mv",
+                 "noise_density_10k_nv", "noise_density_100k_nv"):
         print(f"{name} = {results[name]:.6g}", flush=True)
     for pin in WAKE_PINS:
         name = pin_name(pin)
