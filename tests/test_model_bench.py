@@ -122,6 +122,58 @@ def test_head_start(results):
                  lambda: bench.head_start_figures(times, [0.0] * len(times), enable, 0.9, times[-1]))
 
 
+def test_peak_line(results):
+    # Peaks of 1.0 V at 0.775 V and 0.8 V at 0.4 V give a slope of 0.5333 and 0.5867 V at 0 V,
+    # whichever pin is named first
+    fit = {"wake_peak_v": 1.0, "final_v": 0.775}
+    low = {"wake_peak_v": 0.8, "final_v": 0.4}
+    figures = bench.peak_line(fit, low)
+    check(results, "peak slope with the target", figures["wake_peak_v_per_v"], 0.2 / 0.375, 1e-9)
+    check(results, "peak at a 0 V target", figures["wake_low_peak_v"], 1.0 - 0.2 / 0.375 * 0.775, 1e-9)
+    check_raises(results, "lower fit pin that settles above the fit pin", lambda: bench.peak_line(low, fit))
+
+    # A peak that rises as the target falls, or a run without an overshoot, keeps the fixed peak
+    figures = bench.peak_line(fit, {"wake_peak_v": 1.1, "final_v": 0.4})
+    check(results, "peak that rises as the target falls: no slope", figures["wake_peak_v_per_v"], 0.0, 0.0)
+    figures = bench.peak_line(fit, {"wake_peak_v": 0.0, "final_v": 0.4})
+    check(results, "lower pin without an overshoot: no slope", figures["wake_peak_v_per_v"], 0.0, 0.0)
+    check(results, "lower pin without an overshoot: fixed peak", figures["wake_low_peak_v"], 1.0, 0.0)
+
+
+def test_wake_tail(results):
+    # A start-up record drawn by the model itself with a 25 ns tail, a peak and the tap's kick on
+    parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 14.0, "wake_peak_v": 0.85, "wake_low_peak_v": 0.85,
+                  "wake_peak_v_per_v": 0.0, "wake_tau_ns": 25.0, "wake_kick_mv": 40.0, "tap_tau_ns": 30.0,
+                  "slew_rise_v_per_us": 5.0, "slew_fall_v_per_us": 8.0, "tau_rise_ns": 40.0, "tau_fall_ns": 20.0,
+                  "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0, "flicker_nv_per_rthz_1khz": 0.0}
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        times, out, enable = bench.simulate_model(parameters, "0 0.45 0\n1001.3 0.45 1\n", 4000, folder, "drawn")
+        record = {"time": times, "v(out)": out, "v(enable)": [value * 1.8 for value in enable],
+                  "v(pin)": [0.45] * len(times)}
+        fitting = dict(parameters, wake_tau_ns=0.0)
+        check(results, "wake-up tail refitted with the kick on (ns)",
+              bench.model_tail(fitting, record, 0.9, folder, "fit"), 25.0, 0.3)
+
+        # A record drawn with a 35 ns tail
+        slow = bench.simulate_model(dict(parameters, wake_tau_ns=35.0), "0 0.45 0\n1001.3 0.45 1\n", 4000,
+                                    folder, "drawn_slow")
+        slow_record = {"time": slow[0], "v(out)": slow[1], "v(enable)": [value * 1.8 for value in slow[2]],
+                       "v(pin)": [0.45] * len(slow[0])}
+        check(results, "wake-up tail of a slower record (ns)", bench.model_tail(fitting, slow_record, 0.9, folder, "slow"),
+              35.0, 0.3)
+
+        # A record that settles before the model could, a record without PIN, one never released
+        early = [0.15 if time > 1.35 * US else value for time, value in zip(times, out)]
+        check_raises(results, "wake-up tail beyond reach",
+                     lambda: bench.model_tail(fitting, dict(record, **{"v(out)": early}), 0.9, folder, "early"))
+        check_raises(results, "wake-up tail from a record without PIN",
+                     lambda: bench.model_tail(fitting, {key: record[key] for key in ("time", "v(out)", "v(enable)")},
+                                              0.9, folder, "no_pin"))
+        check_raises(results, "wake-up of a start-up record that never releases",
+                     lambda: bench.record_wake(times, out, [0.0] * len(times), 0.9))
+
+
 def test_tap_kick(results):
     # The tap settles at 0.775 V, rises by 60 mV over 20 ns from 1.38 us, and recovers with 40 ns
     times = grid(4 * US, 0.5 * NS)
@@ -331,7 +383,7 @@ if mode == "fail":
     print("Error: fake simulator failure")
     sys.exit(1)
 if mode == "garbled":
-    open("startup.txt", "w").write(" time v(out) v(enable)\\n 0.0 0.0 0.0\\n 1e-9 0.x 1.8\\n")
+    open("step.txt", "w").write(" time v(out)\\n 0.0 0.0\\n 1e-9 0.x\\n")
 print("fake run of", sys.argv[-1])
 """
 
@@ -368,7 +420,8 @@ def test_model(results):
         release = "0 4.2 0\n1001.3 4.2 1\n"
 
         # No peak: the head start at 5 V/us to slew * tau from final, then the exponential down to 2 mV
-        parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 5.0, "wake_peak_v": 0.0, "wake_kick_mv": 0.0,
+        parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 5.0, "wake_peak_v": 0.0, "wake_low_peak_v": 0.0,
+                      "wake_peak_v_per_v": 0.0, "wake_tau_ns": 40.0, "wake_kick_mv": 0.0,
                       "tap_tau_ns": 0.0, "slew_rise_v_per_us": 5.0, "slew_fall_v_per_us": 8.0, "tau_rise_ns": 40.0,
                       "tau_fall_ns": 20.0, "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0,
                       "flicker_nv_per_rthz_1khz": 0.0}
@@ -377,13 +430,31 @@ def test_model(results):
         expected = 300 + (1.4 - 0.2) / 5e-3 + 40 * math.log(0.2 / 2e-3)
         check(results, "model wake in Icarus", wake / NS, expected, 2.0)
 
-        # A low pin: the head start to the peak, then the fall back with its own slew and tail
-        low = dict(parameters, wake_peak_v=0.85, wake_slew_v_per_us=14.0)
+        # A low pin: the head start to the peak, then the fall back at the fall's slew and the
+        # wake-up's own tail of 25 ns, not the step tails
+        low = dict(parameters, wake_peak_v=0.85, wake_slew_v_per_us=14.0, wake_tau_ns=25.0)
         times, out, enable = bench.simulate_model(low, release.replace("4.2", "0.45"), 10000, folder, "low")
         _, _, wake = bench.wake(times, out, enable, 0.5)
-        expected = 300 + 0.85 / 14e-3 + (0.85 - 0.15 - 8e-3 * 20) / 8e-3 + 20 * math.log(8e-3 * 20 / 2e-3)
+        expected = 300 + 0.85 / 14e-3 + (0.85 - 0.15 - 8e-3 * 25) / 8e-3 + 25 * math.log(8e-3 * 25 / 2e-3)
         check(results, "model wake with an overshoot in Icarus", wake / NS, expected, 2.0)
         check(results, "model wake-up peak in Icarus", max(out), 0.85, 1e-3)
+
+        # The peak falls with the target below the cap: 0.5 + 1.2 * 0.15 = 0.68 V at a pin of 0.45 V,
+        # and stays at the cap of 0.85 V at 2.325 V, where the line would give 1.43 V
+        line = dict(low, wake_low_peak_v=0.5, wake_peak_v_per_v=1.2)
+        times, out, enable = bench.simulate_model(line, release.replace("4.2", "0.45"), 10000, folder, "line_low")
+        check(results, "model wake-up peak on the line in Icarus", max(out), 0.68, 1e-3)
+        times, out, enable = bench.simulate_model(line, release.replace("4.2", "2.325"), 10000, folder, "line_high")
+        check(results, "model wake-up peak at its cap in Icarus", max(out), 0.85, 1e-3)
+
+        # A pin step after the wake-up falls with the step tail of 20 ns, not the wake-up's 25 ns:
+        # 1.25 V at 8 V/us to 0.16 V from final, then 20 ln(160) ns to 1 mV
+        stepped = release.replace("4.2", "0.45") + "5000 4.2 1\n8000 0.45 1\n"
+        times, out, enable = bench.simulate_model(low, stepped, 11000, folder, "stepped")
+        distance = [abs(value - 0.15) for value in out]
+        settled = bench.crossing(times, distance, 1e-3, start=8 * US, last=True) - 8 * US
+        expected = (1.25 - 0.16) / 8e-3 + 20 * math.log(0.16 / 1e-3)
+        check(results, "model pin step after the wake-up in Icarus", settled / NS, expected, 2.0)
 
         # A kick of the tap where the slew ends (540 ns after release) raises the target by 50 mV,
         # which decays with the tap's 1 us; OUT follows within its 40 ns tail
@@ -412,7 +483,7 @@ def test_model(results):
 
 def main():
     results = []
-    for test in (test_steps, test_tail, test_head_start, test_tap_kick, test_wake, test_transfer, test_noise_fit,
+    for test in (test_steps, test_tail, test_head_start, test_peak_line, test_wake_tail, test_tap_kick, test_wake, test_transfer, test_noise_fit,
                  test_noise_point, test_settle, test_worst, test_stimulus, test_decks, test_broken_output,
                  test_command, test_model):
         test(results)

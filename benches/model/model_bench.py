@@ -34,9 +34,11 @@ LINE = (0.2, 0.8)
 # value. The head start's line runs through 20 % and 60 % of its peak.
 HEAD_START_LINE = (0.2, 0.6)
 
-# Pins of the wake-up comparison, and the pin the wake-up is fitted at
+# Pins of the wake-up comparison, the pin the wake-up is fitted at, and the lower pin that
+# gives the fall of the peak with the target
 WAKE_PINS = (0.45, 2.325, 4.2)
 FIT_PIN = 2.325
+LOW_FIT_PIN = 1.2
 
 # The tap's recovery time constant is taken between 30 % and 5 % of its kick, the late part
 # that sets when OUT enters the 2 mV band
@@ -59,7 +61,8 @@ NOISE_REFERENCE_HZ = 10e3
 LOG_ERROR = re.compile(r"(?i)\berror\b|\baborted\b|timestep too small|\bfailed\b|singular matrix")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
-PARAMETERS = ("gain_error_pct", "offset_mv", "start_ns", "wake_slew_v_per_us", "wake_peak_v", "wake_kick_mv",
+PARAMETERS = ("gain_error_pct", "offset_mv", "start_ns", "wake_slew_v_per_us", "wake_peak_v", "wake_low_peak_v",
+              "wake_peak_v_per_v", "wake_tau_ns", "wake_kick_mv",
               "tap_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us", "tau_rise_ns", "tau_fall_ns",
               "noise_nv_per_rthz", "flicker_nv_per_rthz_1khz")
 
@@ -300,9 +303,64 @@ def head_start_figures(times, out, enable, half_vdd, stop, band=BAND_V):
     if slope <= 0:
         raise BenchError("OUT falls after release")
     intercept = line_end - (peak if overshoot else final) / slope
+    peak_at = next(time for time, value in zip(times, out) if time >= release and value == peak)
     return {"start_ns": (intercept - release) * 1e9, "wake_slew_v_per_us": slope * 1e-6,
             "wake_peak_v": peak if overshoot else 0.0, "wake_overshoot_mv": (peak - final) * 1e3,
-            "head_start_at": intercept}
+            "head_start_at": intercept, "peak_at": peak_at, "final_v": final}
+
+
+def peak_line(fit, low):
+    """Peak of the wake-up against the target below the fit pin, from the head starts at the fit
+    pin and a lower pin: wake_low_peak_v + wake_peak_v_per_v * target, capped at the fit pin's
+    peak. Without an overshoot at both pins, or with a peak that does not fall with the target,
+    the peak stays at the fit pin's."""
+    if fit["wake_peak_v"] <= 0 or low["wake_peak_v"] <= 0:
+        return {"wake_low_peak_v": fit["wake_peak_v"], "wake_peak_v_per_v": 0.0}
+    if fit["final_v"] - low["final_v"] < 10 * BAND_V:
+        raise BenchError(f"the lower fit pin settles at {low['final_v']:.4g} V, not below {fit['final_v']:.4g} V")
+    slope = (fit["wake_peak_v"] - low["wake_peak_v"]) / (fit["final_v"] - low["final_v"])
+    if slope <= 0:
+        return {"wake_low_peak_v": fit["wake_peak_v"], "wake_peak_v_per_v": 0.0}
+    return {"wake_low_peak_v": fit["wake_peak_v"] - slope * fit["final_v"], "wake_peak_v_per_v": slope}
+
+
+def record_wake(times, out, enable, half, band=BAND_V):
+    """Wake-up (s) of a start-up record: the last time OUT leaves the band around its mean over
+    the record's last SETTLED_WINDOW, less the time ENABLE crosses half its swing."""
+    release = crossing(times, enable, half, 1)
+    final = average(times, out, times[-1] - SETTLED_WINDOW, times[-1])
+    distance = [abs(value - final) for value in out]
+    return crossing(times, distance, band, start=release, last=True) - release
+
+
+def model_tail(parameters, table, half_vdd, folder, name, low_ns=3.0, high_ns=200.0):
+    """wake_tau_ns with which the model, every other term on and the tap's kick among them,
+    wakes when the transistors do in a start-up record of OUT, ENABLE and PIN."""
+    missing = [key for key in ("time", "v(out)", "v(enable)", "v(pin)") if key not in table]
+    if missing:
+        raise BenchError(f"{name}: the start-up record has no {', '.join(missing)}")
+    transistor = record_wake(table["time"], table["v(out)"], table["v(enable)"], half_vdd)
+    text = stimulus(table["time"], table["v(pin)"], table["v(enable)"], half_vdd)
+    stop_ns = table["time"][-1] * 1e9
+
+    def model(tau_ns):
+        times, out, enable = simulate_model(dict(parameters, wake_tau_ns=tau_ns), text, stop_ns, folder, name)
+        return record_wake(times, out, enable, 0.5)
+
+    # Bisect on the wake-up, which grows with the tail above a few model steps
+    # At a tail of one step the kick alone keeps OUT out of the band longer, so the search
+    # starts at 3 ns.
+    if not model(low_ns) <= transistor <= model(high_ns):
+        raise BenchError(f"{name}: no wake-up tail from {low_ns:g} to {high_ns:g} ns gives the transistors' "
+                         f"{transistor * 1e9:.4g} ns")
+    low, high = low_ns, high_ns
+    while high - low > 0.01:
+        middle = (low + high) / 2
+        if model(middle) < transistor:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def tap_kick_figures(times, tap, begin, stop, band=BAND_V):
@@ -521,19 +579,29 @@ def main():
     def deck(name):
         return ngspice(name, render((HERE / f"{name}.sp").read_text(), header, netlist), folder)
 
-    # Dead time, head start and tap kick from the top cell's wake-up at the fit pin
-    if f"VSOURCE source 0 {FIT_PIN:g}\n" not in (HERE / "startup.sp").read_text():
-        raise BenchError(f"startup.sp does not hold the pin at {FIT_PIN:g} V")
-    deck("startup")
-    table = read_output(folder, "startup.txt", "startup")
-    head = head_start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1])
-    results.update(head)
-    results.update(tap_kick_figures(table["time"], table["v(xdut.tap)"], head["head_start_at"], table["time"][-1]))
-
     # Slews and tails from pin steps through the core
     deck("step")
     table = read_output(folder, "step.txt", "step")
     results.update(step_figures(table["time"], table["v(out)"]))
+
+    # Dead time, head start and tap kick from the top cell's wake-up at the fit pin, and the
+    # peak's fall with the target from a lower pin
+    starts = {}
+    for pin in (FIT_PIN, LOW_FIT_PIN):
+        name = f"startup_{pin_name(pin)}"
+        template = (HERE / "startup.sp").read_text()
+        if "@PIN@" not in template:
+            raise BenchError("startup.sp has no @PIN@ for its pin level")
+        text = render(template.replace("@PIN@", f"{pin:g}").replace("@RUN@", pin_name(pin)), header, netlist)
+        ngspice(name, text, folder)
+        starts[pin] = read_output(folder, f"{name}.txt", name)
+    heads = {pin: head_start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1])
+             for pin, table in starts.items()}
+    head = heads[FIT_PIN]
+    results.update(head)
+    results.update(peak_line(head, heads[LOW_FIT_PIN]))
+    results.update(tap_kick_figures(starts[FIT_PIN]["time"], starts[FIT_PIN]["v(xdut.tap)"], head["head_start_at"],
+                                    starts[FIT_PIN]["time"][-1]))
 
     # Gain and offset from the running operating point at two pin levels, against V(PIN)
     figures = read_figures(deck("op"), "op")
@@ -559,6 +627,15 @@ def main():
     results["noise_density_100k_nv"] = density_at(table["frequency"], table["onoise_spectrum"], NOISE_HZ) * 1e9
     results["noise_density_10k_nv"] = density_at(table["frequency"], table["onoise_spectrum"], NOISE_REFERENCE_HZ) * 1e9
     results.update(noise_figures(results["noise_density_10k_nv"] * 1e-9, results["noise_density_100k_nv"] * 1e-9))
+
+    # Fit the wake-up tail by running the model with its kick on, at both start-up pins
+    # The tail is the mean of the two fits, because the one tail must serve a peak that lands
+    # far above final at a low pin and close to it at a high one.
+    fitting = {name: results[name] for name in PARAMETERS if name != "wake_tau_ns"}
+    fitting.update(wake_tau_ns=0.0, noise_nv_per_rthz=0.0, flicker_nv_per_rthz_1khz=0.0)
+    for pin, key in ((FIT_PIN, "wake_tau_fit_ns"), (LOW_FIT_PIN, "wake_tau_low_ns")):
+        results[key] = model_tail(fitting, starts[pin], vdd / 2, folder, f"model_startup_{pin_name(pin)}")
+    results["wake_tau_ns"] = (results["wake_tau_fit_ns"] + results["wake_tau_low_ns"]) / 2
 
     # The model runs silent, as the transistor transients do, and takes V(PIN) as its pin
     parameters = {name: results[name] for name in PARAMETERS}
@@ -604,10 +681,12 @@ def main():
     # Keep the derived parameters
     (folder / "scaler_model.plusargs").write_text("".join(f"+{name}={value:.6f}\n" for name, value in parameters.items()))
     (folder / "scaler_model.json").write_text(json.dumps(
-        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters, "fit_pin_v": FIT_PIN}, indent=2) + "\n")
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters, "fit_pin_v": FIT_PIN,
+         "low_fit_pin_v": LOW_FIT_PIN}, indent=2) + "\n")
 
     # Print the parameters, then the comparisons
-    for name in ("wake_error_pct", *PARAMETERS, "wake_overshoot_mv", "noise_density_10k_nv", "noise_density_100k_nv"):
+    for name in ("wake_error_pct", *PARAMETERS, "wake_tau_fit_ns", "wake_tau_low_ns", "wake_overshoot_mv",
+                 "noise_density_10k_nv", "noise_density_100k_nv"):
         print(f"{name} = {results[name]:.6g}", flush=True)
     for pin in WAKE_PINS:
         name = pin_name(pin)
@@ -616,7 +695,8 @@ def main():
     for _, name in SETTLE_STEPS:
         for key in ("settle_difference_pct", "settle_us", "transistor_settle_us"):
             print(f"{key}_{name} = {results[f'{key}_{name}']:.6g}", flush=True)
-    print(f"The worst wake-up difference is at {worst}; the model was fitted at a pin of {FIT_PIN} V", flush=True)
+    print(f"The worst wake-up difference is at {worst}; the model was fitted at a pin of {FIT_PIN} V, its peak "
+          f"also at {LOW_FIT_PIN} V", flush=True)
     print("noise_nv_per_rthz is the white part and flicker_nv_per_rthz_1khz the flicker part at 1 kHz; "
           "the comparison runs set both to 0", flush=True)
     return 0
