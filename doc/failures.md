@@ -50,6 +50,9 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | The settle record ended at exactly 21 us, but 18 us plus 3 us rounds to just above that, so the model testbench refused the last step | Floating-point rounding | A record that ends within 1 ps of a step's end is taken as reaching it |
 | The model's noise density at 10 kHz first came out 34 % low in its test | The least-squares weights were taken from the noisy points themselves, which biases the fit low | The weights come from an unweighted first fit |
 | The model's noise run took 3 min 17 s for 2 million steps | The decay factors of the flicker processes were recomputed with $exp at every step | They are computed once |
+| On the class-AB buffer the model woke 11.1 % late at a 0.45 V pin at tt and 15.0 % at ff_hot (signoff sim of the model bench on commit 9c5dab8, extracted core) | The class-AB stage wakes with a head start whose peak falls with the pin, because the input pair turns first_stage round once OUT passes TAP, while the model had one fixed peak | The peak follows a line in the target below the 2.325 V fit pin, fitted from a second start-up run at a pin of 1.2 V, and the wake-up has its own tail, WAKE_TAU_NS |
+| The model still woke 11.36 % late at ff_hot, and 6.4 % late at its own fit pin (model bench on commit f420290) | The wake-up tail was fitted analytically without the tap's kick, which the model then added on top | The tail is fitted by running the model itself in Icarus with the kick on, at both start-up pins, and the mean of the two fits is kept. model_agreement is 4.50, 0.64 and 2.35 % at tt, ss_cold and ff_hot (model bench on commit 1e88a68) |
+| The tail fit at a 1.2 V pin found no tail from 1 to 200 ns at ff_hot | Below a few model steps the kick alone keeps OUT out of the band, so the wake-up no longer shortens with the tail | The search starts at 3 ns |
 
 ## Logic
 
