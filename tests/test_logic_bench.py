@@ -47,8 +47,9 @@ def default_wake_cycles():
     return int(found[0])
 
 
-# Model with no slewing, head start or kick, so OUT closes on its final value as exp(-t / tau)
-# from the end of the dead time, and ready comes WAKE_CYCLES clocks of 100 ns after enable
+# Model with no slewing, head start or kick, and one tail for the wake-up and the steps, so OUT closes
+# on its final value as exp(-t / tau) from the end of the dead time, and ready comes WAKE_CYCLES
+# clocks of 100 ns after enable
 START_NS = 350.0
 WAKE_NS = default_wake_cycles() * 100.0
 HIGHEST_OUT_V = 4.2 / 3
@@ -56,7 +57,8 @@ HIGHEST_OUT_V = 4.2 / 3
 
 def band_args(tau_ns):
     return [f"start_ns={START_NS}", "slew_rise_v_per_us=1e6", "slew_fall_v_per_us=1e6", "wake_peak_v=0",
-            "wake_kick_mv=0", "gain_error_pct=0", "offset_mv=0", f"tau_rise_ns={tau_ns}", f"tau_fall_ns={tau_ns}"]
+            "wake_kick_mv=0", "gain_error_pct=0", "offset_mv=0", f"tau_rise_ns={tau_ns}", f"tau_fall_ns={tau_ns}",
+            f"wake_tau_ns={tau_ns}"]
 
 
 def tau_for_error_ns(error_mv):
