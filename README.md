@@ -28,39 +28,44 @@ A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, c
 
 ## Results
 
-The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit d8c0682 with an empty HOME, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`). CI ran again on commit 5b68f28, which changed only tests and documents, and gave the same tables and verdicts. Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and fast corners.
+The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit cd1cdb8 with an empty HOME, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`, where the only open item is the listed fault miss). Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and two fast corners. The last five rows are the project's own: the ADC's kick-back, the full pin range of 0 to 5.0 V, and the active power at the slow and fast corners, a stretch row that is printed beside the typical row and gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error against a third of the pin voltage, 3 sigma of mismatch, across the input range | at least -8, at most 8 | 4.3991 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -4.3034 | 4.3991 | met, extracted core |
-| Output noise density at 10 kHz | at most 60 | 39.022 | nV/rtHz | tt | 39.022 | 39.022 | met, extracted core |
-| Output noise density at 10 kHz, stretch | at most 45 | 39.022 | nV/rtHz | tt | 39.022 | 39.022 | met, extracted core (stretch) |
-| Output noise from 1 Hz to 1 MHz | at most 100 | 30.395 | uVrms | tt | 30.395 | 30.395 | met, extracted core |
-| Settling to 1 mV after a 3 V pin step, worse of rising and falling | at most 1 | 0.41893 | us | ss_cold | 0.24699 | 0.41893 | met, extracted core |
-| Wake-up to within 2 mV of final after power-down is released | at most 5 | 0.73912 | us | ss_cold | 0.53384 | 0.73912 | met, extracted core |
-| Power-down current from both supplies at their maximum, excluding the pin | at most 0.5 | 0.0018971 | uA | ff_hot | 0.0018971 | 0.0018971 | met, extracted core |
-| Active power from both supplies, excluding the pin | at most 0.6 | 0.39458 | mW | tt | 0.39458 | 0.39458 | met, extracted core |
-| Whole circuit after ready: worst tracking error against a third of the pin, typical corner | at most 8 | 0.48669 | mV | tt | 0.48669 | 0.48669 | met, extracted core |
-| Whole circuit after ready: worst tracking error against a third of the pin, every corner | at most 8 | 0.53375 | mV | ff_hot | 0.43702 | 0.53375 | met, extracted core |
-| Ready rises after the output is within 2 mV of final | at least 0 | 3.7598 | us | ss_cold | 3.7598 | 3.9655 | met, extracted core |
-| Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 73.797 | deg | ff_hot | 73.797 | 75.129 | met, extracted core |
+| Output error against a third of the pin voltage, 3 sigma of mismatch, across the input range | at least -8, at most 8 | 4.8396 | mV | ss_cold vin=4.2, 3sigma of 30 samples | -3.7684 | 4.8396 | met, extracted core |
+| Output noise density at 10 kHz | at most 60 | 40.248 | nV/rtHz | tt | 40.248 | 40.248 | met, extracted core |
+| Output noise density at 10 kHz, stretch | at most 45 | 40.248 | nV/rtHz | tt | 40.248 | 40.248 | met, extracted core (stretch) |
+| Output noise from 1 Hz to 1 MHz | at most 100 | 30.366 | uVrms | tt | 30.366 | 30.366 | met, extracted core |
+| Settling to 1 mV after a 3 V pin step, worse of rising and falling | at most 1 | 0.3862 | us | ss_cold | 0.24766 | 0.3862 | met, extracted core |
+| Wake-up to within 2 mV of final after power-down is released | at most 5 | 0.85907 | us | ss_cold | 0.68612 | 0.85907 | met, extracted core |
+| Power-down current from both supplies at their maximum, excluding the pin | at most 0.5 | 0.0030756 | uA | ff_hot | 0.0030756 | 0.0030756 | met, extracted core |
+| Active power from both supplies, excluding the pin | at most 0.6 | 0.48423 | mW | tt | 0.48423 | 0.48423 | met, extracted core |
+| Whole circuit after ready: worst tracking error against a third of the pin, typical corner | at most 8 | 0.26692 | mV | tt | 0.26692 | 0.26692 | met, extracted core |
+| Whole circuit after ready: worst tracking error against a third of the pin, every corner | at most 8 | 0.70706 | mV | ss_cold | 0.26692 | 0.70706 | met, extracted core |
+| Ready rises after the output is within 2 mV of final | at least 0 | 0.67152 | us | ss_cold | 0.67152 | 0.92433 | met, extracted core |
+| Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 57.002 | deg | ss_cold | 57.002 | 60.687 | met, extracted core |
 | Bias current after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99994 |  | tt | 0.99994 | 1 | met, extracted core |
-| Wake-up time of the behavioural model against the transistors | at most 10 | 5.2281 | % | ss_cold | 0.17593 | 5.2281 | met, model against the extracted core |
+| Wake-up time of the behavioural model against the transistors | at most 10 | 4.4955 | % | tt | 0.64011 | 4.4955 | met, model against the extracted core |
 | Self-checking bench of the sequencer around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met, OpenROAD flow |
-| Worst setup slack at the slow and fast corners with 5 percent derate | at least 0 | 78.191 | ns | tt | 78.191 | 78.191 | met, OpenROAD flow |
-| Worst hold slack at the slow and fast corners with 5 percent derate | at least 0 | 0.1471 | ns | tt | 0.1471 | 0.1471 | met, OpenROAD flow |
-| Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.59939 | us | ss_cold avdd=5.5 | 0.59939 | 0.59939 | met, extracted core |
+| Worst setup slack at the slow and fast corners with 5 percent derate | at least 0 | 77.76 | ns | tt | 77.76 | 77.76 | met, OpenROAD flow |
+| Worst hold slack at the slow and fast corners with 5 percent derate | at least 0 | 0.1734 | ns | tt | 0.1734 | 0.1734 | met, OpenROAD flow |
+| Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.69468 | us | ss_cold avdd=5.5 | 0.69468 | 0.69468 | met, extracted core |
 | Devices whose output noise is NaN in the noise analysis, which ngspice leaves out of the total | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| Acquisition of the ADC's 2 pF from 0 V to within 1 mV of its own end value, worse of the first after ready and a later one | at most 250 | 223.69 | ns | ss_cold vin=5.0 | 75.637 | 223.69 | met, extracted core |
+| Highest excursion of OUT above a third of the pin during an acquisition from 0 V | at most 100 | 77.782 | mV | ff_hot vin=5.0 | 43.856 | 77.782 | met, extracted core |
+| Output error against a third of the pin voltage at the ends of the full pin range, 3 sigma of mismatch | at least -8, at most 8 | 5.0877 | mV | ss_cold vin=5.0, 3sigma of 30 samples | -3.887 | 5.0877 | met, extracted core |
+| Settling to 1 mV after a pin step of 0 to 5.0 V, worse of rising and falling | at most 1 | 0.98168 | us | tt | 0.77724 | 0.98168 | met, extracted core |
+| Active power from both supplies at the slow and fast corners, excluding the pin | at most 0.6 | 0.81976 | mW | ff_hot | 0.27778 | 0.81976 | printed, extracted core (stretch) |
 
 The core has its own configuration, `signoff/core.toml`, which runs DRC, LVS and extraction on the drawn core and holds the tap's error, with the buffer's input on the tap, to its own limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tap error of the drawn core against a third of the pin, 3 sigma of mismatch | at least -3.5, at most 3.5 | 2.5058 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -1.5684 | 2.5058 | met, extracted core |
+| Tap error of the drawn core against a third of the pin, 3 sigma of mismatch | at least -3.5, at most 3.5 | 2.5058 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -1.5678 | 2.5058 | met, extracted core |
 
-Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block was also run on the extracted core at seven crossings of the specification's ranges, outside CI, and every row held. `doc/crossings.md` gives the figures.
+Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block was also run on the extracted core at seven crossings of the specification's ranges, outside CI. Every row held there except the full-range settling, whose falling step takes 1.39 us at ff, 85 C, 5.5 V with high passives and 1.16 us at ss, 85 C, 4.5 V; it is listed in `signoff/pending`. `doc/crossings.md` gives the figures.
 
 ## Planted faults
 
@@ -69,12 +74,13 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
 | pullup_on_enable | the bias start-up's sense pull-up gated by ENABLE5 instead of ENABLE5_B | bias_startup | current ratio 1.8e-6 at tt |
-| tail_one_finger | the buffer's tail source drawn with one finger instead of five | settling | 1.59 us at ss_cold |
-| count_without_restart | the wake counter cleared on power_down only while ready is high | logic_bench | 20 failures |
+| tail_one_finger | the buffer's tail source drawn with one finger instead of seven | settling | 1.62 us at ss_cold |
+| control_gate_swapped | the gate of the floating control's NMOS device tied to the PMOS diode pair | kickback_peak | 146 mV at ss_cold and a 5.0 V pin |
+| count_without_restart | the wake counter cleared on power_down only while ready is high | logic_bench | 25 failures |
 | strap_off_by_one | a divider strap starting one slot early in the core script (`signoff/core.toml`) | LVS | 14 nets in the layout against 13 in the schematic |
-| startup_without_enable | the series device on ENABLE5 removed from the bias start-up branch | not caught, listed as a miss | 0.00250 uA of power-down current at ff_hot, against 0.00190 uA without it |
+| startup_without_enable | the series device on ENABLE5 removed from the bias start-up branch | not caught, listed as a miss | 0.00397 uA of power-down current at ff_hot, against 0.00308 uA without it |
 
-The last fault is not caught because the sense node, held low by ENABLE5_B, keeps the start-up device off in power-down by itself. Both guards stay in the design. The tail fault also moves the model's figures: `make model-fault` gives a rising slew of 1.51 V/us and a time constant of 91.7 ns at tt, against 6.83 V/us and 29.4 ns without it (commit 2ec13d4).
+The last fault is not caught because the sense node, held low by ENABLE5_B, keeps the start-up device off in power-down by itself. Both guards stay in the design. The tail fault also moves the model's figures: `make model-fault` gives a rising slew of 1.51 V/us and a time constant of 71.2 ns at tt, against 10.47 V/us and 35.5 ns without it (commit cd1cdb8). The target then ends in an error, because on the faulty circuit the model's wake-up also misses the transistors' by 19.4 %.
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # hubpinscaler datasheet
 
-hubpinscaler is a SKY130 hard macro that lets a 1.8 V ADC read a 5 V analog pin. It divides the pin by three with a matched resistor string and buffers the tap into the ADC's 2 pF sampling capacitor, so a pin range of 0.45 to 4.2 V appears at OUT as 0.15 to 1.4 V. The total untrimmed error at OUT stays within 8 mV (3 sigma) over the input range, the process corners, the supplies and -40 to 85 C. In power-down the string is opened, the buffer and bias are clamped off, and the macro draws leakage only. A wake-up sequencer in the 1.8 V domain raises READY a counted number of clocks after you release power-down, once OUT is within 2 mV of its final value.
+hubpinscaler is a SKY130 hard macro that lets a 1.8 V ADC read a 5 V analog pin. It divides the pin by three with a matched resistor string and buffers the tap into the ADC's 2 pF sampling capacitor, so a pin range of 0.45 to 4.2 V appears at OUT as 0.15 to 1.4 V. The total untrimmed error at OUT stays within 8 mV (3 sigma) over the input range, the process corners, the supplies and -40 to 85 C. The pin may also run over the full range of 0 to 5.0 V (0 to 1.667 V at OUT), where the error and the settling are held to the same limits. The buffer's class-AB output stage takes the charge that the ADC's sampling capacitor throws back at the start of each acquisition. In power-down the string is opened, the buffer and bias are clamped off, and the macro draws leakage only. A wake-up sequencer in the 1.8 V domain raises READY 1.5 us after you release power-down, once OUT is within 2 mV of its final value.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ hubpinscaler is a SKY130 hard macro that lets a 1.8 V ADC read a 5 V analog pin.
 | Divider | 12 equal res_high_po units (w = 2.85 um, l = 100 um) and 2 dummies in one common-centroid row, 31 kOhm at the tap, with a 1 pF MIM capacitor from TAP to VSS |
 | Foot switch | nfet_g5v0d10v5, 8 fingers of 9 um, opens the string in power-down |
 | Level shifter | 1.8 V inverter, cross-coupled 5 V latch and 5 V drivers for ENABLE5, ENABLE5_B and the switch gate |
-| Buffer | two-stage Miller amplifier in unity gain, pfet_g5v0d10v5 input pair, about 70 uA from AVDD |
+| Buffer | two-stage Miller amplifier in unity gain, pfet_g5v0d10v5 input pair, class-AB output stage with a floating control |
 | Bias | beta multiplier with start-up, 5 uA reference, clamped in power-down |
 | Sequencer | wake counter and ready flag in SystemVerilog, 10 MHz clock |
 
@@ -33,7 +33,7 @@ The divider, tap capacitor, foot switch and level shifter form the drawn core (8
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| PIN | input | pin | pin to be measured, 0.45 to 4.2 V |
+| PIN | input | pin | pin to be measured, 0.45 to 4.2 V, or 0 to 5.0 V over the full range |
 | OUT | output | 5 V | a third of PIN into the ADC's 2 pF, pulled to VSS in power-down |
 | ENABLE | input | 1.8 V | high for active, low for power-down, from the sequencer's enable through a buffer |
 | AVDD | supply | | 4.5 to 5.5 V |
@@ -51,61 +51,93 @@ The divider, tap capacitor, foot switch and level shifter form the drawn core (8
 |---|---|---|---|---|
 | AVDD | 4.5 | 5.0 | 5.5 | V |
 | VDD | 1.62 | 1.8 | 1.98 | V |
-| PIN | 0.45 | | 4.2 | V |
+| PIN, specified range | 0.45 | | 4.2 | V |
+| PIN, full range | 0 | | 5.0 | V |
 | Source resistance at PIN | | 50 | | ohm |
 | Load on OUT | | 2 | | pF |
 | Temperature | -40 | 27 | 85 | C |
 | Sequencer clock | | 10 | | MHz |
 
-The two supplies are independent. The divider draws PIN / 140 kOhm from the pin while the macro is enabled (30 uA at 4.2 V) and only leakage in power-down.
+The two supplies are independent. The divider draws PIN / 140 kOhm from the pin while the macro is enabled (30 uA at 4.2 V, 36 uA at 5.0 V) and only leakage in power-down. At a pin of 5.0 V OUT is 1.667 V, 47 mV above the lowest ADC supply of 1.62 V. That forward-biases no junction, but you should keep the pin within what your ADC's input range allows.
 
 ## Operation
 
-While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles at OUT to 1 mV within 0.42 us at the slowest corner (extracted core, CI run of commit d8c0682), so you can sample at any time once READY is high and the pin has been still for 1 us.
+While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles at OUT to 1 mV within 0.386 us at the slowest corner, and a full-range step of 0 to 5.0 V or back within 0.982 us (extracted core, CI run of commit cd1cdb8), so you can sample at any time once READY is high and the pin has been still for 1 us.
 
 To power down, raise power_down. The sequencer drops ready on the next clock and enable one clock later, so the ADC stops sampling before OUT is pulled to VSS. The string is then open and PIN sees only leakage.
 
-To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (45 by default, 4.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.74 us at the slowest corner, so ready rises with more than 3.7 us to spare (extracted core, CI run of commit d8c0682). A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least as long as the wake-up. The longest wake-up found over the corners and the crossings of the operating ranges is 0.89 us (ss, 85 C, 1.62 V and 4.5 V, extracted core, `make crossings` on commit 21e8f06).
+To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.859 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, so ready rises with at least 0.67 us to spare (extracted core, CI run of commit cd1cdb8). The longest wake-up over the crossings of the operating ranges is 0.959 us (`make crossings` on commit 720f651, extracted core), 0.54 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips by 38 to 50 mV below VSS (the wake-up curve below) and then overshoots its final value, by about 0.55 V at a pin of 0.45 V and by about 0.05 V at 4.2 V (transistor wake-up records of the model testbench at tt, extracted core), so do not sample before ready.
 
 | Event | ready | enable | OUT |
 |---|---|---|---|
 | reset_n low | low | low | at VSS |
-| power_down falls | low | high on the next clock | rises after about 0.3 us |
+| power_down falls | low | high on the next clock | rises after about 0.5 us |
 | WAKE_CYCLES clocks later | high | high | within 2 mV of PIN / 3 |
 | power_down rises | low on the next clock | low one clock later | pulled to VSS |
 
+## Output stage and sampling
+
+The buffer's output stage is class AB. A floating control, an NMOS and a PMOS device in parallel between the first stage's output and the gate of the PMOS output device, keeps both output devices biased at a fixed multiple of the bias current through two stacked diode pairs. When OUT is pulled down or up, one output device turns on hard (more than 1 mA) and the other falls to a small current. A 2 pF capacitor from the PMOS output device's gate to the first stage makes both gates move together within nanoseconds, so the pull-up stops as soon as OUT is back. The quiescent current is shown on the schematic, because the extraction of a drawn buffer will renumber its devices (`make quiescent`, schematic buffer, commit cd1cdb8):
+
+| Corner | Bias current (uA) | Quiescent output current (uA) | Ratio | Against the design ratio of 6 |
+|---|---|---|---|---|
+| tt | 5.06 | 30.3 | 5.98 | -0.3 % |
+| ss_cold | 3.34 | 17.8 | 5.33 | -11.1 % |
+| ff_hot | 7.51 | 49.6 | 6.61 | +10.1 % |
+
+The ADC's sampling switch connects its capacitor to OUT at each acquisition. A SAR ADC leaves that capacitor wherever its last conversion left it, and a capacitor at 0 V meeting OUT at its highest level is the worst case. The kick-back testbench drives the macro's OUT into a 2 pF kit MIM capacitor behind an nfet_g5v0d10v5 sampling switch whose gate goes to AVDD, with a reset switch to VSS, at 1 MS/s with 1 ns edges, after a wake-up through the sequencer. It judges the first acquisition after ready and a later one, each held open for 2 us. The acquisition time runs from the switch closing until the sampled node stays within 1 mV of its own value at the end of the acquisition, so the static error is left to the error rows.
+
+| Kick-back (extracted core, CI run of commit cd1cdb8) | Pin 2.325 V | Pin 4.2 V | Pin 5.0 V | Limit |
+|---|---|---|---|---|
+| Acquisition from 0 V to 1 mV, tt, ns | 105 | 144 | 156 | 250 |
+| Acquisition from 0 V to 1 mV, ss_cold, ns | 155 | 206 | 224 | 250 |
+| Acquisition from 0 V to 1 mV, ff_hot, ns | 76 | 96 | 106 | 250 |
+| OUT above PIN / 3, tt, mV | 47 | 65 | 74 | 100 |
+| OUT above PIN / 3, ss_cold, mV | 44 | 65 | 76 | 100 |
+| OUT above PIN / 3, ff_hot, mV | 49 | 70 | 78 | 100 |
+| Acquisition from 1.4 V to 1 mV, tt, ns | 51 | 42 | 85 | |
+| Acquisition from 1.4 V to 1 mV, ss_cold, ns | 62 | 52 | 110 | |
+| Acquisition from 1.4 V to 1 mV, ff_hot, ns | 53 | 33 | 63 | |
+
+A dwell at a pin of 0 V leaves nothing stored in the output stage. With the pin held at 0 V in an operating point and then stepped to 2.325 V, the AVDD current and the error 10 us later are those of normal operation: 95.5, 60.9 and 146.8 uA of AVDD current and 0.09, 0.48 and 0.21 mV of error at tt, ss_cold and ff_hot (extracted core, CI run of commit cd1cdb8).
+
 ## Performance
 
-The figures below come from the CI run on a clean clone of commit d8c0682 (`bash .ci/run`, `signoff run` on `signoff/hubpinscaler.toml`), and CI on commit 5b68f28 gave the same figures. Every analog figure was simulated in ngspice on the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics, and is marked "extracted core" below. The corners are tt (27 C, VDD 1.8 V, AVDD 5.0 V), ss_cold (-40 C, 1.62 V, 4.5 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, 5.5 V, low). Error figures are untrimmed, with 30 fixed-seed mismatch samples.
+The figures below come from the CI run on a clean clone of commit cd1cdb8 (`bash .ci/run`, `signoff run` on `signoff/hubpinscaler.toml`). Every analog figure was simulated in ngspice on the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics, and is marked "extracted core" below. The corners are tt (27 C, VDD 1.8 V, AVDD 5.0 V), ss_cold (-40 C, 1.62 V, 4.5 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, 5.5 V, low). Error figures are untrimmed, with 30 fixed-seed mismatch samples.
 
 | Parameter | Conditions | Limit | Worst | Unit | Source |
 |---|---|---|---|---|---|
-| Output error against PIN / 3, 3 sigma | PIN 0.45, 2.325 and 4.2 V, every corner | -8 to 8 | 4.40 (ff_hot, 4.2 V) | mV | extracted core |
-| Output noise density at 10 kHz | tt | 60 | 39.0 | nV/rtHz | extracted core, .noise |
+| Output error against PIN / 3, 3 sigma | PIN 0.45, 2.325 and 4.2 V, every corner | -8 to 8 | 4.84 (ss_cold, 4.2 V) | mV | extracted core |
+| Output error against PIN / 3, 3 sigma | PIN 0 and 5.0 V, every corner | -8 to 8 | 5.09 (ss_cold, 5.0 V) | mV | extracted core |
+| Output noise density at 10 kHz | tt | 60 | 40.2 | nV/rtHz | extracted core, .noise |
 | Output noise, 1 Hz to 1 MHz | tt | 100 | 30.4 | uVrms | extracted core, .noise |
-| Settling to 1 mV after a 3 V pin step | both ways, every corner | 1 | 0.419 (ss_cold) | us | extracted core |
-| Wake-up to 2 mV of final | every corner | 5 | 0.739 (ss_cold) | us | extracted core |
-| Wake-up to 2 mV of final | ss_cold with AVDD 5.5 V | 5 | 0.599 | us | extracted core |
-| Power-down current, both supplies | ff_hot | 0.5 | 0.0019 | uA | extracted core |
-| Active power, both supplies, pin excluded | tt | 0.6 | 0.395 | mW | extracted core |
-| Tracking error after ready, whole circuit with the sequencer | every corner | 8 | 0.534 (ff_hot) | mV | extracted core |
-| Time from OUT within 2 mV to ready | every corner | at least 0 | 3.76 (ss_cold) | us | extracted core |
-| Buffer phase margin, 2 pF, OUT 0.15 to 1.4 V | every corner | at least 45 | 73.8 (ff_hot) | deg | extracted core |
-| Bias current after release and supply ramp, over intended | every corner | 0.9 to 1.1 | 0.99994 (tt) | | extracted core |
-| Model wake-up against the transistors | every corner | 10 | 5.23 (ss_cold) | % | model and extracted core |
-| Sequencer testbench failures | Icarus | 0 | 0 | | logic |
-| Unknown outputs after reset | Icarus | 0 | 0 | | logic |
-| Flow violations (routing, DRC, antenna) | sky130hd | 0 | 0 | | flow |
-| Setup slack at 10 MHz, 5 % derate | slow and fast corners | at least 0 | 78.19 | ns | flow |
-| Hold slack, 5 % derate | slow and fast corners | at least 0 | 0.147 | ns | flow |
+| Settling to 1 mV after a 3 V pin step | both ways, every corner | 1 | 0.386 (ss_cold) | us | extracted core |
+| Settling to 1 mV after a 0 to 5.0 V pin step | both ways, every corner | 1 | 0.982 (tt) | us | extracted core |
+| Wake-up to 2 mV of final | PIN 0, 0.45, 2.325, 4.2 and 5.0 V, every corner | 5 | 0.859 (ss_cold, 0.45 V) | us | extracted core |
+| Wake-up to 2 mV of final | ss_cold with AVDD 5.5 V | 5 | 0.695 | us | extracted core |
+| Kick-back acquisition from 0 V to 1 mV | PIN 2.325, 4.2 and 5.0 V, every corner | 250 | 224 (ss_cold, 5.0 V) | ns | extracted core |
+| Kick-back peak of OUT above PIN / 3 | PIN 2.325, 4.2 and 5.0 V, every corner | 100 | 77.8 (ff_hot, 5.0 V) | mV | extracted core |
+| Power-down current, both supplies | ff_hot | 0.5 | 0.0031 | uA | extracted core |
+| Active power, both supplies, pin excluded | tt | 0.6 | 0.484 | mW | extracted core |
+| Active power, both supplies, pin excluded | ss_cold and ff_hot, printed only |  | 0.278 and 0.820 | mW | extracted core |
+| Tracking error after ready, whole circuit with the sequencer | every corner | 8 | 0.707 (ss_cold) | mV | extracted core |
+| Time from OUT within 2 mV to ready | every corner | at least 0 | 0.672 (ss_cold) | us | extracted core |
+| Buffer phase margin, 2 pF, OUT 0.15 to 1.4 V | every corner | at least 45 | 57.0 (ss_cold) | deg | extracted core |
+| Bias current after release and supply ramp, over intended | every corner | 0.9 to 1.1 | 0.99994 (tt) |  | extracted core |
+| Model wake-up against the transistors, worst of three pins | every corner | 10 | 4.50 (tt) | % | model and extracted core |
+| Sequencer testbench failures | Icarus | 0 | 0 |  | logic |
+| Unknown outputs after reset | Icarus | 0 | 0 |  | logic |
+| Flow violations (routing, DRC, antenna) | sky130hd | 0 | 0 |  | flow |
+| Setup slack at 10 MHz, 5 % derate | slow and two fast corners | at least 0 | 77.76 | ns | flow |
+| Hold slack, 5 % derate | slow and two fast corners | at least 0 | 0.173 | ns | flow |
 
 The drawn core has its own row. Its tap, with the buffer's input on it, stays within 2.51 mV of PIN / 3 (3 sigma of 30 samples, ff_hot at 4.2 V, limit 3.5 mV), and the core passes DRC and LVS (`signoff/core.toml` in the same run).
 
-The shortest testbench of each block was also run outside CI at seven crossings of the operating ranges that no corner holds, such as fast and hot at the low supplies. Every row held there. The worst wake-up was 0.89 us and the worst error of the nominal devices 0.77 mV (`doc/crossings.md`, commit 21e8f06).
+The shortest testbench of each block was also run outside CI at seven crossings of the operating ranges that no corner holds, such as fast and hot at the low supplies (`make crossings` on commit 720f651, extracted core, `doc/crossings.md`). Every row held there except the full-range settling, whose falling step to 0 V takes 1.39 us at ff with 85 C, 5.5 V and high passives, and 1.16 us at ss with 85 C and 4.5 V. The worst wake-up there was 0.959 us, the worst phase margin 54.6 degrees and the worst kick-back 226 ns and 83 mV.
 
 ## Curves
 
-Each curve was made by `make datasheet` (`doc/make_plots.py`), which runs the sign-off testbenches through `signoff sim` on the extracted core with the buffer and bias from their schematics, and writes the commit into each picture. The curves here are from commit 4920177, whose circuits and testbenches are those of the CI run above.
+Each curve was made by `make datasheet` (`doc/make_plots.py`), which runs the sign-off testbenches through `signoff sim` on the extracted core with the buffer and bias from their schematics, and writes the commit into each picture. The curves here are from commit b09aee4, whose circuits and testbenches are those of the CI run above.
 
 ![Wake-up at three corners with READY](plots/wake.png)
 
@@ -113,7 +145,7 @@ Each curve was made by `make datasheet` (`doc/make_plots.py`), which runs the si
 
 ![Output noise density](plots/noise.png)
 
-In this curve (extracted core, commit 4920177) the density flattens at about 30 nV/rtHz above 100 kHz, where the divider's thermal noise and the buffer's white noise remain. The buffer's flicker noise dominates below about 6 kHz. Every nfet_g5v0d10v5 that is on in triode is given tnoimod = 0 in the noise testbench, because the PDK's tnoimod = 1 gives such a device NaN channel noise, which ngspice leaves out of the total.
+In this curve (extracted core, commit b09aee4) the density flattens at about 30 nV/rtHz above 100 kHz, where the divider's thermal noise and the buffer's white noise remain. The buffer's flicker noise dominates below about 6 kHz. Every nfet_g5v0d10v5 that is on in triode is given tnoimod = 0 in the noise testbench, because the PDK's tnoimod = 1 gives such a device NaN channel noise, which ngspice leaves out of the total.
 
 ![Output error over the input range](plots/error.png)
 
@@ -131,47 +163,63 @@ The band is the mean plus and minus 3 sigma of 30 fixed-seed mismatch samples at
 | enable | input logic | ENABLE |
 | out_v | output real | OUT in V |
 
-OUT moves towards its target PIN (1 + gain error) / 3 + offset. It is held at 0 V for start_ns after enable rises, then slews at the rising or falling slew rate while the error is larger than the slew rate times tau, and then decays as exp(-t / tau). White noise of the given density passes through the same pole, so its rms (density over 2 sqrt(tau)) does not depend on the time step. Flicker noise is omitted. OUT falls to 0 V within one step when enable falls. Each parameter can be overridden by a plusarg of the same name in lower case (for example `+start_ns=230.7`).
+OUT moves towards its target PIN (1 + gain error) / 3 + offset. After enable rises it is held at 0 V for START_NS. It then rises at the output stage's own rate, WAKE_SLEW_V_PER_US, to a peak of WAKE_LOW_PEAK_V + WAKE_PEAK_V_PER_V times the target, at most WAKE_PEAK_V, and falls back towards the target. From there it slews at the rising or falling slew rate while the error is larger than the slew rate times the tail's time constant, and then decays exponentially. After a release the tail is WAKE_TAU_NS until the pin moves by 10 mV, and after a pin step it is TAU_RISE_NS or TAU_FALL_NS. Where the large-signal move hands over to the tail, the input pair kicks the tap by WAKE_KICK_MV, which recovers with TAP_TAU_NS. White noise passes the output pole, so its rms does not depend on the time step, and flicker noise is a sum of nine first-order processes from 100 Hz to 1 MHz whose density falls as 1/f from FLICKER_NV_PER_RTHZ_1KHZ. OUT falls to 0 V within one step when enable falls. Each parameter can be overridden by a plusarg of the same name in lower case (for example `+start_ns=559.9`).
 
-The model's testbench derives these parameters at each corner from block simulations on the extracted core, then runs the model in Icarus with the wake-up testbench's stimulus and compares its wake-up time with that of the transistors. The start-up dead time comes from the bias with the buffer attached, since the buffer's current sources load IREF. The figures below are from the same CI run (commit d8c0682). The module's defaults are the tt column.
+The model's testbench derives these parameters at each corner from block simulations of the top cell waking at a pin of 2.325 V (and of 1.2 V for the peak's slope), of pin steps, of two operating points and of .noise, all on the extracted core. It then runs the model in Icarus with the wake-up testbench's stimulus at pins of 0.45, 2.325 and 4.2 V and compares its wake-up time with that of the transistors. The module's defaults are the tt column. Set both noise densities to 0 when you compare the model with a transistor transient, which has no noise.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| GAIN_ERROR_PCT | 0.030 | 0.025 | 0.036 | % |
-| OFFSET_MV | 0.060 | 0.096 | 0.020 | mV |
-| START_NS | 287.3 | 230.7 | 293.5 | ns |
-| SLEW_RISE_V_PER_US | 6.83 | 4.09 | 11.27 | V/us |
-| SLEW_FALL_V_PER_US | 7.40 | 4.43 | 11.94 | V/us |
-| TAU_NS | 29.4 | 38.0 | 28.2 | ns |
-| NOISE_NV_PER_RTHZ (white, at 100 kHz) | 30.4 | 28.2 | 31.3 | nV/rtHz |
-| Model wake-up | 0.599 | 0.700 | 0.533 | us |
-| Transistor wake-up | 0.627 | 0.739 | 0.534 | us |
-| Difference | 4.45 | 5.23 | 0.18 | % |
+| GAIN_ERROR_PCT | 0.029 | 0.038 | 0.034 | % |
+| OFFSET_MV | -0.138 | 0.179 | -0.072 | mV |
+| START_NS | 469.6 | 559.9 | 402.8 | ns |
+| WAKE_SLEW_V_PER_US | 63.9 | 40.8 | 70.6 | V/us |
+| WAKE_PEAK_V | 1.018 | 1.045 | 1.018 | V |
+| WAKE_LOW_PEAK_V | 0.688 | 0.691 | 0.632 | V |
+| WAKE_PEAK_V_PER_V | 0.425 | 0.458 | 0.498 | V/V |
+| WAKE_TAU_NS | 33.3 | 45.7 | 10.1 | ns |
+| WAKE_KICK_MV | 75.4 | 49.9 | 98.7 | mV |
+| TAP_TAU_NS | 10.7 | 11.6 | 36.5 | ns |
+| SLEW_RISE_V_PER_US | 10.47 | 6.27 | 15.91 | V/us |
+| SLEW_FALL_V_PER_US | 10.08 | 6.11 | 15.74 | V/us |
+| TAU_RISE_NS | 35.5 | 30.2 | 30.2 | ns |
+| TAU_FALL_NS | 35.8 | 34.6 | 30.4 | ns |
+| NOISE_NV_PER_RTHZ (white) | 29.1 | 27.0 | 29.9 | nV/rtHz |
+| FLICKER_NV_PER_RTHZ_1KHZ | 88.0 | 81.4 | 94.4 | nV/rtHz |
 
-The model wakes 4 to 5 % early at tt and ss_cold. In the transistor circuit the buffer's input pair disturbs the tap as the slew ends, and the tap recovers through the divider and the tap capacitor, a pole that the model does not contain. Set NOISE_NV_PER_RTHZ to 0 when you compare the model with a transistor transient, which has no noise.
+| Wake-up, model against transistors (extracted core, CI run of commit cd1cdb8) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PIN 0.45 V, us | 0.679 / 0.650 (+4.5 %) | 0.858 / 0.859 (-0.1 %) | 0.557 / 0.544 (+2.4 %) |
+| PIN 2.325 V, us | 0.647 / 0.678 (-4.6 %) | 0.811 / 0.808 (+0.4 %) | 0.566 / 0.566 (+0.0 %) |
+| PIN 4.2 V, us | 0.657 / 0.681 (-3.5 %) | 0.821 / 0.827 (-0.7 %) | 0.586 / 0.575 (+1.9 %) |
+| model_agreement, worst pin | 4.50 % | 0.64 % | 2.35 % |
 
-A fault in the buffer moves the model's figures as it moves the circuit. With the tail current source drawn with one finger instead of five, the rising slew at tt falls from 6.83 to 1.51 V/us and TAU_NS rises from 29.4 to 91.7 ns (`make model-fault` on commit 2ec13d4).
+| Settling to 1 mV, model against transistors, us (extracted core, CI run of commit cd1cdb8) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.45 to 3.45 V | 0.272 / 0.314 (-13.4 %) | 0.290 / 0.383 (-24.3 %) | 0.222 / 0.247 (-10.1 %) |
+| 3.45 to 0.45 V | 0.276 / 0.313 (-11.8 %) | 0.316 / 0.384 (-17.7 %) | 0.224 / 0.246 (-8.9 %) |
+| 1.2 to 4.2 V | 0.272 / 0.316 (-13.9 %) | 0.289 / 0.386 (-25.1 %) | 0.222 / 0.248 (-10.5 %) |
+| 4.2 to 1.2 V | 0.276 / 0.315 (-12.4 %) | 0.316 / 0.386 (-18.1 %) | 0.224 / 0.247 (-9.3 %) |
+
+The model wakes within 5 % of the transistors at every corner and pin. It settles the pin steps 9 to 25 % sooner than the transistors, because it takes its target straight from PIN and leaves out the divider's tap pole, so do not use it to judge settling margins.
+
+A fault in the buffer moves the model's figures as it moves the circuit. With the tail current source drawn with one finger instead of seven, the rising slew at tt falls from 10.47 to 1.51 V/us and TAU_RISE_NS rises from 35.5 to 71.2 ns (`make model-fault` on commit cd1cdb8).
 
 ## Sequencer
 
-`rtl/scaler_sequencer.sv` has one parameter, WAKE_CYCLES. It is checked by a self-checking testbench that drives it and the model through a fixed-seed sequence of power_down pulses, short pulses during the count, pulses while ready is high and resets, and by a reset test that fails on any unknown output. It goes through the PDK's stock OpenROAD flow on sky130hd at 10 MHz, with the slow and fast corners and a 5 % derate.
+`rtl/scaler_sequencer.sv` has one parameter, WAKE_CYCLES, 15 by default. It is checked by a self-checking testbench that drives it and the model through a fixed-seed sequence of power_down pulses, short pulses during the count, pulses while ready is high and resets, and by a reset test that holds reset_n low from time 0 and fails on any unknown output, or on enable or ready high during reset. It goes through the PDK's stock OpenROAD flow on sky130hd at 10 MHz, timed at a slow and two fast corners with a 5 % derate.
 
 | Result | Value |
 |---|---|
-| Cells after synthesis | 32, of which 8 flip-flops |
-| Cell area after synthesis | 350 um2 |
-| Die | 60 um by 60 um |
-| Worst setup slack, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) | 78.19 and 79.43 ns |
-| Worst hold slack, slow and fast | 0.350 and 0.147 ns |
+| Worst setup slack, slow (ss, -40 C, 1.60 V), fast (ff, -40 C, 1.95 V) and fast hot (ff, 100 C, 1.95 V) | 77.76, 79.34 and 79.34 ns |
+| Worst hold slack, slow, fast and fast hot | 0.273, 0.179 and 0.173 ns |
 | Routing DRC, final DRC and antenna violations | 0, 0 and 0 |
 
-The figures come from `flow/run_flow.py` in the same CI run (commit d8c0682). The slow Liberty is at 1.60 V and the fast at 1.95 V, the nearest that the PDK provides to the ends of the logic supply, and both are at -40 C, where the flip-flop's clock-to-output delay is longest at the low supply and shortest at the high one.
+The figures come from `flow/run_flow.py` in the same CI run (commit cd1cdb8). The slow Liberty is at 1.60 V and the fast at 1.95 V, the nearest that the PDK provides to the ends of the logic supply. Setup is worst at ss and -40 C, and hold at ff and 100 C.
 
 ## Known limitations
 
-- Only PIN from 0.45 to 4.2 V is covered. The buffer's input range does not reach the rails.
-- The buffer slews at 4.1 V/us at ss_cold against a design target of 5 V/us, because the bias current runs 34 % low there. Settling and wake-up still meet their limits.
-- The bias current moves by -34 % at ss_cold and +48 % at ff_hot against tt (operating point of the model testbench in the CI run of commit d8c0682).
+- The full-range settling row is met at the three corners, but at two crossings of the operating ranges outside CI the falling step to 0 V takes 1.39 and 1.16 us. Near ground the output NMOS is in triode and OUT creeps to its final value, 1 to 3 mV above VSS.
+- The bias current moves by -34 % at ss_cold and +48 % at ff_hot against tt.
 - The noise figures come from .noise at the typical corner. ngspice has no noise in transient analysis.
 - The buffer and the bias are characterised from their schematics with estimated wire loads.
 - The planted fault that removes the series device of the bias start-up branch is not caught, because the sense node held by ENABLE5_B keeps the start-up device off by itself. Both guards stay in the design.

@@ -59,6 +59,7 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | Failure | Cause | Fix |
 |---|---|---|
 | The planted sequencer ready_late raised ready early once WAKE_CYCLES fell to 15 | Its comparison with WAKE_CYCLES + 1 = 16 wrapped to 0 in a 4-bit counter | The patch widens its counter by one bit and keeps the slip |
+| The logic tests' known-answer case with 3.0 mV left at ready gave no settle failure once the model had its own wake-up tail | The test's model settings pinned the step tails only, so the model woke with its default WAKE_TAU_NS | The test sets WAKE_TAU_NS to the same time constant as the step tails |
 
 ## Layout
 
