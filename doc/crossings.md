@@ -1,7 +1,7 @@
 # Crossings
 
 This file is written by `make crossings` (crossings/run_crossings.py), which ran
-`signoff sim crossings/crossings.toml wake settle stability startup system powerdown error kickback -j 5 --out build/crossings` on commit 720f651 with uncommitted changes. The core came from its Magic extraction,
+`signoff sim crossings/crossings.toml wake settle stability startup system powerdown error kickback -j 6 --out build/crossings` on commit 8432b0c. The core came from its Magic extraction,
 with the buffer and bias on transistors from their schematics. The error rows are nominal runs with no mismatch.
 
 The crossings pair the ends of the specification's ranges that no sign-off corner holds.

@@ -66,7 +66,7 @@ While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles 
 
 To power down, raise power_down. The sequencer drops ready on the next clock and enable one clock later, so the ADC stops sampling before OUT is pulled to VSS. The string is then open and PIN sees only leakage.
 
-To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.859 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, so ready rises with at least 0.67 us to spare (extracted core, CI run of commit cd1cdb8). The longest wake-up over the crossings of the operating ranges is 0.959 us (`make crossings` on commit 720f651, extracted core), 0.54 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips by 38 to 50 mV below VSS (the wake-up curve below) and then overshoots its final value, by about 0.55 V at a pin of 0.45 V and by about 0.05 V at 4.2 V (transistor wake-up records of the model testbench at tt, extracted core), so do not sample before ready.
+To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.859 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, so ready rises with at least 0.67 us to spare (extracted core, CI run of commit cd1cdb8). The longest wake-up over the crossings of the operating ranges is 0.959 us (`make crossings` on commit 8432b0c, extracted core), 0.54 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips by 38 to 50 mV below VSS (the wake-up curve below) and then overshoots its final value, by about 0.55 V at a pin of 0.45 V and by about 0.05 V at 4.2 V (transistor wake-up records of the model testbench at tt, extracted core), so do not sample before ready.
 
 | Event | ready | enable | OUT |
 |---|---|---|---|
@@ -133,7 +133,7 @@ The figures below come from the CI run on a clean clone of commit cd1cdb8 (`bash
 
 The drawn core has its own row. Its tap, with the buffer's input on it, stays within 2.51 mV of PIN / 3 (3 sigma of 30 samples, ff_hot at 4.2 V, limit 3.5 mV), and the core passes DRC and LVS (`signoff/core.toml` in the same run).
 
-The shortest testbench of each block was also run outside CI at seven crossings of the operating ranges that no corner holds, such as fast and hot at the low supplies (`make crossings` on commit 720f651, extracted core, `doc/crossings.md`). Every row held there except the full-range settling, whose falling step to 0 V takes 1.39 us at ff with 85 C, 5.5 V and high passives, and 1.16 us at ss with 85 C and 4.5 V. The worst wake-up there was 0.959 us, the worst phase margin 54.6 degrees and the worst kick-back 226 ns and 83 mV.
+The shortest testbench of each block was also run outside CI at seven crossings of the operating ranges that no corner holds, such as fast and hot at the low supplies (`make crossings` on commit 8432b0c, extracted core, `doc/crossings.md`). Every row held there except the full-range settling, whose falling step to 0 V takes 1.39 us at ff with 85 C, 5.5 V and high passives, and 1.16 us at ss with 85 C and 4.5 V. The worst wake-up there was 0.959 us, the worst phase margin 54.6 degrees and the worst kick-back 226 ns and 83 mV.
 
 ## Curves
 
