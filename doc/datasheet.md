@@ -77,7 +77,7 @@ To wake up, lower power_down. The sequencer raises enable on the next clock, cou
 
 ## Output stage and sampling
 
-The buffer's output stage is class AB. A floating control, an NMOS and a PMOS device in parallel between the first stage's output and the gate of the PMOS output device, keeps both output devices biased at a fixed multiple of the bias current through two stacked diode pairs. When OUT is pulled down or up, one output device turns on hard (more than 1 mA) and the other falls to a small current. A 2 pF capacitor from the PMOS output device's gate to the first stage makes both gates move together within nanoseconds, so the pull-up stops as soon as OUT is back. The quiescent current is shown on the schematic, because the extraction of a drawn buffer will renumber its devices (`make quiescent`, schematic buffer, commit cd1cdb8):
+The buffer's output stage is class AB. A floating control, an NMOS and a PMOS device in parallel between the first stage's output and the gate of the PMOS output device, keeps both output devices biased at a fixed multiple of the bias current through two stacked diode pairs. When OUT is pulled down or up, one output device turns on hard and the other falls to a small current. A capacitor reset to 0 V meeting OUT at a 5.0 V pin draws 1.5 to 2.0 mA from the PMOS, and one reset to 1.4 V meeting OUT at a 0.45 V pin 1.7 to 2.3 mA into the NMOS, over the three corners (the kick-back testbench's stimulus with the output devices' currents saved, schematic buffer, commit ae04638). A 2 pF capacitor from the PMOS output device's gate to the first stage makes both gates move together within nanoseconds, so the pull-up stops as soon as OUT is back. The quiescent current is shown on the schematic, because the extraction of a drawn buffer will renumber its devices (`make quiescent`, schematic buffer, commit cd1cdb8):
 
 | Corner | Bias current (uA) | Quiescent output current (uA) | Ratio | Against the design ratio of 6 |
 |---|---|---|---|---|
