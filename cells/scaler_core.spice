@@ -9,8 +9,10 @@ XDIV PIN TAP FOOT VSS divider
 
 * Load the tap
 * A 22.3 um square gives about 1 pF, which keeps the buffer input capacitance
-* from adding a pole to its loop through the 31 kOhm tap resistance.
-XC1 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* from adding a pole to its loop through the 31 kOhm tap resistance. The bottom
+* plate sits on FOOT, which follows the pin in power-down, so the capacitor never
+* carries the whole pin voltage.
+XC1 TAP FOOT sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * Ground the string foot
 * Sized at ss, 85 C and 4.5 V on the gate, where the mobility is lowest.

@@ -177,7 +177,7 @@ proc draw_tap_capacitor {x y} {
     paint_box metal4 {*}$top
     paint_box metal3 {*}$bottom
 
-    dict create TAP [list metal4 {*}$top] VSS [list metal3 {*}$bottom] \
+    dict create TAP [list metal4 {*}$top] FOOT [list metal3 {*}$bottom] \
         bbox [rectangle $x $y [expr {$centre_x + 12.08}] [expr {$centre_y + 11.35}]]
 }
 
@@ -361,6 +361,13 @@ proc place_stack {x y top} {
     }
 }
 
+# Drop a via2 array of four cuts with its metal pads, centred at a point
+proc place_via2_array {x y} {
+    paint_box metal2 $x-0.65 $y-0.65 $x+0.65 $y+0.65
+    paint_box via2 $x-0.5 $y-0.5 $x+0.5 $y+0.5
+    paint_box metal3 $x-0.65 $y-0.65 $x+0.65 $y+0.65
+}
+
 # Label a terminal rectangle as a port
 proc label_port {name rectangle index} {
     lassign $rectangle layer x1 y1 x2 y2
@@ -407,14 +414,23 @@ proc build_core {} {
     paint_box metal2 $x1 0 $x2 $y2
     paint_box metal2 38.5 0 $x2 1.1
 
-    # Run the ground bus under the shifter to the capacitor
+    # Run the ground bus under the shifter
     lassign [centre [dict get $divider VSS]] ground_x
     lassign [centre [dict get $shifter VSS]] shifter_ground_x
     place_stack $ground_x 0.45 metal3
     place_stack $shifter_ground_x 0.45 metal3
-    lassign [dict get $capacitor VSS] layer x1 y1 x2 y2
-    set ground [paint_box metal3 $ground_x-0.3 0.15 $x2 0.75]
-    paint_box metal3 $x1 0.15 $x2 $y2
+    set ground [paint_box metal3 $ground_x-0.3 0.15 $shifter_ground_x+0.3 0.75]
+
+    # Hang the capacitor's bottom plate on the foot
+    # The plate then sits at the pin with the string in power-down, so the capacitor
+    # carries almost nothing there, and within a millivolt of VSS when the switch is on.
+    # The run on metal3 passes above the gate route and below the unit bodies.
+    lassign [dict get $divider FOOT] layer x1 y1 x2 y2
+    set foot_x [expr {($x1 + $x2) / 2.0}]
+    place_via2_array $foot_x 16.5
+    lassign [dict get $capacitor FOOT] layer x1 y1 x2 y2
+    paint_box metal3 $foot_x-0.65 15.85 $x2 17.15
+    paint_box metal3 $x1 15.85 $x2 $y2
 
     # Carry the switch gate over the ground drop on metal3
     lassign [dict get $switch GATE5] layer x1 y1 x2 y2
