@@ -74,6 +74,7 @@ test-benches: rtl
 	python3 tests/test_noise_devices.py
 	python3 tests/test_benches.py
 	python3 tests/test_logic_bench.py
+	python3 tests/test_model_waveform.py
 	python3 tests/test_model_bench.py
 	python3 tests/test_model_noise.py
 	python3 tests/test_flow_reports.py

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench measurements against synthetic records with known answers"""
+"""Model bench fits and comparisons against synthetic records with known answers"""
 
 import math
 import os
@@ -8,13 +8,13 @@ import sys
 import tempfile
 from pathlib import Path
 
+from test_model_waveform import NS, US, check, check_raises, enable_ramp, grid
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "model" / "model_bench.py"
 sys.path.insert(0, str(SCRIPT.parent))
 import model_bench as bench  # noqa: E402
-
-US = 1e-6
-NS = 1e-9
+import waveform  # noqa: E402
 
 
 def edge(t, begin, initial, final, slew, tau):
@@ -29,10 +29,6 @@ def edge(t, begin, initial, final, slew, tau):
     return final - sign * slew * tau * math.exp(-(t - switch) / tau)
 
 
-def grid(stop, spacing):
-    return [index * spacing for index in range(int(round(stop / spacing)) + 1)]
-
-
 def step_record(rise, fall):
     """Step deck record: 0.15 V, up to 1.4 V at 3 us, down at 6 us; rise and fall are (V/us, ns)."""
     times = grid(9 * US, 0.5 * NS)
@@ -43,28 +39,6 @@ def step_record(rise, fall):
         else:
             out.append(edge(t, 6 * US + 5 * NS, 1.4, 0.15, fall[0] / US, fall[1] * NS))
     return times, out
-
-
-def enable_ramp(times, at, vdd):
-    return [min(max((t - at) / (2 * NS), 0.0), 1.0) * vdd for t in times]
-
-
-def check(results, name, measured, expected, tolerance):
-    passed = measured is not None and abs(measured - expected) <= tolerance
-    results.append(passed)
-    shown = "nothing" if measured is None else f"{measured:.6g}"
-    print(f"{'pass' if passed else 'FAIL'}  {name}: {shown} against {expected:.6g} +- {tolerance:g}", flush=True)
-
-
-def check_raises(results, name, action):
-    try:
-        action()
-    except bench.BenchError as error:
-        passed, detail = True, f"raised: {error}"
-    else:
-        passed, detail = False, "did not raise"
-    results.append(passed)
-    print(f"{'pass' if passed else 'FAIL'}  {name}: {detail}", flush=True)
 
 
 def test_steps(results):
@@ -192,44 +166,14 @@ def test_tap_kick(results):
                  lambda: bench.tap_kick_figures(times, tap, 5 * US, times[-1]))
 
 
-def test_wake(results):
-    times = grid(10 * US, 1 * NS)
-    enable = enable_ramp(times, 1.0 * US, 1.8)
-
-    # Exponential approach from below: the last 2 mV crossing is tau ln(1.4 / 2 mV) after 1.3 us
-    out = [0.0 if t < 1.3 * US else 1.4 * (1 - math.exp(-(t - 1.3 * US) / (50 * NS))) for t in times]
-    final, release, wake = bench.wake(times, out, enable, 0.9)
-    check(results, "wake release at half VDD", release / US, 1.001, 1e-6)
-    check(results, "wake from below", wake / US, 1.3 - 1.001 + 0.05 * math.log(1.4 / 2e-3), 0.2e-3)
-
-    # Overshoot: the ramp passes the band on its way up, the last crossing is on the way down
-    out = [0.0 if t < 1.3 * US else 1.45 * (t - 1.3 * US) / (0.15 * US) if t < 1.45 * US
-           else 1.4 + 0.05 * math.exp(-(t - 1.45 * US) / (40 * NS)) for t in times]
-    final, release, wake = bench.wake(times, out, enable, 0.9)
-    check(results, "wake from an overshoot", wake / US, 1.45 - 1.001 + 0.04 * math.log(0.05 / 2e-3), 0.2e-3)
-    check(results, "wake final", final, 1.4, 1e-6)
-
-    # A model record holds each value until the next change, so the last entry into the band
-    # is the change at 400 ns, not a line drawn from the value at 300 ns
-    record = "time_ns out_v enable\n0.000000 0.0 0\n100.000000 0.0 1\n200.000000 1.0 1\n300.000000 1.39 1\n" \
-             "400.000000 1.399 1\n10000.000000 1.399 1\n"
-    times, out, enable = bench.read_model_record(record)
-    final, release, wake = bench.wake(times, out, enable, 0.5)
-    check(results, "wake of a held model record", wake / NS, 300.0, 1e-6)
-
-    # Never in the band
-    check_raises(results, "wake that never crosses the band",
-                 lambda: bench.wake(times, [0.0] * len(times), enable, 0.5))
-
-
 def test_transfer(results):
     pins = (0.449838, 4.19848)
     outs = [pin * 1.005 / 3 - 1.2e-3 for pin in pins]
     figures = bench.transfer(pins, outs)
     check(results, "gain error", figures["gain_error_pct"], 0.5, 1e-9)
     check(results, "offset", figures["offset_mv"], -1.2, 1e-9)
-    check(results, "error against the transistors, model slower", bench.error_pct(0.66, 0.6), 10.0, 1e-9)
-    check(results, "error against the transistors, model faster", bench.error_pct(0.54, 0.6), 10.0, 1e-9)
+    check(results, "error against the transistors, model slower", bench.difference_pct(0.66, 0.6), 10.0, 1e-9)
+    check(results, "error against the transistors, model faster", bench.difference_pct(0.54, 0.6), -10.0, 1e-9)
 
 
 def test_noise_fit(results):
@@ -342,40 +286,6 @@ def test_decks(results):
     bench.SETTLE_DECK = saved
 
 
-def test_noise_point(results):
-    frequencies = [1e3 * 10 ** (index / 10) for index in range(31)]
-    densities = [30e-9 + 1e-3 / frequency for frequency in frequencies]
-    check(results, "density at 100 kHz", bench.density_at(frequencies, densities, 100e3) * 1e9, 40.0, 1e-6)
-    check_raises(results, "density at a frequency not swept", lambda: bench.density_at(frequencies, densities, 150e3))
-    check_raises(results, "density of NaN", lambda: bench.density_at([100e3], [math.nan], 100e3))
-
-
-def test_broken_output(results):
-    table = " time            v(out)\n 0.0e+00  1.0e-03\n 1.0e-09  2.0e-03\n"
-    for title, text in (
-        ("table with a header only", " time v(out)\n"),
-        ("table cut short in a row", table + " 2.0e-09\n"),
-        ("table value that is not a number", table.replace("2.0e-03", "2.0e-0x")),
-        ("table value of NaN", table.replace("2.0e-03", "nan")),
-        ("table running backwards", table + " 0.5e-09  3.0e-03\n"),
-        ("empty table", ""),
-    ):
-        check_raises(results, title, lambda text=text: bench.read_table(text, "test"))
-    for title, text in (
-        ("model record without its header", "0.0 0.0 0\n1.0 1.0 1\n"),
-        ("model record with an unknown enable", "time_ns out_v enable\n0.0 0.0 0\n1.0 1.0 x\n"),
-        ("model record with a garbled value", "time_ns out_v enable\n0.0 0.0 0\n1.0 1.0.0 1\n"),
-    ):
-        check_raises(results, title, lambda text=text: bench.read_model_record(text))
-    check_raises(results, "log with an ngspice error", lambda: bench.check_log("Error: no such vector v(xdut.tap)\n", "test"))
-    check_raises(results, "log with a failed measure", lambda: bench.check_log("meas tran settled failed!\n", "test"))
-    check_raises(results, "figure not printed", lambda: bench.figure(bench.read_figures("final = 1.4\n", "t"), "wake_us", "t"))
-    check_raises(results, "figure printed twice",
-                 lambda: bench.figure(bench.read_figures("wake_us = 1\nwake_us = 2\n", "t"), "wake_us", "t"))
-    check(results, "figure with meas's trailing words", bench.figure(
-        bench.read_figures("release             =  1.001328e-06\n", "t"), "release", "t"), 1.001328e-06, 0)
-
-
 FAKE_NGSPICE = """#!/usr/bin/env python3
 import os, sys
 mode = os.environ["FAKE_NGSPICE"]
@@ -426,7 +336,7 @@ def test_model(results):
                       "tau_fall_ns": 20.0, "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0,
                       "flicker_nv_per_rthz_1khz": 0.0}
         times, out, enable = bench.simulate_model(parameters, release, 10000, folder, "rise")
-        _, _, wake = bench.wake(times, out, enable, 0.5)
+        _, _, wake = waveform.wake(times, out, enable, 0.5, *bench.WAKE_FINAL, bench.BAND_V)
         expected = 300 + (1.4 - 0.2) / 5e-3 + 40 * math.log(0.2 / 2e-3)
         check(results, "model wake in Icarus", wake / NS, expected, 2.0)
 
@@ -434,7 +344,7 @@ def test_model(results):
         # wake-up's own tail of 25 ns, not the step tails
         low = dict(parameters, wake_peak_v=0.85, wake_slew_v_per_us=14.0, wake_tau_ns=25.0)
         times, out, enable = bench.simulate_model(low, release.replace("4.2", "0.45"), 10000, folder, "low")
-        _, _, wake = bench.wake(times, out, enable, 0.5)
+        _, _, wake = waveform.wake(times, out, enable, 0.5, *bench.WAKE_FINAL, bench.BAND_V)
         expected = 300 + 0.85 / 14e-3 + (0.85 - 0.15 - 8e-3 * 25) / 8e-3 + 25 * math.log(8e-3 * 25 / 2e-3)
         check(results, "model wake with an overshoot in Icarus", wake / NS, expected, 2.0)
         check(results, "model wake-up peak in Icarus", max(out), 0.85, 1e-3)
@@ -452,7 +362,7 @@ def test_model(results):
         stepped = release.replace("4.2", "0.45") + "5000 4.2 1\n8000 0.45 1\n"
         times, out, enable = bench.simulate_model(low, stepped, 11000, folder, "stepped")
         distance = [abs(value - 0.15) for value in out]
-        settled = bench.crossing(times, distance, 1e-3, start=8 * US, last=True) - 8 * US
+        settled = waveform.crossing(times, distance, 1e-3, start=8 * US, last=True) - 8 * US
         expected = (1.25 - 0.16) / 8e-3 + 20 * math.log(0.16 / 1e-3)
         check(results, "model pin step after the wake-up in Icarus", settled / NS, expected, 2.0)
 
@@ -461,9 +371,9 @@ def test_model(results):
         kicked = dict(parameters, wake_kick_mv=50.0, tap_tau_ns=1000.0)
         times, out, enable = bench.simulate_model(kicked, release, 10000, folder, "kick")
         check(results, "model output 1 us after the tap's kick (V)",
-              bench.value_at(times, out, (1001.3 + 540 + 1000) * NS), 1.4 + 0.05 / math.e, 1e-3)
+              waveform.value_at(times, out, (1001.3 + 540 + 1000) * NS), 1.4 + 0.05 / math.e, 1e-3)
         check(results, "model output 3 us after the tap's kick (V)",
-              bench.value_at(times, out, (1001.3 + 540 + 3000) * NS), 1.4 + 0.05 * math.exp(-3), 1e-3)
+              waveform.value_at(times, out, (1001.3 + 540 + 3000) * NS), 1.4 + 0.05 * math.exp(-3), 1e-3)
 
         # R12: the output noise has the rms of its pole whatever the step
         expected = 30e-9 / (2 * math.sqrt(30e-9))
@@ -471,9 +381,9 @@ def test_model(results):
         for step in (0.25, 2.0):
             noisy = dict(quiet, noise_nv_per_rthz=30.0, step_ns=step)
             times, out, enable = bench.simulate_model(noisy, "0 4.2 0\n1000 4.2 1\n", 40000, folder, f"noise_{step}")
-            mean = bench.average(times, out, 4 * US, 40 * US)
+            mean = waveform.average(times, out, 4 * US, 40 * US)
             square = [(value - mean) ** 2 for value in out]
-            rms = math.sqrt(bench.average(times, square, 4 * US, 40 * US))
+            rms = math.sqrt(waveform.average(times, square, 4 * US, 40 * US))
             check(results, f"model noise rms at a {step} ns step (uV)", rms * 1e6, expected * 1e6, 0.1 * expected * 1e6)
 
         # A garbled stimulus stops the model
@@ -483,8 +393,8 @@ def test_model(results):
 
 def main():
     results = []
-    for test in (test_steps, test_tail, test_head_start, test_peak_line, test_wake_tail, test_tap_kick, test_wake, test_transfer, test_noise_fit,
-                 test_noise_point, test_settle, test_worst, test_stimulus, test_decks, test_broken_output,
+    for test in (test_steps, test_tail, test_head_start, test_peak_line, test_wake_tail, test_tap_kick, test_transfer, test_noise_fit,
+                 test_settle, test_worst, test_stimulus, test_decks,
                  test_command, test_model):
         test(results)
     failures = results.count(False)

@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from waveform import (BenchError, average, check_log, crossing, density_at, figure, number, peak, read_figures,
+                      read_model_record, read_table, settled_at, slew_line, wake)
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 MODEL = ROOT / "model" / "scaler_model.sv"
@@ -18,8 +21,7 @@ SETTLE_DECK = ROOT / "benches" / "settle.sp"
 
 # Wake measurement of benches/wake.sp: band around final, and the window of final
 BAND_V = 2e-3
-FINAL_FROM = 9.5e-6
-FINAL_TO = 10e-6
+WAKE_FINAL = (9.5e-6, 10e-6)
 
 # Step deck timing: release at 0.5 us, steps at 3 us and 6 us, end at 9 us
 STEP_TIMES = (3e-6, 6e-6, 9e-6)
@@ -57,178 +59,10 @@ OP_LEVELS = (0.45, 4.2)
 NOISE_HZ = 100e3
 NOISE_REFERENCE_HZ = 10e3
 
-# A simulator log line that voids a run
-LOG_ERROR = re.compile(r"(?i)\berror\b|\baborted\b|timestep too small|\bfailed\b|singular matrix")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-
 PARAMETERS = ("gain_error_pct", "offset_mv", "start_ns", "wake_slew_v_per_us", "wake_peak_v", "wake_low_peak_v",
               "wake_peak_v_per_v", "wake_tau_ns", "wake_kick_mv",
               "tap_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us", "tau_rise_ns", "tau_fall_ns",
               "noise_nv_per_rthz", "flicker_nv_per_rthz_1khz")
-
-
-class BenchError(Exception):
-    pass
-
-
-# Reading simulator output
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what}: {text!r} is not finite")
-    return value
-
-
-def read_table(text, what):
-    """Read ngspice's wrdata with wr_singlescale and wr_vecnames: a header, then rows."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BenchError(f"{what}: fewer than two rows")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    if len(columns) != len(names):
-        raise BenchError(f"{what}: repeated column in {names}")
-    for row, words in enumerate(lines[1:], 2):
-        if len(words) != len(names):
-            raise BenchError(f"{what}: row {row} has {len(words)} values for {len(names)} columns")
-        for name, word in zip(names, words):
-            columns[name].append(number(word, f"{what} row {row} {name}"))
-    scale = columns[names[0]]
-    if any(later < earlier for earlier, later in zip(scale, scale[1:])):
-        raise BenchError(f"{what}: {names[0]} runs backwards")
-    return columns
-
-
-def read_figures(text, what):
-    """Collect "name = number" lines of a log, every value of each name in order."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                value = float(match[2])
-            except ValueError:
-                continue
-            figures.setdefault(match[1], []).append(value)
-    return figures
-
-
-def figure(figures, name, what):
-    values = figures.get(name)
-    if not values:
-        raise BenchError(f"{what}: no {name}")
-    if len(values) != 1:
-        raise BenchError(f"{what}: {name} printed {len(values)} times")
-    return number(repr(values[0]), f"{what} {name}")
-
-
-def check_log(text, what):
-    for line in text.splitlines():
-        if LOG_ERROR.search(line):
-            raise BenchError(f"{what}: {line.strip()}")
-
-
-def read_model_record(text):
-    """Read the model testbench's record of changes as a waveform of held values.
-
-    Each change at t becomes two points, the old value and the new one at t, so that
-    linear interpolation between points gives back the held (staircase) output.
-    Times come back in seconds, enable as 0 or 1.
-    """
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or lines[0] != ["time_ns", "out_v", "enable"]:
-        raise BenchError("model record: no header")
-    times, out, enable = [], [], []
-    for row, words in enumerate(lines[1:], 2):
-        if len(words) != 3:
-            raise BenchError(f"model record: row {row} is not time, out, enable")
-        time = number(words[0], f"model record row {row} time") * 1e-9
-        value = number(words[1], f"model record row {row} out")
-        logic = words[2]
-        if logic not in ("0", "1"):
-            raise BenchError(f"model record row {row}: enable {logic!r} is not 0 or 1")
-        if times and time < times[-1]:
-            raise BenchError(f"model record row {row}: time runs backwards")
-        if times:
-            times.append(time)
-            out.append(out[-1])
-            enable.append(enable[-1])
-        times.append(time)
-        out.append(value)
-        enable.append(float(logic))
-    if len(times) < 2 or times[-1] <= times[0]:
-        raise BenchError("model record: no time span")
-    return times, out, enable
-
-
-# Measuring waveforms, with linear interpolation between points as ngspice's meas does
-
-def crossing(times, values, level, direction=0, start=None, stop=None, last=False):
-    """Time where values cross level: direction 1 rising, -1 falling, 0 either; the first or
-    the last one between start and stop."""
-    found = None
-    for index in range(len(times) - 1):
-        t0, t1 = times[index], times[index + 1]
-        if start is not None and t1 < start:
-            continue
-        if stop is not None and t0 > stop:
-            break
-        a, b = values[index] - level, values[index + 1] - level
-        rising = a < 0 <= b
-        falling = a >= 0 > b
-        if not ((rising and direction >= 0) or (falling and direction <= 0)):
-            continue
-        time = t0 + (t1 - t0) * (-a) / (b - a)
-        if (start is not None and time < start) or (stop is not None and time > stop):
-            continue
-        if not last:
-            return time
-        found = time
-    if found is None:
-        raise BenchError(f"no crossing of {level:.6g}")
-    return found
-
-
-def value_at(times, values, time):
-    if not times[0] <= time <= times[-1]:
-        raise BenchError(f"{time:.6g} s is outside the record")
-    for index in range(len(times) - 1):
-        t0, t1 = times[index], times[index + 1]
-        if t0 <= time <= t1:
-            if t1 == t0:
-                return values[index + 1]
-            return values[index] + (values[index + 1] - values[index]) * (time - t0) / (t1 - t0)
-    return values[-1]
-
-
-def average(times, values, start, stop):
-    """Mean over start to stop, the trapezoidal integral over the span."""
-    if not times[0] <= start < stop <= times[-1]:
-        raise BenchError(f"average over {start:.6g} to {stop:.6g} s is outside the record")
-    points = [(start, value_at(times, values, start))]
-    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
-    points.append((stop, value_at(times, values, stop)))
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (stop - start)
-
-
-def slew_line(times, values, begin, initial, final, line=LINE):
-    """Slew line of an edge from initial to final after begin, through the first crossings of
-    the two fractions of the edge in line: its slope (V/s) and the time it passes final."""
-    step = final - initial
-    if abs(step) < 10 * BAND_V:
-        raise BenchError(f"edge of {step:.4g} V after {begin:.4g} s is too small for a slew line")
-    direction = 1 if step > 0 else -1
-    low = crossing(times, values, initial + line[0] * step, direction, start=begin)
-    high = crossing(times, values, initial + line[1] * step, direction, start=low)
-    if high <= low:
-        raise BenchError(f"slew line after {begin:.4g} s has no length")
-    slope = (line[1] - line[0]) * step / (high - low)
-    return slope, low + (1 - line[0]) * step / slope
 
 
 def tail_tau(tail_s, slew_v_per_s, band=BAND_V):
@@ -261,9 +95,8 @@ def tail_tau(tail_s, slew_v_per_s, band=BAND_V):
 def step_edge(times, values, begin, end, initial, band=BAND_V):
     """Slew (V/s) and tail tau (s) of one edge from initial, settling in the window before end."""
     final = average(times, values, end - SETTLED_WINDOW, end)
-    slope, line_end = slew_line(times, values, begin, initial, final)
-    distance = [abs(value - final) for value in values]
-    settled = crossing(times, distance, band, start=begin, stop=end, last=True)
+    slope, line_end = slew_line(times, values, begin, initial, final, LINE)
+    settled = settled_at(times, values, final, band, start=begin, stop=end)
     if settled >= end - SETTLED_WINDOW:
         raise BenchError(f"edge after {begin:.4g} s does not settle before its final window")
     return slope, tail_tau(settled - line_end, slope, band), final
@@ -297,16 +130,14 @@ def head_start_figures(times, out, enable, half_vdd, stop, band=BAND_V):
     final = average(times, out, stop - SETTLED_WINDOW, stop)
     if final < 10 * band:
         raise BenchError(f"OUT settles at {final:.4g} V after release, too low to fit a wake-up")
-    peak = max(value for time, value in zip(times, out) if time >= release)
-    overshoot = peak - final > band
-    slope, line_end = slew_line(times, out, release, 0.0, peak if overshoot else final, HEAD_START_LINE)
-    if slope <= 0:
-        raise BenchError("OUT falls after release")
-    intercept = line_end - (peak if overshoot else final) / slope
-    peak_at = next(time for time, value in zip(times, out) if time >= release and value == peak)
+    _, top = peak(times, out, release)
+    overshoot = top - final > band
+    target = top if overshoot else final
+    slope, line_end = slew_line(times, out, release, 0.0, target, HEAD_START_LINE)
+    intercept = line_end - target / slope
     return {"start_ns": (intercept - release) * 1e9, "wake_slew_v_per_us": slope * 1e-6,
-            "wake_peak_v": peak if overshoot else 0.0, "wake_overshoot_mv": (peak - final) * 1e3,
-            "head_start_at": intercept, "peak_at": peak_at, "final_v": final}
+            "wake_peak_v": top if overshoot else 0.0, "wake_overshoot_mv": (top - final) * 1e3,
+            "head_start_at": intercept, "final_v": final}
 
 
 def peak_line(fit, low):
@@ -324,13 +155,9 @@ def peak_line(fit, low):
     return {"wake_low_peak_v": fit["wake_peak_v"] - slope * fit["final_v"], "wake_peak_v_per_v": slope}
 
 
-def record_wake(times, out, enable, half, band=BAND_V):
-    """Wake-up (s) of a start-up record: the last time OUT leaves the band around its mean over
-    the record's last SETTLED_WINDOW, less the time ENABLE crosses half its swing."""
-    release = crossing(times, enable, half, 1)
-    final = average(times, out, times[-1] - SETTLED_WINDOW, times[-1])
-    distance = [abs(value - final) for value in out]
-    return crossing(times, distance, band, start=release, last=True) - release
+def record_wake(times, out, enable, half):
+    """Wake-up (s) of a start-up record, against OUT's mean over the record's last SETTLED_WINDOW."""
+    return wake(times, out, enable, half, times[-1] - SETTLED_WINDOW, times[-1], BAND_V)[2]
 
 
 def model_tail(parameters, table, half_vdd, folder, name, low_ns=3.0, high_ns=200.0):
@@ -367,14 +194,11 @@ def tap_kick_figures(times, tap, begin, stop, band=BAND_V):
     """Kick of the tap after begin (the head start) above its final value, in mV, and the time
     constant of its recovery in ns, from the falling crossings of TAP_LINE of the kick."""
     final = average(times, tap, stop - SETTLED_WINDOW, stop)
-    after = [(time, value) for time, value in zip(times, tap) if time >= begin]
-    if not after:
-        raise BenchError(f"no tap record after {begin:.4g} s")
-    peak_at, peak = max(after, key=lambda point: point[1])
-    kick = peak - final
+    top_at, top = peak(times, tap, begin)
+    kick = top - final
     if kick <= band:
         return {"wake_kick_mv": 0.0, "tap_tau_ns": 0.0}
-    upper = crossing(times, tap, final + TAP_LINE[0] * kick, -1, start=peak_at)
+    upper = crossing(times, tap, final + TAP_LINE[0] * kick, -1, start=top_at)
     lower = crossing(times, tap, final + TAP_LINE[1] * kick, -1, start=upper)
     if lower <= upper:
         raise BenchError("the tap's recovery has no length")
@@ -394,16 +218,6 @@ def noise_figures(density_10k, density_100k):
             "flicker_nv_per_rthz_1khz": math.sqrt(k / 1e3) * 1e9}
 
 
-def wake(times, out, enable, half, band=BAND_V):
-    """As benches/wake.sp: final is the mean over 9.5 to 10 us, wake the last time |OUT - final|
-    crosses the band, less the time ENABLE crosses half its swing. Returns (final V, release s, wake s)."""
-    release = crossing(times, enable, half, 1)
-    final = average(times, out, FINAL_FROM, FINAL_TO)
-    distance = [abs(value - final) for value in out]
-    settled = crossing(times, distance, band, last=True)
-    return final, release, settled - release
-
-
 def transfer(pins, outs):
     """Gain error (%) and offset (mV) of OUT = pin (1 + gain_error) / 3 + offset from two points."""
     (p1, p2), (o1, o2) = pins, outs
@@ -413,31 +227,24 @@ def transfer(pins, outs):
     return {"gain_error_pct": (gain - 1) * 100, "offset_mv": (o1 - p1 * gain / 3) * 1e3}
 
 
-def density_at(frequencies, densities, frequency):
-    for point, density in zip(frequencies, densities):
-        if abs(point - frequency) <= 1e-6 * frequency:
-            if not density > 0:
-                raise BenchError(f"noise density {density!r} at {frequency:g} Hz")
-            return density
-    raise BenchError(f"no noise point at {frequency:g} Hz")
-
-
 def settle_times(times, out, band=SETTLE_BAND_V):
     """Settling time (s) of each step of the settle deck, as benches/settle.sp takes it."""
     results = {}
     for begin, name in SETTLE_STEPS:
-        # Take a record that ends within a picosecond of the last step's end as reaching it
         finish = begin + SETTLE_HOLD
-        if times[-1] < finish < times[-1] + 1e-12:
-            finish = times[-1]
         final = average(times, out, finish - SETTLE_FINAL, finish)
         before = average(times, out, begin - SETTLE_FINAL, begin)
         if abs(final - before) < 100 * band:
             raise BenchError(f"step {name} moves OUT by {(final - before) * 1e3:.3g} mV only")
-        distance = [abs(value - final) for value in out]
-        settled = crossing(times, distance, band, start=begin, stop=finish, last=True)
-        results[name] = settled - begin
+        results[name] = settled_at(times, out, final, band, start=begin, stop=finish) - begin
     return results
+
+
+def difference_pct(model, transistor):
+    """Signed difference of the model from the transistors in % of the transistors' time."""
+    if not transistor > 0:
+        raise BenchError(f"transistor time {transistor!r} is not positive")
+    return (model - transistor) / transistor * 100
 
 
 def worst_error(errors):
@@ -450,12 +257,6 @@ def worst_error(errors):
 
 def pin_name(pin):
     return f"pin{pin:g}".replace(".", "v")
-
-
-def error_pct(model, transistor):
-    if not transistor > 0:
-        raise BenchError(f"transistor wake-up {transistor!r} is not positive")
-    return abs(model - transistor) / transistor * 100
 
 
 # Running the simulators
@@ -573,11 +374,12 @@ def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     header, netlist = Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve()
-    vdd = env["SIGNOFF_VDD"]
+    half_vdd = env["SIGNOFF_VDD"] / 2
     results = {}
 
-    def deck(name):
-        return ngspice(name, render((HERE / f"{name}.sp").read_text(), header, netlist), folder)
+    def deck(name, template=None):
+        template = template or (HERE / f"{name}.sp").read_text()
+        return ngspice(name, render(template, header, netlist), folder)
 
     # Slews and tails from pin steps through the core
     deck("step")
@@ -586,28 +388,25 @@ def main():
 
     # Dead time, head start and tap kick from the top cell's wake-up at the fit pin, and the
     # peak's fall with the target from a lower pin
-    starts = {}
+    template = (HERE / "startup.sp").read_text()
+    if "@PIN@" not in template:
+        raise BenchError("startup.sp has no @PIN@ for its pin level")
+    starts, heads = {}, {}
     for pin in (FIT_PIN, LOW_FIT_PIN):
         name = f"startup_{pin_name(pin)}"
-        template = (HERE / "startup.sp").read_text()
-        if "@PIN@" not in template:
-            raise BenchError("startup.sp has no @PIN@ for its pin level")
-        text = render(template.replace("@PIN@", f"{pin:g}").replace("@RUN@", pin_name(pin)), header, netlist)
-        ngspice(name, text, folder)
-        starts[pin] = read_output(folder, f"{name}.txt", name)
-    heads = {pin: head_start_figures(table["time"], table["v(out)"], table["v(enable)"], vdd / 2, table["time"][-1])
-             for pin, table in starts.items()}
+        deck(name, template.replace("@PIN@", f"{pin:g}").replace("@RUN@", pin_name(pin)))
+        table = starts[pin] = read_output(folder, f"{name}.txt", name)
+        heads[pin] = head_start_figures(table["time"], table["v(out)"], table["v(enable)"], half_vdd, table["time"][-1])
     head = heads[FIT_PIN]
     results.update(head)
     results.update(peak_line(head, heads[LOW_FIT_PIN]))
-    results.update(tap_kick_figures(starts[FIT_PIN]["time"], starts[FIT_PIN]["v(xdut.tap)"], head["head_start_at"],
-                                    starts[FIT_PIN]["time"][-1]))
+    table = starts[FIT_PIN]
+    results.update(tap_kick_figures(table["time"], table["v(xdut.tap)"], head["head_start_at"], table["time"][-1]))
 
     # Gain and offset from the running operating point at two pin levels, against V(PIN)
-    figures = read_figures(deck("op"), "op")
-    levels = figures.get("op_level", [])
-    if levels != list(OP_LEVELS):
-        raise BenchError(f"op: levels {levels}, expected {list(OP_LEVELS)}")
+    figures = read_figures(deck("op"))
+    if figures.get("op_level", []) != list(OP_LEVELS):
+        raise BenchError(f"op: levels {figures.get('op_level', [])}, expected {list(OP_LEVELS)}")
     for key in ("op_pin_v", "op_out_v", "op_running"):
         if len(figures.get(key, [])) != len(OP_LEVELS):
             raise BenchError(f"op: {key} printed {len(figures.get(key, []))} times")
@@ -616,7 +415,7 @@ def main():
     results.update(transfer(figures["op_pin_v"], figures["op_out_v"]))
 
     # White and flicker density from the output noise at 100 kHz and 10 kHz
-    figures = read_figures(deck("noise"), "noise")
+    figures = read_figures(deck("noise"))
     if figure(figures, "noise_running", "noise") != 1:
         raise BenchError("noise: not the running state")
     if figure(figures, "noise_triode_devices", "noise") < 0:
@@ -634,49 +433,51 @@ def main():
     fitting = {name: results[name] for name in PARAMETERS if name != "wake_tau_ns"}
     fitting.update(wake_tau_ns=0.0, noise_nv_per_rthz=0.0, flicker_nv_per_rthz_1khz=0.0)
     for pin, key in ((FIT_PIN, "wake_tau_fit_ns"), (LOW_FIT_PIN, "wake_tau_low_ns")):
-        results[key] = model_tail(fitting, starts[pin], vdd / 2, folder, f"model_startup_{pin_name(pin)}")
+        results[key] = model_tail(fitting, starts[pin], half_vdd, folder, f"model_startup_{pin_name(pin)}")
     results["wake_tau_ns"] = (results["wake_tau_fit_ns"] + results["wake_tau_low_ns"]) / 2
 
-    # The model runs silent, as the transistor transients do, and takes V(PIN) as its pin
+    # Run the model silent, as the transistor transients are, with V(PIN) as its pin
     parameters = {name: results[name] for name in PARAMETERS}
     quiet = dict(parameters, noise_nv_per_rthz=0.0, flicker_nv_per_rthz_1khz=0.0)
+
+    def model_run(table, stop_ns, name):
+        text = stimulus(table["time"], table["v(pin)"], table["v(enable)"], half_vdd)
+        return simulate_model(quiet, text, stop_ns, folder, name)
 
     # Wake-up of the transistors and the model at each pin
     errors = {}
     for pin in WAKE_PINS:
         name = pin_name(pin)
-        figures = read_figures(ngspice(f"wake_{name}", wake_deck(header, netlist, pin), folder), f"wake {name}")
+        figures = read_figures(ngspice(f"wake_{name}", wake_deck(header, netlist, pin), folder))
         printed_wake = figure(figures, "wake_us", f"wake {name}") * 1e-6
         printed_release = figure(figures, "release", f"wake {name}")
         table = read_output(folder, f"wake_{name}.txt", f"wake {name}")
-        final, release, transistor = wake(table["time"], table["v(out)"], table["v(enable)"], vdd / 2)
+        final, release, transistor = wake(table["time"], table["v(out)"], table["v(enable)"], half_vdd, *WAKE_FINAL,
+                                          BAND_V)
         if abs(transistor - printed_wake) > 0.5e-9 or abs(release - printed_release) > 0.5e-9:
             raise BenchError(f"wake {name}: measured {transistor * 1e6:.6f} us from the record against "
                              f"{printed_wake * 1e6:.6f} us printed by the deck")
-        times, out, enable = simulate_model(quiet, stimulus(table["time"], table["v(pin)"], table["v(enable)"], vdd / 2),
-                                            FINAL_TO * 1e9, folder, f"model_wake_{name}")
-        model_final, _, model = wake(times, out, enable, 0.5)
-        errors[name] = (model - transistor) / transistor * 100
+        times, out, enable = model_run(table, WAKE_FINAL[1] * 1e9, f"model_wake_{name}")
+        model_final, _, model = wake(times, out, enable, 0.5, *WAKE_FINAL, BAND_V)
+        errors[name] = difference_pct(model, transistor)
         results.update({f"wake_us_{name}": model * 1e6, f"transistor_wake_us_{name}": transistor * 1e6,
                         f"wake_difference_pct_{name}": errors[name], f"model_final_v_{name}": model_final,
                         f"transistor_final_v_{name}": final})
     results["wake_error_pct"], worst = worst_error(errors)
 
     # Settling of the locked steps, transistors and model
-    figures = read_figures(ngspice("settle", settle_deck(header, netlist), folder), "settle")
+    printed = figure(read_figures(ngspice("settle", settle_deck(header, netlist), folder)), "settle_us", "settle")
     table = read_output(folder, "settle.txt", "settle")
     transistor_steps = settle_times(table["time"], table["v(out)"])
-    if abs(max(transistor_steps.values()) * 1e6 - figure(figures, "settle_us", "settle")) > 0.5e-3:
+    if abs(max(transistor_steps.values()) * 1e6 - printed) > 0.5e-3:
         raise BenchError(f"settle: the record's worst step of {max(transistor_steps.values()) * 1e6:.6f} us "
-                         f"differs from the deck's {figure(figures, 'settle_us', 'settle'):.6f} us")
-    stop_ns = table["time"][-1] * 1e9 + 10
-    times, out, _ = simulate_model(quiet, stimulus(table["time"], table["v(pin)"], table["v(enable)"], vdd / 2),
-                                   stop_ns, folder, "model_settle")
+                         f"differs from the deck's {printed:.6f} us")
+    times, out, _ = model_run(table, table["time"][-1] * 1e9 + 10, "model_settle")
     model_steps = settle_times(times, out)
     for name, transistor in transistor_steps.items():
         results[f"settle_us_{name}"] = model_steps[name] * 1e6
         results[f"transistor_settle_us_{name}"] = transistor * 1e6
-        results[f"settle_difference_pct_{name}"] = (model_steps[name] - transistor) / transistor * 100
+        results[f"settle_difference_pct_{name}"] = difference_pct(model_steps[name], transistor)
 
     # Keep the derived parameters
     (folder / "scaler_model.plusargs").write_text("".join(f"+{name}={value:.6f}\n" for name, value in parameters.items()))
