@@ -155,8 +155,11 @@ def average(times, values, start, stop):
     """Mean over start to stop, the trapezoidal integral over the span."""
     if not times[0] <= start < stop <= times[-1]:
         raise BenchError(f"average over {start:.6g} to {stop:.6g} s is outside the record")
+
+    # Keep the points at start and stop themselves, since a held record changes there in a
+    # pair of points at one time, and value_at gives the value before the change
     points = [(start, value_at(times, values, start))]
-    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points += [(t, v) for t, v in zip(times, values) if start <= t <= stop]
     points.append((stop, value_at(times, values, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
