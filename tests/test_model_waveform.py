@@ -169,6 +169,13 @@ def test_settled(results):
         check(results, f"settled from an error of {error} V (ns)",
               (waveform.settled_at(times, values, 1.0, 2e-3, start=0.5 * US) - 0.5 * US) / NS,
               50 * math.log(abs(error) / 2e-3), 0.05)
+
+    # Two excursions of 5 and 20 mV, in both orders: the later one ends the settling, not the larger
+    for first, second in ((5e-3, 20e-3), (20e-3, 5e-3)):
+        values = [1.0 + (first if 0.4995 * US < t < 0.7995 * US else second if 1.1995 * US < t < 1.3995 * US else 0.0)
+                  for t in times]
+        check(results, f"settled after excursions of {first * 1e3:g} and {second * 1e3:g} mV (us)",
+              waveform.settled_at(times, values, 1.0, 2e-3) / US, 1.4 - 1e-3 * 2e-3 / second, 1e-9)
     check_raises(results, "settling of a record that stays out of the band",
                  lambda: waveform.settled_at(times, [0.0] * len(times), 1.0, 2e-3))
 

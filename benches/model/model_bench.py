@@ -65,7 +65,7 @@ PARAMETERS = ("gain_error_pct", "offset_mv", "start_ns", "wake_slew_v_per_us", "
               "noise_nv_per_rthz", "flicker_nv_per_rthz_1khz")
 
 
-def tail_tau(tail_s, slew_v_per_s, band=BAND_V):
+def tail_tau(tail_s, slew_v_per_s):
     """Time constant of the model's tail that reaches the band tail_s after its slew line meets final.
 
     The model slews until the error is slew * tau, then decays as exp(-t/tau), so it enters
@@ -76,7 +76,7 @@ def tail_tau(tail_s, slew_v_per_s, band=BAND_V):
         raise BenchError(f"settled {-tail_s * 1e9:.3g} ns before the slew line met final; no tail")
 
     def tail(x):
-        return band / slew * x * (math.log(x) - 1)
+        return BAND_V / slew * x * (math.log(x) - 1)
 
     low, high = math.e, math.e * 2
     while tail(high) < tail_s:
@@ -89,17 +89,17 @@ def tail_tau(tail_s, slew_v_per_s, band=BAND_V):
             low = middle
         else:
             high = middle
-    return (low + high) / 2 * band / slew
+    return (low + high) / 2 * BAND_V / slew
 
 
-def step_edge(times, values, begin, end, initial, band=BAND_V):
+def step_edge(times, values, begin, end, initial):
     """Slew (V/s) and tail tau (s) of one edge from initial, settling in the window before end."""
     final = average(times, values, end - SETTLED_WINDOW, end)
     slope, line_end = slew_line(times, values, begin, initial, final, LINE)
-    settled = settled_at(times, values, final, band, start=begin, stop=end)
+    settled = settled_at(times, values, final, BAND_V, start=begin, stop=end)
     if settled >= end - SETTLED_WINDOW:
         raise BenchError(f"edge after {begin:.4g} s does not settle before its final window")
-    return slope, tail_tau(settled - line_end, slope, band), final
+    return slope, tail_tau(settled - line_end, slope), final
 
 
 def step_figures(times, out):
@@ -118,7 +118,7 @@ def step_figures(times, out):
     }
 
 
-def head_start_figures(times, out, enable, half_vdd, stop, band=BAND_V):
+def head_start_figures(times, out, enable, half_vdd, stop):
     """Dead time, head start and peak of OUT after release, as the model draws them.
 
     With an overshoot (a peak more than the band above final), the head start's line runs
@@ -128,10 +128,10 @@ def head_start_figures(times, out, enable, half_vdd, stop, band=BAND_V):
     """
     release = crossing(times, enable, half_vdd, 1)
     final = average(times, out, stop - SETTLED_WINDOW, stop)
-    if final < 10 * band:
+    if final < 10 * BAND_V:
         raise BenchError(f"OUT settles at {final:.4g} V after release, too low to fit a wake-up")
     _, top = peak(times, out, release)
-    overshoot = top - final > band
+    overshoot = top - final > BAND_V
     target = top if overshoot else final
     slope, line_end = slew_line(times, out, release, 0.0, target, HEAD_START_LINE)
     intercept = line_end - target / slope
@@ -190,13 +190,13 @@ def model_tail(parameters, table, half_vdd, folder, name, low_ns=3.0, high_ns=20
     return (low + high) / 2
 
 
-def tap_kick_figures(times, tap, begin, stop, band=BAND_V):
+def tap_kick_figures(times, tap, begin, stop):
     """Kick of the tap after begin (the head start) above its final value, in mV, and the time
     constant of its recovery in ns, from the falling crossings of TAP_LINE of the kick."""
     final = average(times, tap, stop - SETTLED_WINDOW, stop)
     top_at, top = peak(times, tap, begin)
     kick = top - final
-    if kick <= band:
+    if kick <= BAND_V:
         return {"wake_kick_mv": 0.0, "tap_tau_ns": 0.0}
     upper = crossing(times, tap, final + TAP_LINE[0] * kick, -1, start=top_at)
     lower = crossing(times, tap, final + TAP_LINE[1] * kick, -1, start=upper)
@@ -227,16 +227,16 @@ def transfer(pins, outs):
     return {"gain_error_pct": (gain - 1) * 100, "offset_mv": (o1 - p1 * gain / 3) * 1e3}
 
 
-def settle_times(times, out, band=SETTLE_BAND_V):
+def settle_times(times, out):
     """Settling time (s) of each step of the settle deck, as benches/settle.sp takes it."""
     results = {}
     for begin, name in SETTLE_STEPS:
         finish = begin + SETTLE_HOLD
         final = average(times, out, finish - SETTLE_FINAL, finish)
         before = average(times, out, begin - SETTLE_FINAL, begin)
-        if abs(final - before) < 100 * band:
+        if abs(final - before) < 100 * SETTLE_BAND_V:
             raise BenchError(f"step {name} moves OUT by {(final - before) * 1e3:.3g} mV only")
-        results[name] = settled_at(times, out, final, band, start=begin, stop=finish) - begin
+        results[name] = settled_at(times, out, final, SETTLE_BAND_V, start=begin, stop=finish) - begin
     return results
 
 
