@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
-BENCHES = ["wake", "settle", "stability", "startup", "system", "powerdown", "error", "kickback"]
+BENCHES = ["wake", "settle", "stability", "startup", "system", "powerdown", "error", "kickback", "supply"]
 OUT = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings.md"
 
