@@ -73,6 +73,7 @@ flow:
 test-benches: rtl
 	python3 tests/test_noise_devices.py
 	python3 tests/test_benches.py
+	python3 tests/test_capacitor_list.py
 	python3 tests/test_logic_bench.py
 	python3 tests/test_model_bench.py
 	python3 tests/test_model_noise.py
