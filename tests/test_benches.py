@@ -82,6 +82,36 @@ def phase_margin_deg(second_pole_hz):
     return 180 + math.degrees(cmath.phase(loop(low)))
 
 
+def loop_gain(frequency, second_pole_hz=300e6, scale=1.0):
+    first_pole_hz = 1.0 / (2 * math.pi * FIRST_RESISTANCE * FIRST_CAPACITANCE)
+    return (GM_DEFAULT * FIRST_RESISTANCE * scale
+            / ((1 + 1j * frequency / first_pole_hz) * (1 + 1j * frequency / second_pole_hz)))
+
+
+def ripple_transfer(frequency, flat=0.0, high=0.0, low=0.0, corner=1e6, peak=0.0, peak_hz=10e6, q=10.0):
+    # The stand-in passes AVDD to OUT outside its loop through these shares
+    pole = 1 + 1j * frequency / corner
+    resonance = 1 / (1 + 1j * q * (frequency / peak_hz - peak_hz / frequency))
+    return flat + high * (1j * frequency / corner) / pole + low / pole + peak * resonance
+
+
+def rejection_db(transfer):
+    return -20 * math.log10(abs(transfer))
+
+
+def worst_rejection_db(**shares):
+    # Search 1 kHz to 100 MHz on a grid far finer than the testbench's
+    steps = 60000
+    frequencies = [1e3 * 10 ** (5 * index / steps) for index in range(steps + 1)]
+    return min(rejection_db(ripple_transfer(frequency, **shares)) for frequency in frequencies)
+
+
+def vdd_rejection_db(share):
+    # VDD's ripple enters at the tap, so OUT takes it through the closed loop
+    loop = loop_gain(1e6)
+    return rejection_db(share * loop / (1 + loop))
+
+
 def late_ready_margin_us():
     # OUT rises as 1.4*(1 - e^(-t/tau)) from the release, the testbench takes its final value
     # as the mean over 7.5 to 8 us, which sits below 1.4 V when tau is long
@@ -109,6 +139,10 @@ FULL_STEP = 5.0 / 3
 DWELL_SHARE = window_mean(5e-6, 10.81e-6, 11.01e-6)
 # OUT lags the decaying dwell offset by the loop's time constant
 DWELL_LAG_MV = rise_time_constant(GM_DEFAULT) * 20e-3 / 5e-6 * DWELL_SHARE * 1e3
+
+RIPPLE_HIGH = {"flat": 0.01, "high": 0.1, "corner": 10e6}
+RIPPLE_LOW = {"flat": 1e-3, "low": 0.1, "corner": 10e3}
+RIPPLE_PEAK = {"flat": 0.01, "peak": 0.5, "peak_hz": 11.5e6, "q": 10}
 
 # Cases: bench, corner, figure, expected value (None: the run must give no value), tolerance
 CASES = [
@@ -151,8 +185,36 @@ CASES = [
     ("noise", "base", "triode_devices", 1, 0),
     ("noise", "base", "nan_contributions", 0, 0),
     ("noise", "bias_low", "density_nv", None, 0),
-    ("stability", "margin_low_out", "phase_margin_deg", phase_margin_deg(3e6 * (1 + 1.0 * 0.15)), 0.5),
-    ("stability", "margin_high_out", "phase_margin_deg", phase_margin_deg(3e6 * (1 - 0.5 * 1.4)), 0.5),
+    ("stability", "margin_low_out", "phase_margin_deg", phase_margin_deg(3e6), 0.5),
+    ("stability", "margin_high_out", "phase_margin_deg", phase_margin_deg(3e6 * (1 - 0.5 * FULL_STEP)), 0.5),
+    ("stability", "low_pin_below_unity", "peak_loop_db", 20 * math.log10(abs(loop_gain(10, scale=1e-6))), 0.05),
+    ("stability", "low_pin_below_unity", "phase_margin_deg", phase_margin_deg(300e6), 0.5),
+    ("stability", "low_pin_above_unity", "phase_margin_deg", None, 0),
+    ("stability", "bias_off", "phase_margin_deg", None, 0),
+    ("stability", "shifter_off", "phase_margin_deg", None, 0),
+    ("stability", "dead_output", "phase_margin_deg", None, 0),
+    ("supply", "ripple_high", "avdd_rejection_1mhz_db", rejection_db(ripple_transfer(1e6, **RIPPLE_HIGH)), 0.05),
+    ("supply", "ripple_high", "avdd_rejection_worst_db", worst_rejection_db(**RIPPLE_HIGH), 0.05),
+    ("supply", "ripple_high", "vdd_rejection_1mhz_db", vdd_rejection_db(0.05), 0.05),
+    ("supply", "ripple_low", "avdd_rejection_1mhz_db", rejection_db(ripple_transfer(1e6, **RIPPLE_LOW)), 0.05),
+    ("supply", "ripple_low", "avdd_rejection_worst_db", worst_rejection_db(**RIPPLE_LOW), 0.05),
+    ("supply", "ripple_peak", "avdd_rejection_1mhz_db", rejection_db(ripple_transfer(1e6, **RIPPLE_PEAK)), 0.05),
+    ("supply", "ripple_peak", "avdd_rejection_worst_db", worst_rejection_db(**RIPPLE_PEAK), 0.3),
+    ("supply", "dead_output", "avdd_rejection_1mhz_db", None, 0),
+    ("supply", "dead_output", "avdd_rejection_worst_db", None, 0),
+    ("supply", "shifter_off", "avdd_rejection_1mhz_db", None, 0),
+    ("supply", "shifter_off", "vdd_rejection_1mhz_db", None, 0),
+    ("supply", "bias_off", "avdd_rejection_worst_db", None, 0),
+    ("stress", "stress_coupling", "stress_v", 5.5, 0.01),
+    ("stress", "stress_coupling", "peak_v_xccouple", 5.5, 0.01),
+    ("stress", "stress_coupling", "peak_v_xc1", 5.0 / 3, 0.01),
+    ("stress", "stress_miller", "stress_v", 3.0, 0.01),
+    ("stress", "stress_miller", "peak_v_xcmiller", 3.0, 0.01),
+    ("stress", "stress_miller", "peak_v_xccouple", 1.0, 0.01),
+    ("stress", "stress_tap", "stress_v", 5.0, 0.01),
+    ("stress", "stress_tap", "peak_v_xc1", 5.0, 0.01),
+    ("stress", "stress_dead", "stress_v", None, 0),
+    ("stress", "shifter_off", "stress_v", None, 0),
     ("startup", "startup_release", "current_ratio", 1.2, 0.002),
     ("startup", "startup_ramp", "current_ratio", 0.8, 0.002),
     ("system", "track_high_pin", "track_error_mv", 3e-3 * 1.4 * 1e3, 0.05),

@@ -41,9 +41,23 @@ CASES = [
     ("kick_later_slow", {"test_kick1_start": 3.002e-6, "test_kick1_height": 0.1, "test_kick1_tau": 20e-9,
                          "test_kick2_start": 9.002e-6, "test_kick2_height": 0.2, "test_kick2_tau": 40e-9,
                          "test_kick3_start": 6.5e-6, "test_kick3_height": 0.5, "test_kick3_tau": 20e-9}),
+    ("ripple_high", {"test_ripple_flat": 0.01, "test_ripple_high": 0.1, "test_ripple_corner": 10e6,
+                     "test_vdd_ripple": 0.05}),
+    ("ripple_low", {"test_ripple_flat": 1e-3, "test_ripple_low": 0.1, "test_ripple_corner": 10e3}),
+    ("ripple_peak", {"test_ripple_flat": 0.01, "test_ripple_peak": 0.5, "test_ripple_peak_hz": 11.5e6,
+                     "test_ripple_q": 10}),
+    ("bias_off", {"test_reference": 0}),
+    ("shifter_off", {"test_shifter_off": 1}),
+    ("low_pin_below_unity", {"test_low_pin_gain": 1e-6}),
+    ("low_pin_above_unity", {"test_low_pin_gain": 1e4}),
+    ("stress_coupling", {"avdd": 5.5, "test_pgate_off": 1}),
+    ("stress_miller", {"avdd": 5.5, "test_miller_on": -3, "test_coupling_on": 1}),
+    ("stress_tap", {"avdd": 5.5, "test_tap_open": 1}),
+    ("stress_dead", {"avdd": 5.5, "test_gm_rise": 0, "test_gm_fall": 0}),
 ]
 
-BENCHES = ["error", "noise", "settle", "wake", "powerdown", "power", "system", "stability", "startup", "kickback"]
+BENCHES = ["error", "noise", "settle", "wake", "powerdown", "power", "system", "stability", "startup", "kickback",
+           "supply", "stress"]
 
 FIGURES = [
     ("error", "error_mv"), ("noise", "density_nv"), ("noise", "total_uv"), ("noise", "triode_devices"),
@@ -51,7 +65,9 @@ FIGURES = [
     ("settle", "dwell_error_mv"), ("wake", "wake_us"), ("powerdown", "current_ua"), ("power", "active_mw"),
     ("power", "dwell_avdd_ua"), ("system", "track_error_mv"), ("system", "ready_margin_us"),
     ("stability", "phase_margin_deg"), ("startup", "current_ratio"), ("kickback", "acquisition_ns"),
-    ("kickback", "peak_mv"), ("kickback", "acquisition_high_ns"),
+    ("kickback", "peak_mv"), ("kickback", "acquisition_high_ns"), ("stability", "peak_loop_db"),
+    ("supply", "avdd_rejection_1mhz_db"), ("supply", "avdd_rejection_worst_db"), ("supply", "vdd_rejection_1mhz_db"),
+    ("stress", "stress_v"), ("stress", "peak_v_xcmiller"), ("stress", "peak_v_xccouple"), ("stress", "peak_v_xc1"),
 ]
 
 

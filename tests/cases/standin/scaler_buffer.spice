@@ -7,6 +7,9 @@
 .param test_kick2_start=0 test_kick2_height=0 test_kick2_tau=10n
 .param test_kick3_start=0 test_kick3_height=0 test_kick3_tau=10n
 .param test_dwell_offset=0 test_dwell_current=0 test_dwell_tau=1u
+.param test_ripple_flat=0 test_ripple_high=0 test_ripple_low=0 test_ripple_corner=1meg
+.param test_ripple_peak=0 test_ripple_peak_hz=10meg test_ripple_q=10 test_low_pin_gain=1
+.param test_pgate_off=0 test_coupling_on=0 test_miller_on=0
 
 .subckt scaler_buffer INP INN OUT IREF ENABLE5 ENABLE5_B AVDD VSS
 
@@ -27,12 +30,13 @@ BDWELL_SUPPLY AVDD VSS I = test_dwell_current * V(dwell)
 
 * Drive the first pole, a slower rise or fall from the sign of the input
 * Between test_dead_start and test_dead_stop the drive is off and OUT holds still. The
-* drive scales with the input level by test_gm_slope, and the loop sees OUT less the kick.
+* drive scales with the input level by test_gm_slope, and by test_low_pin_gain with the
+* pin at 0 V. The loop sees OUT less the kick and the supply ripple.
 BINPUT VSS first I = V(ENABLE5) > V(AVDD) / 2 ?
-+ ((V(INP) * (1 + test_offset_slope) + test_offset + test_dwell_offset * V(dwell) + V(noise) - V(INN) + V(kick)) > 0
-+ ? test_gm_rise : test_gm_fall) * (1 + test_gm_slope * V(INP))
++ ((V(INP) * (1 + test_offset_slope) + test_offset + test_dwell_offset * V(dwell) + V(noise) - V(INN) + V(outside)) > 0
++ ? test_gm_rise : test_gm_fall) * (1 + test_gm_slope * V(INP)) * (V(INP) < 0.05 ? test_low_pin_gain : 1)
 + * (1 - (time >= test_dead_start) * (time < test_dead_stop))
-+ * (V(INP) * (1 + test_offset_slope) + test_offset + test_dwell_offset * V(dwell) + V(noise) - V(INN) + V(kick))
++ * (V(INP) * (1 + test_offset_slope) + test_offset + test_dwell_offset * V(dwell) + V(noise) - V(INN) + V(outside))
 + : -1m * V(first)
 RFIRST first VSS 1e10 noisy=0
 CFIRST first VSS 1p
@@ -45,6 +49,25 @@ CSECOND second VSS 1p
 BKICK kick VSS V = test_kick1_height * (time >= test_kick1_start) * exp(-max(time - test_kick1_start, 0) / test_kick1_tau)
 + + test_kick2_height * (time >= test_kick2_start) * exp(-max(time - test_kick2_start, 0) / test_kick2_tau)
 + + test_kick3_height * (time >= test_kick3_start) * exp(-max(time - test_kick3_start, 0) / test_kick3_tau)
-EOUT OUT kick second VSS 1
+
+* Pass AVDD to OUT outside the loop with a known transfer
+* A flat share, a high-pass and a low-pass share with one corner, and a series resonance.
+* Each share is of the ripple alone, so OUT keeps its DC level.
+CRIPPLE_HIGH AVDD ripple_high {1 / (6.283185307 * test_ripple_corner * 1k)}
+RRIPPLE_HIGH ripple_high VSS 1k noisy=0
+LRIPPLE_PEAK AVDD peak_inductor {test_ripple_q * 1k / (6.283185307 * test_ripple_peak_hz)}
+CRIPPLE_PEAK peak_inductor peak_capacitor {1 / (6.283185307 * test_ripple_peak_hz * test_ripple_q * 1k)}
+RRIPPLE_PEAK peak_capacitor VSS 1k noisy=0
+BRIPPLE ripple VSS V = test_ripple_flat * (V(AVDD) - avdd) + test_ripple_high * V(ripple_high)
++ + test_ripple_low * (V(AVDD) - avdd - V(ripple_high)) + test_ripple_peak * V(peak_capacitor)
+BOUTSIDE outside VSS V = V(kick) + V(ripple)
+EOUT OUT outside second VSS 1
+
+* Give the capacitor plates known voltages
+* Across the coupling plates, test_coupling_on when enabled and test_pgate_off of AVDD in
+* power-down. Across the Miller plates, test_miller_on when enabled.
+BFIRST_STAGE first_stage VSS V = V(ENABLE5) > V(AVDD) / 2 ? V(second) : 0
+BPGATE pgate VSS V = V(ENABLE5) > V(AVDD) / 2 ? V(first_stage) + test_coupling_on : test_pgate_off * V(AVDD)
+BMILLER miller VSS V = V(OUT) + (V(ENABLE5) > V(AVDD) / 2 ? test_miller_on : 0)
 
 .ends scaler_buffer
