@@ -63,7 +63,6 @@ let margins = vector(10) * 0 + 1000
 let running = 1
 let judged = 0
 let crossed = 0
-let index = 0
 foreach level 0 0.45 2.4 4.2 5.0
   alter VSOURCE DC = $level
 
@@ -112,7 +111,6 @@ foreach level 0 0.45 2.4 4.2 5.0
       end
     end
   end
-  let index = index + 1
   setplot const
 end
 

@@ -60,9 +60,10 @@ foreach word $capacitors
 end
 
 * Pair well against the pair's sources
-* The input pair's n-well is tied to AVDD today and has no net of its own. Once it is
-* filtered, its lowest voltage against the tail during the ramp is taken here as
-* well_margin_v, which must stay above a diode drop below zero.
+* The input pair's n-well is tied to AVDD today and has no net of its own. Once the well
+* is filtered, its lowest voltage against the tail during the ramp is printed here as
+* well_margin_v. It must never fall a diode drop below zero, or the pair's source
+* junctions conduct into the well.
 
 tran 2n 36u
 
