@@ -64,12 +64,13 @@ def ramp_settle_us(tau, step=1.0, band=1e-3):
     return tau * math.log(step / band * tau / EDGE * (math.exp(EDGE / tau) - 1.0)) * 1e6
 
 
-def phase_margin_deg(second_pole_hz):
+def phase_margin_deg(second_pole_hz, third_pole_hz=math.inf):
     gain = GM_DEFAULT * FIRST_RESISTANCE
     first_pole_hz = 1.0 / (2 * math.pi * FIRST_RESISTANCE * FIRST_CAPACITANCE)
 
     def loop(frequency):
-        return gain / ((1 + 1j * frequency / first_pole_hz) * (1 + 1j * frequency / second_pole_hz))
+        return gain / ((1 + 1j * frequency / first_pole_hz) * (1 + 1j * frequency / second_pole_hz)
+                       * (1 + 1j * frequency / third_pole_hz))
 
     # Bisect for unity loop gain on a log scale
     low, high = 1.0, 1e10
@@ -140,6 +141,10 @@ DWELL_SHARE = window_mean(5e-6, 10.81e-6, 11.01e-6)
 # OUT lags the decaying dwell offset by the loop's time constant
 DWELL_LAG_MV = rise_time_constant(GM_DEFAULT) * 20e-3 / 5e-6 * DWELL_SHARE * 1e3
 
+# The testbench's 2 pF load, a kit MIM of w = l = 31.6 um at 2 fF/um2 with 0.15 um of edge growth
+LOAD_CAPACITANCE = 2e-15 * (31.6 + 0.15) ** 2
+LOAD_POLE_HZ = 1 / (2 * math.pi * 7.9e3 * LOAD_CAPACITANCE)
+
 RIPPLE_HIGH = {"flat": 0.01, "high": 0.1, "corner": 10e6}
 RIPPLE_LOW = {"flat": 1e-3, "low": 0.1, "corner": 10e3}
 RIPPLE_PEAK = {"flat": 0.01, "peak": 0.5, "peak_hz": 11.5e6, "q": 10}
@@ -190,6 +195,7 @@ CASES = [
     ("stability", "low_pin_below_unity", "peak_loop_db", 20 * math.log10(abs(loop_gain(10, scale=1e-6))), 0.05),
     ("stability", "low_pin_below_unity", "phase_margin_deg", phase_margin_deg(300e6), 0.5),
     ("stability", "low_pin_above_unity", "phase_margin_deg", None, 0),
+    ("stability", "load_pole", "phase_margin_deg", phase_margin_deg(300e6, LOAD_POLE_HZ), 0.5),
     ("stability", "bias_off", "phase_margin_deg", None, 0),
     ("stability", "shifter_off", "phase_margin_deg", None, 0),
     ("stability", "dead_output", "phase_margin_deg", None, 0),

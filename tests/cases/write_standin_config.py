@@ -50,6 +50,7 @@ CASES = [
     ("shifter_off", {"test_shifter_off": 1}),
     ("low_pin_below_unity", {"test_low_pin_gain": 1e-6}),
     ("low_pin_above_unity", {"test_low_pin_gain": 1e4}),
+    ("load_pole", {"test_out_resistance": 7.9e3}),
     ("stress_coupling", {"avdd": 5.5, "test_pgate_off": 1}),
     ("stress_miller", {"avdd": 5.5, "test_miller_on": -3, "test_coupling_on": 1}),
     ("stress_tap", {"avdd": 5.5, "test_tap_open": 1}),

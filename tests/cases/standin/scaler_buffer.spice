@@ -9,7 +9,7 @@
 .param test_dwell_offset=0 test_dwell_current=0 test_dwell_tau=1u
 .param test_ripple_flat=0 test_ripple_high=0 test_ripple_low=0 test_ripple_corner=1meg
 .param test_ripple_peak=0 test_ripple_peak_hz=10meg test_ripple_q=10 test_low_pin_gain=1
-.param test_pgate_off=0 test_coupling_on=0 test_miller_on=0
+.param test_pgate_off=0 test_coupling_on=0 test_miller_on=0 test_out_resistance=0
 
 .subckt scaler_buffer INP INN OUT IREF ENABLE5 ENABLE5_B AVDD VSS
 
@@ -61,7 +61,11 @@ RRIPPLE_PEAK peak_capacitor VSS 1k noisy=0
 BRIPPLE ripple VSS V = test_ripple_flat * (V(AVDD) - avdd) + test_ripple_high * V(ripple_high)
 + + test_ripple_low * (V(AVDD) - avdd - V(ripple_high)) + test_ripple_peak * V(peak_capacitor)
 BOUTSIDE outside VSS V = V(kick) + V(ripple)
-EOUT OUT outside second VSS 1
+
+* Drive OUT through a known resistance, so that the load adds a pole inside the loop
+* The resistance never falls below 1 mOhm, which moves no known answer.
+EOUT drive outside second VSS 1
+ROUT drive OUT {test_out_resistance + 1m} noisy=0
 
 * Give the capacitor plates known voltages
 * Across the coupling plates, test_coupling_on when enabled and test_pgate_off of AVDD in
