@@ -42,7 +42,7 @@ VRESET_GATE RESET_GATE 0 PWL(0 0 1u 0 11u {avdd} 19.95u {avdd} 19.951u 0)
 set capacitors = ( )
 set capacitors = ( $capacitors scaler_buffer XCMILLER xdut.xbuffer.miller out )
 set capacitors = ( $capacitors scaler_buffer XCCOUPLE xdut.xbuffer.pgate xdut.xbuffer.first_stage )
-set capacitors = ( $capacitors scaler_core XC1 xdut.tap vss )
+set capacitors = ( $capacitors scaler_core XC1 xdut.tap xdut.xcore.foot )
 * End of the capacitor list
 
 * Save both plates of every listed capacitor
