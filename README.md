@@ -145,7 +145,8 @@ make check
 | tests/test_benches.py | the testbenches on stand-in circuits with known answers |
 | tests/test_capacitor_list.py | the capacitor list of the stress testbench against the MIM capacitors of the cells, and on small decks and cells of its own |
 | tests/test_logic_bench.py | the logic testbench and reset test on copies of the sequencer, each patched with a known fault, and its runner on broken logs |
-| tests/test_model_bench.py | the model testbench's measurements on synthetic records with known answers, and on missing or garbled simulator output |
+| tests/test_model_waveform.py | the model testbench's waveform measurements and its reading of simulator output, on synthetic records with known answers and on missing or garbled output |
+| tests/test_model_bench.py | the model testbench's fits and comparisons on synthetic records with known answers |
 | tests/test_model_noise.py | the model's noise rms at three time steps, and its density at 10 and 100 kHz against .noise |
 | tests/test_flow_reports.py | the flow script's reading of report excerpts with known answers, of missing or garbled reports, and of constraints without the 5 % derate |
 
