@@ -29,9 +29,9 @@ tran 1n 34u
 
 * Settle each step to 1 mV of its final value
 * Each result is cleared before its measure, since a failed measure keeps the previous
-* step's value. A step that never moves then gives no time, and the deck no figure. A
-* full-range step must also end within 20 mV of a third of the pin, so that an output
-* that stops short is not timed.
+* step's value. A step that never moves then gives no time, and the deck no figure. Every
+* step must also end within 20 mV of a third of the pin, so that an output that stops
+* short is not timed.
 let worst = 0
 let settled = 0
 let full_worst = 0
@@ -53,9 +53,11 @@ foreach start 6u 9u 15u 18u 24u 29u
     let final_error_mv = (final - final_pin / 3) * 1e3
     echo "step at $start: settled in $&step_us us, $&final_error_mv mV from a third of the pin"
     if begin lt 21u
-      let settled = settled + 1
-      if step_us gt worst
-        let worst = step_us
+      if abs(final_error_mv) lt 20
+        let settled = settled + 1
+        if step_us gt worst
+          let worst = step_us
+        end
       end
     else
       if abs(final_error_mv) lt 20
