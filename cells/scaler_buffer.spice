@@ -15,16 +15,24 @@ XMFEED_N control_n IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=2 ad=1
 * Copies of the diode pairs' upper devices hold the feed's drain at the level of pgate
 * and the diode's drain at that of first_stage. The sink then matches the source at every
 * corner, also at ff_hot, where the source sits in the knee of its curve.
-XMSHIFT_P sink_bias control_p sink_feed AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMSTACK_P2, sink_feed at stack_p
+XMSHIFT_P sink_bias control_p sink_feed AVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMSTACK_P2, sink_feed at stack_p
 XMSHIFT_N sink_bias control_n sink_foot VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XMSTACK_N2, sink_foot at stack_n
 XMSINK_DIODE sink_foot sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long, 64 um2 against offset and flicker
 XMCONTROL_SINK first_stage sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as XMSINK_DIODE, takes the control current out of first_stage
 
 * Input pair
-* The n-well sits on AVDD. The body effect costs input headroom, but the tail still keeps
-* more than 1 V at OUT 1.4 V on ss, -40 C and 4.5 V.
-XMINN mirror INN tail AVDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
-XMINP first_stage INP tail AVDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
+* The pair has an n-well of its own, held at AVDD at DC. The body effect costs input
+* headroom, but the tail still keeps more than 1 V at OUT 1.4 V on ss, -40 C and 4.5 V.
+XMINN mirror INN tail well sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
+XMINP first_stage INP tail well sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
+
+* Pair well filter
+* AVDD ripple on the well reaches first_stage through the pair's drain junctions and body,
+* so the well is fed through a low-pass of about 30 kHz. A MOS capacitor takes the supply, where
+* a MIM capacitor would carry all of AVDD. The filter is slow enough that a pin step kicks the
+* well by only tens of millivolts and its recovery adds no visible tail to the settling.
+XRWELL AVDD well VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kOhm, narrowest width for area
+XCWELL well VSS well well sky130_fd_pr__pfet_g5v0d10v5 w=180 l=20 nf=9 ad=26.1 as=26.1 pd=185 ps=185 $ about 10 pF in inversion, nine 20 um squares
 
 * Mirror load
 XMLOAD_DIODE mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=188 l=2.5 nf=8 ad=27.26 as=34.07 pd=190.3 ps=237.9 $ 470 um2 for offset and flicker, current density of XMSINK
@@ -36,7 +44,7 @@ XMSOURCE OUT pgate AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=100.8 l=0.5 nf=12 ad
 
 * Floating control, each device at half the control current
 XMCONTROL_N pgate control_n first_stage VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of XMSTACK_N2, long against drain voltage
-XMCONTROL_P first_stage control_p pgate AVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of XMSTACK_P2, long against drain voltage
+XMCONTROL_P first_stage control_p pgate AVDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of XMSTACK_P2, narrow so that the PMOS idles lower near ground, which shortens the full-range falling step
 
 * NMOS diode pair, XMSINK and XMCONTROL_N in series
 XMSTACK_N2 control_n control_n stack_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ twice XMCONTROL_N at twice its current
@@ -50,17 +58,20 @@ XMFEED_P feed_p_foot stack_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 
 
 * PMOS diode pair, XMSOURCE and XMCONTROL_P in series
 XMSTACK_P1 stack_p stack_p AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=58.8 l=0.5 nf=7 ad=9.744 as=9.744 pd=69.52 ps=69.52 $ seven fingers against twelve, since DIBL at 4 V on the drain of XMSOURCE adds about 70 %
-XMSTACK_P2 control_p control_p stack_p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ twice XMCONTROL_P at twice its current
+XMSTACK_P2 control_p control_p stack_p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice XMCONTROL_P at twice its current
 
 * Gate coupling
-* The capacitor makes pgate follow first_stage within nanoseconds in both directions. Without
-* it, a kick-back dip lets XMCONTROL_N pull pgate down, and only the few-uA source lifts it
-* again, so the PMOS keeps driving and OUT overshoots by up to 1.3 V. The DC loops still set
-* both nodes, and first_stage barely moves while OUT slews, so no step drags pgate.
-XCCOUPLE pgate first_stage sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF against about 0.3 pF on pgate, bottom plate on first_stage
+* The capacitor holds pgate to AVDD above the loop's unity gain, so that the PMOS's
+* source-gate voltage ignores supply ripple there. In a kick-back dip XMCONTROL_N and the
+* PMOS's own gate-drain capacitance pull pgate down within a nanosecond, and the resistor lets
+* the far plate follow for a few nanoseconds before it returns pgate. Without the capacitor
+* pgate swings freely and OUT overshoots by about 0.9 V. Both plates sit near AVDD in every
+* state, and at AVDD in power-down.
+XCCOUPLE pgate coupling sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ 2.7 pF against about 0.3 pF on pgate, bottom plate on coupling
+XRCOUPLE AVDD coupling VSS sky130_fd_pr__res_high_po w=1.41 l=16 $ about 4 kOhm, damps the kick-back, the overshoot grows with less or more
 
 * Miller compensation
-XRZERO first_stage miller VSS sky130_fd_pr__res_high_po w=1.41 l=3 $ about 1.1 kOhm, short so that first_stage follows a kick-back dip of OUT within a few ns
+XRZERO first_stage miller VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ about 1.5 kOhm for phase margin, short so that first_stage follows a kick-back dip of OUT within a few ns
 XCMILLER miller OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF sets the unity-gain frequency, bottom plate on OUT
 
 * Power-down clamps
@@ -74,6 +85,7 @@ XMOFF_STACK_N stack_n ENABLE5_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 n
 XMOFF_SINK sink_bias ENABLE5_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
 XMOFF_CONTROL_P control_p ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
 XMOFF_STACK_P stack_p ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
+XMOFF_WELL well ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, charges the filter in about 50 ns
 
 * Wire loads
 Cw_tail tail VSS 10f $ estimated wire load
@@ -90,5 +102,8 @@ Cw_sink_bias sink_bias VSS 5f $ estimated wire load
 Cw_sink_feed sink_feed VSS 5f $ estimated wire load
 Cw_sink_foot sink_foot VSS 5f $ estimated wire load
 Cw_feed_p_foot feed_p_foot VSS 5f $ estimated wire load
+Cw_coupling coupling VSS 5f $ estimated wire load
+Cw_well well VSS 240f $ estimated n-well area of the pair, 16 fingers and dummies in about 2000 um2 at 120 aF/um2
+Cw_well_capacitor well VSS 550f $ estimated n-well area of XCWELL, about 4600 um2 at 120 aF/um2
 
 .ends scaler_buffer
