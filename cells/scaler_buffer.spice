@@ -29,8 +29,11 @@ XMINP first_stage INP tail well sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad
 * Pair well filter
 * AVDD ripple on the well reaches first_stage through the pair's drain junctions and body,
 * so the well is fed through a low-pass of about 30 kHz. A MOS capacitor takes the supply, where
-* a MIM capacitor would carry all of AVDD. The filter is slow enough that a pin step kicks the
-* well by only tens of millivolts and its recovery adds no visible tail to the settling.
+* a MIM capacitor would carry all of AVDD. It is large against the pair's body capacitance, so
+* that a pin step moves the well by only tens of millivolts, and a smaller one lets the well's
+* slow recovery show as a tail in the settling. XMOFF_WELL ties the well to AVDD in power-down,
+* so that it keeps up with a supply ramp. A ramp with the buffer enabled leaves the well behind,
+* and the pair's source junctions then see up to 0.28 V forward in 20 us and 0.84 V in 1 us.
 XRWELL AVDD well VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kOhm, narrowest width for area
 XCWELL well VSS well well sky130_fd_pr__pfet_g5v0d10v5 w=180 l=20 nf=9 ad=26.1 as=26.1 pd=185 ps=185 $ about 10 pF in inversion, nine 20 um squares
 
