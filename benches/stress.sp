@@ -41,7 +41,7 @@ VRESET_GATE RESET_GATE 0 PWL(0 0 1u 0 11u {avdd} 19.95u {avdd} 19.951u 0)
 * MIM instances of cells/, so a capacitor added to a cell must be added here too.
 set capacitors = ( )
 set capacitors = ( $capacitors scaler_buffer XCMILLER xdut.xbuffer.miller out )
-set capacitors = ( $capacitors scaler_buffer XCCOUPLE xdut.xbuffer.pgate xdut.xbuffer.first_stage )
+set capacitors = ( $capacitors scaler_buffer XCCOUPLE xdut.xbuffer.pgate xdut.xbuffer.coupling )
 set capacitors = ( $capacitors scaler_core XC1 xdut.tap xdut.xcore.foot )
 * End of the capacitor list
 
@@ -59,11 +59,11 @@ foreach word $capacitors
   set position = "$&next"
 end
 
-* Pair well against the pair's sources
-* The input pair's n-well is tied to AVDD today and has no net of its own. Once the well
-* is filtered, its lowest voltage against the tail during the ramp is printed here as
-* well_margin_v. It must never fall a diode drop below zero, or the pair's source
-* junctions conduct into the well.
+* Save the pair's well and sources
+* The well is fed from AVDD through a low-pass, so it must keep up with the ramp. Its
+* lowest voltage above the tail is printed as well_margin_v. A diode drop below zero, the
+* pair's source junctions would conduct into the well.
+save v(xdut.xbuffer.well) v(xdut.xbuffer.tail)
 
 tran 2n 36u
 
@@ -116,12 +116,17 @@ foreach word $capacitors
   set position = "$&next"
 end
 
+* Take the well's lowest voltage above the tail
+let well_margin = vecmin(v(xdut.xbuffer.well) - v(xdut.xbuffer.tail))
+
 * Report only a run that went through every state
 if (intended eq 1) and (listed gt 0)
   let stress_v = stress
+  let well_margin_v = well_margin
   echo "stress_v = $&stress_v"
+  echo "well_margin_v = $&well_margin_v"
 else
-  echo "the run missed a state of the sequence, no stress_v"
+  echo "the run missed a state of the sequence, no stress_v or well_margin_v"
 end
 .endc
 

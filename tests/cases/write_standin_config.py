@@ -55,6 +55,7 @@ CASES = [
     ("stress_miller", {"avdd": 5.5, "test_miller_on": -3, "test_coupling_on": 1}),
     ("stress_tap", {"avdd": 5.5, "test_tap_open": 1}),
     ("stress_dead", {"avdd": 5.5, "test_gm_rise": 0, "test_gm_fall": 0}),
+    ("stress_well", {"avdd": 5.5, "test_well_drop": 1.4}),
 ]
 
 BENCHES = ["error", "noise", "settle", "wake", "powerdown", "power", "system", "stability", "startup", "kickback",
@@ -69,6 +70,7 @@ FIGURES = [
     ("kickback", "peak_mv"), ("kickback", "acquisition_high_ns"), ("stability", "peak_loop_db"),
     ("supply", "avdd_rejection_1mhz_db"), ("supply", "avdd_rejection_worst_db"), ("supply", "vdd_rejection_1mhz_db"),
     ("stress", "stress_v"), ("stress", "peak_v_xcmiller"), ("stress", "peak_v_xccouple"), ("stress", "peak_v_xc1"),
+    ("stress", "well_margin_v"),
 ]
 
 

@@ -10,6 +10,7 @@
 .param test_ripple_flat=0 test_ripple_high=0 test_ripple_low=0 test_ripple_corner=1meg
 .param test_ripple_peak=0 test_ripple_peak_hz=10meg test_ripple_q=10 test_low_pin_gain=1
 .param test_pgate_off=0 test_coupling_on=0 test_miller_on=0 test_out_resistance=0
+.param test_well_drop=0
 
 .subckt scaler_buffer INP INN OUT IREF ENABLE5 ENABLE5_B AVDD VSS
 
@@ -71,7 +72,14 @@ ROUT drive OUT {test_out_resistance + 1m} noisy=0
 * Across the coupling plates, test_coupling_on when enabled and test_pgate_off of AVDD in
 * power-down. Across the Miller plates, test_miller_on when enabled.
 BFIRST_STAGE first_stage VSS V = V(ENABLE5) > V(AVDD) / 2 ? V(second) : 0
+BCOUPLING coupling VSS V = V(first_stage)
 BPGATE pgate VSS V = V(ENABLE5) > V(AVDD) / 2 ? V(first_stage) + test_coupling_on : test_pgate_off * V(AVDD)
 BMILLER miller VSS V = V(OUT) + (V(ENABLE5) > V(AVDD) / 2 ? test_miller_on : 0)
+
+* Hold the pair's well and sources
+* Enabled, the tail sits 1 V below AVDD and the well test_well_drop below it, so the well's
+* margin over the tail is 1 V less test_well_drop. Both start from 0 V with the ramp.
+BTAIL tail VSS V = V(ENABLE5) > V(AVDD) / 2 ? V(AVDD) - 1 : 0
+BWELL well VSS V = V(ENABLE5) > V(AVDD) / 2 ? V(AVDD) - test_well_drop : V(AVDD)
 
 .ends scaler_buffer
