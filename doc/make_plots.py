@@ -170,6 +170,22 @@ def plot_error(source):
            source + ", error testbench, 30 samples at each level and corner", "error.png")
 
 
+def plot_rejection(source):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        out = RUNS / f"supply_{corner}"
+        simulate("supply", corner, out, ["--at", "vin=2.325"])
+        columns = rerun_with_vectors(out / "spec" / "supply" / f"{corner}_vin_2.325",
+                                     ["setplot ac1", "wrdata rejection.txt rejection"], "rejection.txt")
+        axes.semilogx(columns[0], columns[1], label=corner)
+    axes.axhline(20, color="0.5", linestyle="--", linewidth=0.8)
+    axes.axhline(30, color="0.5", linestyle=":", linewidth=0.8)
+    axes.legend(loc="lower left", fontsize=8)
+    finish(figure, axes, "frequency (Hz)", "AVDD to OUT rejection (dB)",
+           "AVDD rejection, PIN at 2.325 V, 2 pF on OUT",
+           source + ", supply testbench at tt, ss_cold and ff_hot", "rejection.png")
+
+
 def main():
     if shutil.which("signoff") is None or shutil.which("ngspice") is None:
         print("signoff and ngspice are needed", file=sys.stderr)
@@ -182,6 +198,7 @@ def main():
     plot_settle(source)
     plot_noise(source)
     plot_error(source)
+    plot_rejection(source)
     return 0
 
 
