@@ -239,3 +239,58 @@ The plan's sections on sampling, the full pin range and the drawn macro were add
      - medium
      - The acquisition is judged against the sampled node's own value at the end of a 2 us acquisition.
      - ``kickback`` bench, row ``kickback_acquisition``, and its known-answer cases in ``tests/test_benches.py``
+
+Supply rejection and capacitor stress
+-------------------------------------
+
+The class-AB buffer as built was read and run outside CI on the extracted core with the buffer and bias from their schematics. It absorbed the kick-back but passed AVDD ripple to OUT and stressed its coupling capacitor in power-down (R24 to R26). A reviewer who had no part in the plan's section on supply rejection and capacitor stress then read it by reading and hand calculation (R27 to R31). The output stage was changed on the schematic before it is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - AVDD ripple at 10 to 13 MHz reached OUT attenuated by only about 3 dB at every corner, and at 1 MHz by 26.5 dB at ss_cold, because the coupling capacitor held the output PMOS's gate to the first stage, which is referenced to VSS.
+     - high
+     - The coupling capacitor's far plate moved to a node tied to AVDD through about 4 kOhm (XRCOUPLE), so pgate follows AVDD above the loop's unity gain, while the resistor lets the plate follow a kick-back dip for a few nanoseconds. The input pair's n-well is filtered from AVDD (R29).
+     - ``supply`` bench, rows ``avdd_rejection_1mhz`` and ``avdd_rejection_worst`` at three corners and pins of 0.45, 2.325 and 4.2 V, stretch row ``avdd_rejection_stretch``, planted fault ``coupling_plate_on_first_stage``
+   * - R25
+     - In power-down the coupling capacitor carried the whole AVDD, 5.5 V at its maximum, beyond the PDK's 0 to 5.0 V range for MIM capacitors.
+     - medium
+     - Both of its plates now sit at AVDD in power-down, pgate through its clamp and the far plate through XRCOUPLE.
+     - ``stress`` bench, row ``capacitor_stress`` at ff_hot with the pin at 5.0 V
+   * - R26
+     - The stability testbench ran neither the pin's ends (0 and 5.0 V) nor OUT with the ADC's switch open.
+     - medium
+     - The testbench runs pins of 0, 0.45, 2.4, 4.2 and 5.0 V, each with the 2 pF load and with the open sampling switch alone.
+     - ``stability`` bench, row ``buffer_stability`` at three corners
+   * - R27
+     - At a pin of 0 V the loop has no unity crossing at ff_hot, so the testbench would print no margin and the met row would fail.
+     - high
+     - A level with no crossing counts as stable only when its loop gain stays below 0 dB from 10 Hz up, and its peak is printed. The margin is taken over the levels that cross.
+     - ``stability`` bench at three corners, known-answer cases ``low_pin_below_unity`` and ``low_pin_above_unity`` in ``tests/test_benches.py``
+   * - R28
+     - The open string holds TAP at PIN in power-down, so the tap capacitor carried exactly 5.0 V at the top of the pin range.
+     - medium
+     - The tap capacitor's bottom plate moved from VSS to FOOT in the core's schematic and script. FOOT follows the pin in power-down and sits within a millivolt of VSS when the switch is on.
+     - the core's LVS and ``tap_error`` in ``signoff/core.toml``, ``capacitor_stress``, ``output_error`` and the noise rows
+   * - R29
+     - The class-A buffer that the repair restores gave 29.5 dB at 1 MHz at ss_cold, under the 30 dB row, because ripple enters through the input pair's n-well.
+     - medium
+     - The pair has an n-well of its own, fed from AVDD through about 500 kOhm of res_high_po with a pfet_g5v0d10v5 capacitor of about 10 pF to VSS, and clamped to AVDD in power-down. It stays at AVDD at DC, so the bottom of the pin range keeps its body effect.
+     - ``avdd_rejection_1mhz`` at three corners and three pins, and row ``pair_well_margin`` of the ``stress`` bench, which holds the well above the pair's sources through the supply ramp
+   * - R30
+     - A series stack of MIM capacitors has a middle node with no DC path, so its stress is set by the operating point's convergence.
+     - high
+     - No series stack is used. The stress testbench ramps the supplies from 0 V, names every MIM of the macro by its plate nets, and a test compares that list with the MIM instances of the cells.
+     - ``capacitor_stress``, ``tests/test_capacitor_list.py``
+   * - R31
+     - A power-down clamp of first_stage to AVDD would put the supply on the Miller capacitor and slow the wake-up by about 0.55 us at ss_cold.
+     - medium
+     - first_stage stays clamped to VSS, and the coupling capacitor's far plate is on the node tied to AVDD.
+     - ``capacitor_stress``, ``wake_up`` and ``ready_order`` at three corners
