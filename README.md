@@ -16,7 +16,7 @@ hubpinscaler is a SKY130 hard macro that scales a 5 V analog pin by one third in
                      VSS
 ```
 
-The divider is a row of 12 equal res_high_po units (w = 2.85 um, l = 100 um) in the order D A A B A A B B A A B A A D. Both legs have their centroid at the middle of the row, so a linear gradient cancels, and the end dummies are tied to the potential of their neighbours. A 1 pF MIM capacitor sits on the tap. A 5 V NMOS foot switch opens the string in power-down, driven through a cross-coupled level shifter from the 1.8 V enable. The buffer is a two-stage Miller amplifier in unity gain with a 5 V PMOS input pair, biased from a beta multiplier with start-up. Its output stage is class AB: a floating control between the first stage and the PMOS output device's gate sets a quiescent current of six times the bias current through two diode pairs, and a 2 pF capacitor from that gate to the first stage makes both output devices follow a kick-back within nanoseconds.
+The divider is a row of 12 equal res_high_po units (w = 2.85 um, l = 100 um) in the order D A A B A A B B A A B A A D. Both legs have their centroid at the middle of the row, so a linear gradient cancels, and the end dummies are tied to the potential of their neighbours. A 1 pF MIM capacitor sits from the tap to the string's foot, which follows the pin in power-down. A 5 V NMOS foot switch opens the string in power-down, driven through a cross-coupled level shifter from the 1.8 V enable. The buffer is a two-stage Miller amplifier in unity gain with a 5 V PMOS input pair, biased from a beta multiplier with start-up. Its output stage is class AB: a floating control between the first stage and the PMOS output device's gate sets a quiescent current of six times the bias current through two diode pairs. A 2.7 pF capacitor from that gate to a node tied to AVDD through about 4 kOhm holds the gate to AVDD above the loop's unity gain, so that supply ripple does not reach OUT, while the resistor lets a kick-back pull the gate down within nanoseconds. The input pair sits in an n-well of its own, fed from AVDD through a low-pass of about 30 kHz, which keeps the ripple out of the first stage. In power-down both plates of every capacitor sit at the same supply or follow the pin, so none carries more than the 5.0 V that the PDK allows.
 
 The divider, its tap capacitor, the foot switch and the level shifter form the drawn core, about 81 um by 125 um. It is drawn by one Magic script, `layout/scaler_core.tcl`, from the PDK's device generators. The switch sits under the FOOT end of the row, the level shifter to its right with its 5 V and 1.8 V n-wells apart, and the capacitor beside the row. The buffer and the bias are not drawn yet and are simulated from their schematics.
 
