@@ -5,20 +5,22 @@
 // Defaults are the tt characterisation of the model testbench. Noise is off by
 // default, as in the transistor transients.
 module scaler_model #(
-    parameter real GAIN_ERROR_PCT = 0.02894,
-    parameter real OFFSET_MV = -0.1384,
-    parameter real START_NS = 469.6,
-    parameter real WAKE_SLEW_V_PER_US = 63.9,
-    parameter real WAKE_PEAK_V = 1.018,
-    parameter real WAKE_LOW_PEAK_V = 0.6885,
-    parameter real WAKE_PEAK_V_PER_V = 0.4254,
-    parameter real WAKE_TAU_NS = 33.28,
-    parameter real WAKE_KICK_MV = 75.39,
-    parameter real TAP_TAU_NS = 10.71,
-    parameter real SLEW_RISE_V_PER_US = 10.47,
-    parameter real SLEW_FALL_V_PER_US = 10.08,
-    parameter real TAU_RISE_NS = 35.47,
-    parameter real TAU_FALL_NS = 35.77,
+    parameter real GAIN_ERROR_PCT = 0.02998,
+    parameter real OFFSET_MV = -0.133,
+    parameter real START_NS = 461.3,
+    parameter real WAKE_SLEW_V_PER_US = 14.97,
+    parameter real WAKE_PEAK_V = 0.8512,
+    parameter real WAKE_LOW_PEAK_V = 0.3298,
+    parameter real WAKE_PEAK_V_PER_V = 0.673,
+    parameter real WAKE_TAU_NS = 23.37,
+    parameter real WAKE_KICK_MV = 55.32,
+    parameter real PGATE_RELEASE_NS = 600.3,
+    parameter real WAKE_OVERSHOOT_MV = 76.38,
+    parameter real TAP_TAU_NS = 42.07,
+    parameter real SLEW_RISE_V_PER_US = 10.57,
+    parameter real SLEW_FALL_V_PER_US = 9.924,
+    parameter real TAU_RISE_NS = 32.88,
+    parameter real TAU_FALL_NS = 36.11,
     parameter real NOISE_NV_PER_RTHZ = 0.0,
     parameter real FLICKER_NV_PER_RTHZ_1KHZ = 0.0,
     parameter real STEP_NS = 1.0,
@@ -44,6 +46,8 @@ module scaler_model #(
     real wake_peak_v_per_v;
     real wake_tau_ns;
     real wake_kick_mv;
+    real pgate_release_ns;
+    real wake_overshoot_mv;
     real tap_tau_ns;
     real slew_rise_v_per_us;
     real slew_fall_v_per_us;
@@ -58,11 +62,14 @@ module scaler_model #(
     real settled_v;
     real kick_v;
     real awake_at_ns;
+    real release_at_ns;
     real peak_v;
     real woken_target_v;
     bit  head_start;
     bit  waking;
     bit  kicked;
+    bit  sinking;
+    bit  released;
     real error_v;
     real slew_v_per_ns;
     real tau_ns;
@@ -84,6 +91,8 @@ module scaler_model #(
         wake_peak_v_per_v        = WAKE_PEAK_V_PER_V;
         wake_tau_ns              = WAKE_TAU_NS;
         wake_kick_mv             = WAKE_KICK_MV;
+        pgate_release_ns         = PGATE_RELEASE_NS;
+        wake_overshoot_mv        = WAKE_OVERSHOOT_MV;
         tap_tau_ns               = TAP_TAU_NS;
         slew_rise_v_per_us       = SLEW_RISE_V_PER_US;
         slew_fall_v_per_us       = SLEW_FALL_V_PER_US;
@@ -102,6 +111,8 @@ module scaler_model #(
         void'($value$plusargs("wake_peak_v_per_v=%f", wake_peak_v_per_v));
         void'($value$plusargs("wake_tau_ns=%f", wake_tau_ns));
         void'($value$plusargs("wake_kick_mv=%f", wake_kick_mv));
+        void'($value$plusargs("pgate_release_ns=%f", pgate_release_ns));
+        void'($value$plusargs("wake_overshoot_mv=%f", wake_overshoot_mv));
         void'($value$plusargs("tap_tau_ns=%f", tap_tau_ns));
         void'($value$plusargs("slew_rise_v_per_us=%f", slew_rise_v_per_us));
         void'($value$plusargs("slew_fall_v_per_us=%f", slew_fall_v_per_us));
@@ -112,14 +123,17 @@ module scaler_model #(
         void'($value$plusargs("step_ns=%f", step_ns));
         void'($value$plusargs("seed=%d", seed));
 
-        settled_v   = 0.0;
-        kick_v      = 0.0;
-        noise_v     = 0.0;
-        awake_at_ns = 0.0;
-        head_start  = 1'b0;
-        waking      = 1'b0;
-        kicked      = 1'b0;
-        out_v       = 0.0;
+        settled_v     = 0.0;
+        kick_v        = 0.0;
+        noise_v       = 0.0;
+        awake_at_ns   = 0.0;
+        release_at_ns = 0.0;
+        head_start    = 1'b0;
+        waking        = 1'b0;
+        kicked        = 1'b0;
+        sinking       = 1'b0;
+        released      = 1'b0;
+        out_v         = 0.0;
 
         // White noise passes the output pole, the mean of the two tails, so its rms is
         // density over 2 sqrt(tau) whatever the step
@@ -134,13 +148,16 @@ module scaler_model #(
         end
     end
 
-    // Start the dead time and the head start at each release
+    // Start the dead time, the head start and the wait for pgate at each release
     always @(posedge enable) begin
-        awake_at_ns = $realtime + start_ns;
-        head_start  = 1'b1;
-        waking      = 1'b1;
-        kicked      = 1'b0;
-        kick_v      = 0.0;
+        awake_at_ns   = $realtime + start_ns;
+        release_at_ns = $realtime + pgate_release_ns;
+        head_start    = 1'b1;
+        waking        = 1'b1;
+        kicked        = 1'b0;
+        sinking       = 1'b0;
+        released      = 1'b0;
+        kick_v        = 0.0;
     end
 
     // Advance one fixed step
@@ -158,31 +175,56 @@ module scaler_model #(
             if (waking && (target_v - woken_target_v > 0.01 || woken_target_v - target_v > 0.01))
                 waking = 1'b0;
 
-            // Kick the tap where OUT's first large-signal move hands over to its tail, since the
-            // input pair's tail current then shares out again, and let the tap recover
-            error_v = target_v - settled_v;
-            slew_v_per_ns = (error_v > 0.0 ? slew_rise_v_per_us : slew_fall_v_per_us) / 1000.0;
-            tau_ns = waking ? wake_tau_ns : error_v > 0.0 ? tau_rise_ns : tau_fall_ns;
-            if (!kicked && (error_v > 0.0 ? error_v : -error_v) <= slew_v_per_ns * tau_ns) begin
-                kicked = 1'b1;
-                kick_v = wake_kick_mv / 1000.0;
-            end
-            kick_v = tap_tau_ns > 0.0 ? kick_v * $exp(-step_ns / tap_tau_ns) : 0.0;
-
             // Rise at the output stage's own rate until the sink takes over at the peak, or with
             // no peak until the rise hands over to its tail. At a low pin the input pair turns the
             // first stage round soon after OUT passes the tap, so the peak falls with the target.
+            // A rise that starts once pgate is released overshoots as the fit pin's wake-up does.
             peak_v = wake_low_peak_v + wake_peak_v_per_v * target_v;
             if (wake_peak_v_per_v <= 0.0 || peak_v > wake_peak_v)
                 peak_v = wake_peak_v;
+            if (released)
+                peak_v = target_v + wake_overshoot_mv / 1000.0;
+
+            // Kick the tap where OUT's first large-signal move hands over to its tail, since the
+            // input pair's tail current then shares out again, and let the tap recover. The pair's
+            // tail follows OUT up through the head start, so its kick scales with the peak.
+            error_v = target_v - settled_v;
+            slew_v_per_ns = (error_v > 0.0 ? slew_rise_v_per_us : slew_fall_v_per_us) / 1000.0;
+            tau_ns = waking ? wake_tau_ns : error_v > 0.0 ? tau_rise_ns : tau_fall_ns;
+            if (!kicked && !sinking && (error_v > 0.0 ? error_v : -error_v) <= slew_v_per_ns * tau_ns) begin
+                kicked = 1'b1;
+                kick_v = wake_kick_mv / 1000.0;
+                if (head_start && wake_peak_v > 0.0)
+                    kick_v = kick_v * peak_v / wake_peak_v;
+            end
+            kick_v = tap_tau_ns > 0.0 ? kick_v * $exp(-step_ns / tap_tau_ns) : 0.0;
+
             if (head_start) begin
                 settled_v = settled_v + wake_slew_v_per_us / 1000.0 * step_ns;
                 if (wake_peak_v > 0.0 && settled_v >= peak_v) begin
                     settled_v  = peak_v;
                     head_start = 1'b0;
+
+                    // Sink OUT to ground while pgate is held up, where the head start has carried
+                    // OUT to twice its target or more. XMCONTROL_N has then not yet brought pgate
+                    // down, and the first stage, turned high, starves it, so the output PMOS waits
+                    // for the PMOS diode pair and for XMCONTROL_P to pull pgate down from AVDD
+                    // through the coupling capacitor. Every start-up at or above the low fit pin
+                    // peaks below twice its target.
+                    sinking = peak_v >= 2.0 * target_v && $realtime < release_at_ns;
                 end else if (wake_peak_v <= 0.0 && settled_v >= target_v - slew_rise_v_per_us / 1000.0 * tau_ns) begin
                     head_start = 1'b0;
                 end
+            end else if (sinking && $realtime < release_at_ns) begin
+                settled_v = settled_v - slew_fall_v_per_us / 1000.0 * step_ns;
+                if (settled_v < 0.0)
+                    settled_v = 0.0;
+            end else if (sinking) begin
+                // Rise again from ground once pgate is released, with a kick of its own
+                sinking    = 1'b0;
+                kicked     = 1'b0;
+                released   = 1'b1;
+                head_start = 1'b1;
             end else begin
                 // Slew while the error is larger than slew times tau, then decay
                 error_v = target_v + kick_v - settled_v;

@@ -118,6 +118,7 @@ def test_wake_tail(results):
     # A start-up record drawn by the model itself with a 25 ns tail, a peak and the tap's kick on
     parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 14.0, "wake_peak_v": 0.85, "wake_low_peak_v": 0.85,
                   "wake_peak_v_per_v": 0.0, "wake_tau_ns": 25.0, "wake_kick_mv": 40.0, "tap_tau_ns": 30.0,
+                  "pgate_release_ns": 0.0, "wake_overshoot_mv": 0.0,
                   "slew_rise_v_per_us": 5.0, "slew_fall_v_per_us": 8.0, "tau_rise_ns": 40.0, "tau_fall_ns": 20.0,
                   "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0, "flicker_nv_per_rthz_1khz": 0.0}
     with tempfile.TemporaryDirectory() as name:
@@ -164,6 +165,38 @@ def test_tap_kick(results):
     check(results, "tap without a kick", figures["wake_kick_mv"], 0.0, 0.0)
     check_raises(results, "tap record that ends before the head start",
                  lambda: bench.tap_kick_figures(times, tap, 5 * US, times[-1]))
+
+
+def ramp(times, begin, end, initial, final):
+    return [initial if t < begin else final if t >= end else initial + (final - initial) * (t - begin) / (end - begin)
+            for t in times]
+
+
+def test_pgate_release(results):
+    # ENABLE crosses half VDD at 1.001 us. control_n rises 0 to 1.9 V from 1.38 us to 1.48 us
+    # (10 % at 1.39 us), pgate falls 5.0 to 4.1 V from 1.44 us to 1.48 us (90 % at 1.476 us)
+    # and control_p falls 5.0 to 2.6 V from 1.50 us to 1.54 us (10 % at 1.504 us), so pgate
+    # is released 503 ns plus a descent of 86 ns after ENABLE
+    times = grid(4 * US, 0.5 * NS)
+    record = {"time": times, "v(enable)": enable_ramp(times, 1.0 * US, 1.8),
+              bench.CONTROL_N: ramp(times, 1.38 * US, 1.48 * US, 0.0, 1.9),
+              bench.PGATE: ramp(times, 1.44 * US, 1.48 * US, 5.0, 4.1),
+              bench.CONTROL_P: ramp(times, 1.50 * US, 1.54 * US, 5.0, 2.6)}
+    figures = bench.pgate_release_figures(record, 0.9)
+    check(results, "start of the PMOS diode pair (ns)", figures["pair_start_ns"], 503.0, 0.5)
+    check(results, "descent of pgate (ns)", figures["pgate_descent_ns"], 86.0, 0.5)
+    check(results, "release of pgate (ns)", figures["pgate_release_ns"], 589.0, 0.5)
+
+    # Swapped gate lines, a pgate that stays at AVDD, one that arrives before the NMOS pair
+    # starts, and a record without pgate give no figure
+    swapped = dict(record, **{bench.CONTROL_N: record[bench.CONTROL_P], bench.CONTROL_P: record[bench.CONTROL_N]})
+    check_raises(results, "release with the diode pairs swapped", lambda: bench.pgate_release_figures(swapped, 0.9))
+    stuck = dict(record, **{bench.PGATE: [5.0] * len(times)})
+    check_raises(results, "release of a pgate held at AVDD", lambda: bench.pgate_release_figures(stuck, 0.9))
+    early = dict(record, **{bench.PGATE: ramp(times, 1.20 * US, 1.30 * US, 5.0, 4.1)})
+    check_raises(results, "pgate down before the NMOS pair", lambda: bench.pgate_release_figures(early, 0.9))
+    missing = {key: value for key, value in record.items() if key != bench.PGATE}
+    check_raises(results, "release from a record without pgate", lambda: bench.pgate_release_figures(missing, 0.9))
 
 
 def test_transfer(results):
@@ -332,6 +365,7 @@ def test_model(results):
         # No peak: the head start at 5 V/us to slew * tau from final, then the exponential down to 2 mV
         parameters = {"start_ns": 300.0, "wake_slew_v_per_us": 5.0, "wake_peak_v": 0.0, "wake_low_peak_v": 0.0,
                       "wake_peak_v_per_v": 0.0, "wake_tau_ns": 40.0, "wake_kick_mv": 0.0,
+                      "pgate_release_ns": 0.0, "wake_overshoot_mv": 0.0,
                       "tap_tau_ns": 0.0, "slew_rise_v_per_us": 5.0, "slew_fall_v_per_us": 8.0, "tau_rise_ns": 40.0,
                       "tau_fall_ns": 20.0, "gain_error_pct": 0.0, "offset_mv": 0.0, "noise_nv_per_rthz": 0.0,
                       "flicker_nv_per_rthz_1khz": 0.0}
@@ -356,6 +390,38 @@ def test_model(results):
         check(results, "model wake-up peak on the line in Icarus", max(out), 0.68, 1e-3)
         times, out, enable = bench.simulate_model(line, release.replace("4.2", "2.325"), 10000, folder, "line_high")
         check(results, "model wake-up peak at its cap in Icarus", max(out), 0.85, 1e-3)
+
+        # With pgate held up until 600 ns, the peak of 0.85 V at a target of 0.15 V is followed by
+        # the sink: 8 V/us to ground at 467 ns, a rise at 14 V/us from 600 ns to 0.15 V plus the
+        # overshoot of 40 mV at 613.6 ns, and the wake-up's tail down to 2 mV in 25 ln(20) ns
+        held = dict(low, pgate_release_ns=600.0, wake_overshoot_mv=40.0)
+        times, out, enable = bench.simulate_model(held, release.replace("4.2", "0.45"), 10000, folder, "held")
+        _, _, wake = waveform.wake(times, out, enable, 0.5, *bench.WAKE_FINAL, bench.BAND_V)
+        expected = 300 + 0.85 / 14e-3 + 300 - 0.85 / 14e-3 + 0.19 / 14e-3 + 25 * math.log(0.04 / 2e-3)
+        check(results, "model wake with pgate held up in Icarus", wake / NS, expected, 2.0)
+        sunk = [waveform.value_at(times, out, (1001.3 + at) * NS) for at in range(470, 600, 5)]
+        check(results, "model output while pgate is held up (V)", max(sunk), 0.0, 1e-6)
+        check(results, "model peak after pgate's release (V)",
+              max(value for time, value in zip(times, out) if time > (1001.3 + 600) * NS), 0.19, 1e-3)
+
+        # pgate released before the peak, or a peak below twice the target, leaves no sink
+        early = dict(held, pgate_release_ns=200.0)
+        times, out, enable = bench.simulate_model(early, release.replace("4.2", "0.45"), 10000, folder, "early")
+        _, _, wake = waveform.wake(times, out, enable, 0.5, *bench.WAKE_FINAL, bench.BAND_V)
+        expected = 300 + 0.85 / 14e-3 + (0.85 - 0.15 - 8e-3 * 25) / 8e-3 + 25 * math.log(8e-3 * 25 / 2e-3)
+        check(results, "model wake with pgate released before the peak", wake / NS, expected, 2.0)
+        times, out, enable = bench.simulate_model(held, release.replace("4.2", "2.325"), 10000, folder, "held_high")
+        _, _, wake = waveform.wake(times, out, enable, 0.5, *bench.WAKE_FINAL, bench.BAND_V)
+        target = 2.325 / 3
+        expected = 300 + 0.85 / 14e-3 + 25 * math.log((0.85 - target) / 2e-3)
+        check(results, "model wake with a peak below twice the target", wake / NS, expected, 2.0)
+
+        # A head start's kick scales with its peak: 50 mV at the 0.85 V cap gives 40 mV at a peak
+        # of 0.68 V, kicked at the first step after the dead time and decaying with 1 us
+        scaled = dict(line, wake_kick_mv=50.0, tap_tau_ns=1000.0)
+        times, out, enable = bench.simulate_model(scaled, release.replace("4.2", "0.45"), 10000, folder, "scaled")
+        check(results, "model output 2 us after a scaled kick (V)",
+              waveform.value_at(times, out, (1001.3 + 2300) * NS), 0.15 + 0.04 * math.exp(-2.0), 2e-4)
 
         # A pin step after the wake-up falls with the step tail of 20 ns, not the wake-up's 25 ns:
         # 1.25 V at 8 V/us to 0.16 V from final, then 20 ln(160) ns to 1 mV
@@ -393,7 +459,7 @@ def test_model(results):
 
 def main():
     results = []
-    for test in (test_steps, test_tail, test_head_start, test_peak_line, test_wake_tail, test_tap_kick, test_transfer, test_noise_fit,
+    for test in (test_steps, test_tail, test_head_start, test_peak_line, test_wake_tail, test_tap_kick, test_pgate_release, test_transfer, test_noise_fit,
                  test_settle, test_worst, test_stimulus, test_decks,
                  test_command, test_model):
         test(results)

@@ -9,8 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from waveform import (BenchError, average, check_log, crossing, density_at, figure, number, peak, read_figures,
-                      read_model_record, read_table, settled_at, slew_line, wake)
+from waveform import (SMALLEST_EDGE_V, BenchError, average, check_log, crossing, density_at, figure, number, peak,
+                      read_figures, read_model_record, read_table, settled_at, slew_line, value_at, wake)
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -42,6 +42,14 @@ WAKE_PINS = (0.45, 2.325, 4.2)
 FIT_PIN = 2.325
 LOW_FIT_PIN = 1.2
 
+# Gate of the output PMOS and the gates of the floating control in the start-up record, and
+# the fractions of their swings that mark a gate line's start and pgate's arrival
+PGATE = "v(xdut.xbuffer.pgate)"
+CONTROL_N = "v(xdut.xbuffer.control_n)"
+CONTROL_P = "v(xdut.xbuffer.control_p)"
+GATE_START = 0.1
+PGATE_DOWN = 0.9
+
 # The tap's recovery time constant is taken between 30 % and 5 % of its kick, the late part
 # that sets when OUT enters the 2 mV band
 TAP_LINE = (0.3, 0.05)
@@ -60,7 +68,7 @@ NOISE_HZ = 100e3
 NOISE_REFERENCE_HZ = 10e3
 
 PARAMETERS = ("gain_error_pct", "offset_mv", "start_ns", "wake_slew_v_per_us", "wake_peak_v", "wake_low_peak_v",
-              "wake_peak_v_per_v", "wake_tau_ns", "wake_kick_mv",
+              "wake_peak_v_per_v", "wake_tau_ns", "wake_kick_mv", "pgate_release_ns", "wake_overshoot_mv",
               "tap_tau_ns", "slew_rise_v_per_us", "slew_fall_v_per_us", "tau_rise_ns", "tau_fall_ns",
               "noise_nv_per_rthz", "flicker_nv_per_rthz_1khz")
 
@@ -125,6 +133,7 @@ def head_start_figures(times, out, enable, half_vdd, stop):
     through HEAD_START_LINE of the peak, start_ns is its intercept with 0 V after ENABLE
     crosses half VDD, and wake_peak_v is the peak. Without one, the line runs through the
     same fractions of final and wake_peak_v is 0, which leaves the model no head start.
+    wake_overshoot_mv is the peak's height above final, 0 without an overshoot.
     """
     release = crossing(times, enable, half_vdd, 1)
     final = average(times, out, stop - SETTLED_WINDOW, stop)
@@ -136,7 +145,7 @@ def head_start_figures(times, out, enable, half_vdd, stop):
     slope, line_end = slew_line(times, out, release, 0.0, target, HEAD_START_LINE)
     intercept = line_end - target / slope
     return {"start_ns": (intercept - release) * 1e9, "wake_slew_v_per_us": slope * 1e-6,
-            "wake_peak_v": top if overshoot else 0.0, "wake_overshoot_mv": (top - final) * 1e3,
+            "wake_peak_v": top if overshoot else 0.0, "wake_overshoot_mv": (top - final) * 1e3 if overshoot else 0.0,
             "head_start_at": intercept, "final_v": final}
 
 
@@ -153,6 +162,42 @@ def peak_line(fit, low):
     if slope <= 0:
         return {"wake_low_peak_v": fit["wake_peak_v"], "wake_peak_v_per_v": 0.0}
     return {"wake_low_peak_v": fit["wake_peak_v"] - slope * fit["final_v"], "wake_peak_v_per_v": slope}
+
+
+def swing_time(times, values, begin, stop, fraction):
+    """First time after begin that values cover fraction of their swing from their value at
+    begin to their mean over the last SETTLED_WINDOW before stop."""
+    initial = value_at(times, values, begin)
+    final = average(times, values, stop - SETTLED_WINDOW, stop)
+    if abs(final - initial) < 10 * SMALLEST_EDGE_V:
+        raise BenchError(f"a gate swing of {final - initial:.4g} V after {begin:.4g} s is too small to time")
+    return crossing(times, values, initial + fraction * (final - initial), 1 if final > initial else -1, start=begin)
+
+
+def pgate_release_figures(table, half_vdd):
+    """Release of pgate at a low pin, in ns after ENABLE crosses half VDD.
+
+    At the fit pin XMCONTROL_N brings pgate down from AVDD, and pgate arrives (PGATE_DOWN of
+    its swing) a descent time after the NMOS diode pair starts (GATE_START of its swing). At a
+    low pin the first stage is high and XMCONTROL_P does it instead, so pgate is released the
+    same descent time after the PMOS diode pair starts.
+    """
+    missing = [key for key in ("time", "v(enable)", PGATE, CONTROL_N, CONTROL_P) if key not in table]
+    if missing:
+        raise BenchError(f"the start-up record has no {', '.join(missing)}")
+    if not table[CONTROL_N][-1] > table[CONTROL_N][0] or not table[CONTROL_P][-1] < table[CONTROL_P][0]:
+        raise BenchError("the diode pairs of the floating control start the wrong way")
+    if not table[PGATE][-1] < table[PGATE][0]:
+        raise BenchError("pgate does not come down from AVDD")
+    times, stop = table["time"], table["time"][-1]
+    release = crossing(times, table["v(enable)"], half_vdd, 1)
+    pair_n = swing_time(times, table[CONTROL_N], release, stop, GATE_START)
+    pair_p = swing_time(times, table[CONTROL_P], release, stop, GATE_START)
+    arrival = swing_time(times, table[PGATE], release, stop, PGATE_DOWN)
+    if arrival <= pair_n:
+        raise BenchError("pgate comes down before the NMOS diode pair starts")
+    return {"pgate_release_ns": (pair_p - release + arrival - pair_n) * 1e9,
+            "pair_start_ns": (pair_p - release) * 1e9, "pgate_descent_ns": (arrival - pair_n) * 1e9}
 
 
 def record_wake(times, out, enable, half):
@@ -386,8 +431,8 @@ def main():
     table = read_output(folder, "step.txt", "step")
     results.update(step_figures(table["time"], table["v(out)"]))
 
-    # Dead time, head start and tap kick from the top cell's wake-up at the fit pin, and the
-    # peak's fall with the target from a lower pin
+    # Dead time, head start, tap kick and pgate's release from the top cell's wake-up at the
+    # fit pin, and the peak's fall with the target from a lower pin
     template = (HERE / "startup.sp").read_text()
     if "@PIN@" not in template:
         raise BenchError("startup.sp has no @PIN@ for its pin level")
@@ -402,6 +447,7 @@ def main():
     results.update(peak_line(head, heads[LOW_FIT_PIN]))
     table = starts[FIT_PIN]
     results.update(tap_kick_figures(table["time"], table["v(xdut.tap)"], head["head_start_at"], table["time"][-1]))
+    results.update(pgate_release_figures(table, half_vdd))
 
     # Gain and offset from the running operating point at two pin levels, against V(PIN)
     figures = read_figures(deck("op"))
@@ -486,7 +532,8 @@ def main():
          "low_fit_pin_v": LOW_FIT_PIN}, indent=2) + "\n")
 
     # Print the parameters, then the comparisons
-    for name in ("wake_error_pct", *PARAMETERS, "wake_tau_fit_ns", "wake_tau_low_ns", "wake_overshoot_mv",
+    for name in ("wake_error_pct", *PARAMETERS, "wake_tau_fit_ns", "wake_tau_low_ns",
+                 "pair_start_ns", "pgate_descent_ns",
                  "noise_density_10k_nv", "noise_density_100k_nv"):
         print(f"{name} = {results[name]:.6g}", flush=True)
     for pin in WAKE_PINS:

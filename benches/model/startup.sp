@@ -24,11 +24,12 @@ XDUT pin out enable vdd avdd 0 scaler_top
 XLOAD out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
-save v(out) v(enable) v(pin) v(xdut.tap)
+save v(out) v(enable) v(pin) v(xdut.tap) v(xdut.xbuffer.pgate) v(xdut.xbuffer.control_n) v(xdut.xbuffer.control_p)
 tran 1n 4u
 set wr_singlescale
 set wr_vecnames
-wrdata startup_@RUN@.txt v(out) v(enable) v(pin) v(xdut.tap)
+wrdata startup_@RUN@.txt v(out) v(enable) v(pin) v(xdut.tap) v(xdut.xbuffer.pgate) v(xdut.xbuffer.control_n)
++ v(xdut.xbuffer.control_p)
 .endc
 
 .end
