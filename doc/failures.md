@@ -53,6 +53,9 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | On the class-AB buffer the model woke 11.1 % late at a 0.45 V pin at tt and 15.0 % at ff_hot (signoff sim of the model bench on commit 9c5dab8, extracted core) | The class-AB stage wakes with a head start whose peak falls with the pin, because the input pair turns first_stage round once OUT passes TAP, while the model had one fixed peak | The peak follows a line in the target below the 2.325 V fit pin, fitted from a second start-up run at a pin of 1.2 V, and the wake-up has its own tail, WAKE_TAU_NS |
 | The model still woke 11.36 % late at ff_hot, and 6.4 % late at its own fit pin (model bench on commit f420290) | The wake-up tail was fitted analytically without the tap's kick, which the model then added on top | The tail is fitted by running the model itself in Icarus with the kick on, at both start-up pins, and the mean of the two fits is kept. model_agreement is 4.50, 0.64 and 2.35 % at tt, ss_cold and ff_hot (model bench on commit 1e88a68) |
 | The tail fit at a 1.2 V pin found no tail from 1 to 200 ns at ff_hot | Below a few model steps the kick alone keeps OUT out of the band, so the wake-up no longer shortens with the tail | The search starts at 3 ns |
+| On the output stage with the AVDD-referenced coupling capacitor, the model woke 15.4 % early at a 0.45 V pin at tt, 23.1 % at ss_cold and 8.4 % at ff_hot, while the pins of 2.325 and 4.2 V stayed within 1.2 % (model bench on commit 2828b01, extracted core) | At a low pin the head start carries OUT past the tap before XMCONTROL_N has brought pgate down, and the first stage, turned high, starves that device. The output PMOS then waits for the PMOS diode pair and for XMCONTROL_P to pull pgate from AVDD through the coupling capacitor, and the sink takes OUT to about 0 V meanwhile (0.615, 0.836 and 0.48 us after release at tt, ss_cold and ff_hot). The model knew no such wait | Where the head start peaks at twice its target or more, the model sinks OUT to ground until pgate's release. That boundary is a rule and not fitted: the peak line gives 1.5 times the target at the 1.2 V fit pin and 2.5 to 3.2 times at 0.45 V. The release is measured at the fit pin as the start of the PMOS diode pair (10 % of its swing) plus pgate's descent there, from the start of the NMOS diode pair to 90 % of pgate's swing (600, 792 and 491 ns) |
+| With the wait in place the model still woke 8.5 % early at a 0.45 V pin at tt (model bench on commit 2828b01 with the change) | The tap's kick had fired in the first head start and died away before the PMOS rose | The kick is fired again at pgate's release. model_agreement was then 2.41, 1.36 and 6.89 % at tt, ss_cold and ff_hot |
+| The model woke 6.9 % late at a 0.45 V pin at ff_hot | The rise after pgate's release took the fit pin's whole kick of 83 mV, where the transistors' tap rose by 28 mV. The kick follows the swing of OUT's fast rise (about 70 to 100 mV a volt at tt and ff_hot), because the input pair's tail follows OUT and couples through the gate capacitance onto the tap | The rise after the release is a head start with the fit pin's overshoot above its target, and a head start's kick scales with its peak against the fit pin's. model_agreement is 2.53, 5.38 and 2.13 % at tt, ss_cold and ff_hot (model bench on commit 3c98328). At ss_cold the measured release is about 40 ns earlier than the transistors' |
 
 ## Logic
 
