@@ -205,7 +205,7 @@ def record_wake(times, out, enable, half):
     return wake(times, out, enable, half, times[-1] - SETTLED_WINDOW, times[-1], BAND_V)[2]
 
 
-def model_tail(parameters, table, half_vdd, folder, name, low_ns=3.0, high_ns=2000.0):
+def model_tail(parameters, table, half_vdd, folder, name, low_ns=3.0, high_ns=200.0):
     """wake_tau_ns with which the model, every other term on and the tap's kick among them,
     wakes when the transistors do in a start-up record of OUT, ENABLE and PIN."""
     missing = [key for key in ("time", "v(out)", "v(enable)", "v(pin)") if key not in table]
@@ -221,10 +221,11 @@ def model_tail(parameters, table, half_vdd, folder, name, low_ns=3.0, high_ns=20
 
     # Bisect on the wake-up, which grows with the tail above a few model steps
     # At a tail of one step the kick alone keeps OUT out of the band longer, so the search
-    # starts at 3 ns. It reaches 2 us so that a slow faulty buffer still gets a tail.
-    if not model(low_ns) <= transistor <= model(high_ns):
+    # starts at 3 ns.
+    shortest, longest = model(low_ns), model(high_ns)
+    if not shortest <= transistor <= longest:
         raise BenchError(f"{name}: no wake-up tail from {low_ns:g} to {high_ns:g} ns gives the transistors' "
-                         f"{transistor * 1e9:.4g} ns")
+                         f"{transistor * 1e9:.4g} ns, the model wakes in {shortest * 1e9:.4g} to {longest * 1e9:.4g} ns")
     low, high = low_ns, high_ns
     while high - low > 0.01:
         middle = (low + high) / 2
@@ -430,6 +431,8 @@ def main():
     deck("step")
     table = read_output(folder, "step.txt", "step")
     results.update(step_figures(table["time"], table["v(out)"]))
+    print(f"step: slew {results['slew_rise_v_per_us']:.4g} V/us rising and {results['slew_fall_v_per_us']:.4g} V/us falling, "
+          f"tails {results['tau_rise_ns']:.4g} and {results['tau_fall_ns']:.4g} ns", flush=True)
 
     # Dead time, head start, tap kick and pgate's release from the top cell's wake-up at the
     # fit pin, and the peak's fall with the target from a lower pin
