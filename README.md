@@ -24,48 +24,53 @@ The divider, its tap capacitor, the foot switch and the level shifter form the d
 
 The picture is rendered by `layout/plot_core.py` from the GDS that `make layout` writes, here from the script of commit 21e8f06.
 
-A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, covers gain, offset, the start-up dead time and overshoot, slewing, settling, white and flicker noise and power-down for simulations too long for transistors. Its command testbench takes the model's parameters from block simulations at each corner at a pin of 2.325 V and compares its wake-up time with the transistors' at pins of 0.45, 2.325 and 4.2 V. The sequencer is checked by a self-checking testbench around the model and a reset test in Icarus, and goes through the PDK's stock OpenROAD flow on sky130hd, timed at a slow and two fast corners. The user guide is the [datasheet](doc/datasheet.md).
+A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, covers gain, offset, the start-up dead time and overshoot, the wait for the output PMOS's gate at a low pin, slewing, settling, white and flicker noise and power-down for simulations too long for transistors. Its command testbench takes the model's parameters from block simulations at each corner at a pin of 2.325 V and compares its wake-up time with the transistors' at pins of 0.45, 2.325 and 4.2 V. The sequencer is checked by a self-checking testbench around the model and a reset test in Icarus, and goes through the PDK's stock OpenROAD flow on sky130hd, timed at a slow and two fast corners. The user guide is the [datasheet](doc/datasheet.md).
 
 ## Results
 
-The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit cd1cdb8 with an empty HOME, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`, where the only open item is the listed fault miss). Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and two fast corners. The last five rows are the project's own: the ADC's kick-back, the full pin range of 0 to 5.0 V, and the active power at the slow and fast corners, a stretch row that is printed beside the typical row and gates nothing.
+The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit db8e729 with an empty HOME, 7.5 minutes on 8 cores, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`, where the only open item is the listed fault miss). Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and two fast corners. The rows after the flow's are the project's own: the wake-up with 5.5 V on the latch, the noise analysis's NaN count, the ADC's kick-back, the full pin range of 0 to 5.0 V, the active power at the slow and fast corners (a stretch row that is printed beside the typical row and gates nothing), the rejection of AVDD ripple at OUT, the largest voltage across any MIM capacitor, and the margin of the input pair's filtered n-well over the pair's sources. The rejection rows run the pin at 0.45, 2.325 and 4.2 V with AVDD ripple from 1 kHz to 100 MHz, and the last two come from one transient at ff_hot with AVDD at 5.5 V and the pin at 5.0 V, which ramps the supplies from 0 V and goes through power-down, wake-up, a kick-back from 0 V and the full-range steps.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error against a third of the pin voltage, 3 sigma of mismatch, across the input range | at least -8, at most 8 | 4.8396 | mV | ss_cold vin=4.2, 3sigma of 30 samples | -3.7684 | 4.8396 | met, extracted core |
-| Output noise density at 10 kHz | at most 60 | 40.248 | nV/rtHz | tt | 40.248 | 40.248 | met, extracted core |
-| Output noise density at 10 kHz, stretch | at most 45 | 40.248 | nV/rtHz | tt | 40.248 | 40.248 | met, extracted core (stretch) |
-| Output noise from 1 Hz to 1 MHz | at most 100 | 30.366 | uVrms | tt | 30.366 | 30.366 | met, extracted core |
-| Settling to 1 mV after a 3 V pin step, worse of rising and falling | at most 1 | 0.3862 | us | ss_cold | 0.24766 | 0.3862 | met, extracted core |
-| Wake-up to within 2 mV of final after power-down is released | at most 5 | 0.85907 | us | ss_cold | 0.68612 | 0.85907 | met, extracted core |
-| Power-down current from both supplies at their maximum, excluding the pin | at most 0.5 | 0.0030756 | uA | ff_hot | 0.0030756 | 0.0030756 | met, extracted core |
-| Active power from both supplies, excluding the pin | at most 0.6 | 0.48423 | mW | tt | 0.48423 | 0.48423 | met, extracted core |
-| Whole circuit after ready: worst tracking error against a third of the pin, typical corner | at most 8 | 0.26692 | mV | tt | 0.26692 | 0.26692 | met, extracted core |
-| Whole circuit after ready: worst tracking error against a third of the pin, every corner | at most 8 | 0.70706 | mV | ss_cold | 0.26692 | 0.70706 | met, extracted core |
-| Ready rises after the output is within 2 mV of final | at least 0 | 0.67152 | us | ss_cold | 0.67152 | 0.92433 | met, extracted core |
-| Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 57.002 | deg | ss_cold | 57.002 | 60.687 | met, extracted core |
+| Output error against a third of the pin voltage, 3 sigma of mismatch, across the input range | at least -8, at most 8 | 4.5952 | mV | ss_cold vin=4.2, 3sigma of 30 samples | -4.0435 | 4.5952 | met, extracted core |
+| Output noise density at 10 kHz | at most 60 | 40.25 | nV/rtHz | tt | 40.25 | 40.25 | met, extracted core |
+| Output noise density at 10 kHz, stretch | at most 45 | 40.25 | nV/rtHz | tt | 40.25 | 40.25 | met, extracted core (stretch) |
+| Output noise from 1 Hz to 1 MHz | at most 100 | 30.155 | uVrms | tt | 30.155 | 30.155 | met, extracted core |
+| Settling to 1 mV after a 3 V pin step, worse of rising and falling | at most 1 | 0.39068 | us | ss_cold | 0.24814 | 0.39068 | met, extracted core |
+| Wake-up to within 2 mV of final after power-down is released | at most 5 | 0.99589 | us | ss_cold | 0.60507 | 0.99589 | met, extracted core |
+| Power-down current from both supplies at their maximum, excluding the pin | at most 0.5 | 0.0030514 | uA | ff_hot | 0.0030514 | 0.0030514 | met, extracted core |
+| Active power from both supplies, excluding the pin | at most 0.6 | 0.48758 | mW | tt | 0.48758 | 0.48758 | met, extracted core |
+| Whole circuit after ready: worst tracking error against a third of the pin, typical corner | at most 8 | 0.27559 | mV | tt | 0.27559 | 0.27559 | met, extracted core |
+| Whole circuit after ready: worst tracking error against a third of the pin, every corner | at most 8 | 0.6557 | mV | ss_cold | 0.27559 | 0.6557 | met, extracted core |
+| Ready rises after the output is within 2 mV of final | at least 0 | 0.58752 | us | ss_cold | 0.58752 | 0.90757 | met, extracted core |
+| Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 52.816 | deg | ss_cold | 52.816 | 56.78 | met, extracted core |
 | Bias current after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99994 |  | tt | 0.99994 | 1 | met, extracted core |
-| Wake-up time of the behavioural model against the transistors | at most 10 | 4.4955 | % | tt | 0.64011 | 4.4955 | met, model against the extracted core |
+| Wake-up time of the behavioural model against the transistors | at most 10 | 5.3806 | % | ss_cold | 2.1322 | 5.3806 | met, model against the extracted core |
 | Self-checking bench of the sequencer around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met, OpenROAD flow |
 | Worst setup slack at the slow and fast corners with 5 percent derate | at least 0 | 77.76 | ns | tt | 77.76 | 77.76 | met, OpenROAD flow |
 | Worst hold slack at the slow and fast corners with 5 percent derate | at least 0 | 0.1734 | ns | tt | 0.1734 | 0.1734 | met, OpenROAD flow |
-| Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.69468 | us | ss_cold avdd=5.5 | 0.69468 | 0.69468 | met, extracted core |
+| Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.82622 | us | ss_cold avdd=5.5 | 0.82622 | 0.82622 | met, extracted core |
 | Devices whose output noise is NaN in the noise analysis, which ngspice leaves out of the total | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
-| Acquisition of the ADC's 2 pF from 0 V to within 1 mV of its own end value, worse of the first after ready and a later one | at most 250 | 223.69 | ns | ss_cold vin=5.0 | 75.637 | 223.69 | met, extracted core |
-| Highest excursion of OUT above a third of the pin during an acquisition from 0 V | at most 100 | 77.782 | mV | ff_hot vin=5.0 | 43.856 | 77.782 | met, extracted core |
-| Output error against a third of the pin voltage at the ends of the full pin range, 3 sigma of mismatch | at least -8, at most 8 | 5.0877 | mV | ss_cold vin=5.0, 3sigma of 30 samples | -3.887 | 5.0877 | met, extracted core |
-| Settling to 1 mV after a pin step of 0 to 5.0 V, worse of rising and falling | at most 1 | 0.98168 | us | tt | 0.77724 | 0.98168 | met, extracted core |
-| Active power from both supplies at the slow and fast corners, excluding the pin | at most 0.6 | 0.81976 | mW | ff_hot | 0.27778 | 0.81976 | printed, extracted core (stretch) |
+| Acquisition of the ADC's 2 pF from 0 V to within 1 mV of its own end value, worse of the first after ready and a later one | at most 250 | 81.24 | ns | ss_cold vin=5.0 | 47.437 | 81.24 | met, extracted core |
+| Highest excursion of OUT above a third of the pin during an acquisition from 0 V | at most 100 | 87.54 | mV | ff_hot vin=4.2 | 37.241 | 87.54 | met, extracted core |
+| Output error against a third of the pin voltage at the ends of the full pin range, 3 sigma of mismatch | at least -8, at most 8 | 4.8706 | mV | ss_cold vin=5.0, 3sigma of 30 samples | -4.1939 | 4.8706 | met, extracted core |
+| Settling to 1 mV after a pin step of 0 to 5.0 V, worse of rising and falling | at most 1 | 0.95662 | us | tt | 0.84438 | 0.95662 | met, extracted core |
+| Active power from both supplies at the slow and fast corners, excluding the pin | at most 0.6 | 0.82086 | mW | ff_hot | 0.28097 | 0.82086 | printed, extracted core (stretch) |
+| Rejection of AVDD ripple at OUT at 1 MHz, enabled, 2 pF load | at least 30 | 48.549 | dB | ss_cold vin=0.45 | 48.549 | 50.033 | met, extracted core |
+| Lowest rejection of AVDD ripple at OUT from 1 kHz to 100 MHz, enabled, 2 pF load | at least 20 | 23.015 | dB | ff_hot vin=2.325 | 23.015 | 25.389 | met, extracted core |
+| Rejection of AVDD ripple at OUT at 1 MHz, stretch | at least 40 | 48.549 | dB | ss_cold vin=0.45 | 48.549 | 50.033 | met, extracted core (stretch) |
+| Largest voltage across any MIM capacitor of the macro through supply ramp, power-down, wake-up, kick-back and full-range steps | at most 5 | 1.7282 | V | ff_hot vin=5.0 | 1.7282 | 1.7282 | met, extracted core |
+| Lowest voltage of the input pair's filtered n-well above the pair's sources, through supply ramp, power-down, wake-up, kick-back and full-range steps | at least -0.3 | -0.085235 | V | ff_hot vin=5.0 | -0.085235 | -0.085235 | met, extracted core |
 
 The core has its own configuration, `signoff/core.toml`, which runs DRC, LVS and extraction on the drawn core and holds the tap's error, with the buffer's input on the tap, to its own limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tap error of the drawn core against a third of the pin, 3 sigma of mismatch | at least -3.5, at most 3.5 | 2.5058 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -1.5678 | 2.5058 | met, extracted core |
+| Tap error of the drawn core against a third of the pin, 3 sigma of mismatch | at least -3.5, at most 3.5 | 2.4797 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -1.569 | 2.4797 | met, extracted core |
 
-Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block was also run on the extracted core at seven crossings of the specification's ranges, outside CI. Every row held there except the full-range settling, whose falling step takes 1.39 us at ff, 85 C, 5.5 V with high passives and 1.16 us at ss, 85 C, 4.5 V; it is listed in `signoff/pending`. `doc/crossings.md` gives the figures.
+Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block, the supply testbench among them, was also run on the extracted core at seven crossings of the specification's ranges, outside CI (`make crossings` on commit 2828b01, whose circuits are those of the CI run). Every row held there except the full-range settling, whose falling step takes 1.34 us at ff, 85 C, 5.5 V with high passives and 1.20 us at ss, 85 C, 4.5 V. The worst wake-up there, 1.02 us at ss, 85 C, leaves 0.48 us before ready, against the 0.5 us that the plan keeps between them. Both are listed in `signoff/pending`, and `doc/crossings.md` gives the figures.
 
 ## Planted faults
 
@@ -73,12 +78,13 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
-| pullup_on_enable | the bias start-up's sense pull-up gated by ENABLE5 instead of ENABLE5_B | bias_startup | current ratio 1.8e-6 at tt |
-| tail_one_finger | the buffer's tail source drawn with one finger instead of seven | settling | 1.62 us at ss_cold |
-| control_gate_swapped | the gate of the floating control's NMOS device tied to the PMOS diode pair | kickback_peak | 146 mV at ss_cold and a 5.0 V pin |
+| pullup_on_enable | the bias start-up's sense pull-up gated by ENABLE5 instead of ENABLE5_B | bias_startup | current ratio 1.7e-6 at tt |
+| tail_one_finger | the buffer's tail source drawn with one finger instead of seven | settling | 1.64 us at ss_cold |
+| control_gate_swapped | the gate of the floating control's NMOS device tied to the PMOS diode pair | kickback_peak | 192 mV at tt and 137 mV at ff_hot with a 5.0 V pin, and no figure at ss_cold |
 | count_without_restart | the wake counter cleared on power_down only while ready is high | logic_bench | 25 failures |
 | strap_off_by_one | a divider strap starting one slot early in the core script (`signoff/core.toml`) | LVS | 14 nets in the layout against 13 in the schematic |
-| startup_without_enable | the series device on ENABLE5 removed from the bias start-up branch | not caught, listed as a miss | 0.00397 uA of power-down current at ff_hot, against 0.00308 uA without it |
+| coupling_plate_on_first_stage | the output stage's coupling capacitor drawn with its bottom plate on the first stage, as in the earlier stage, instead of the node tied to AVDD | avdd_rejection_worst | 3.19 to 3.89 dB at every corner and pin, against at least 23.0 dB without it |
+| startup_without_enable | the series device on ENABLE5 removed from the bias start-up branch | not caught, listed as a miss | 0.00402 uA of power-down current at ff_hot, against 0.00305 uA without it |
 
 The last fault is not caught because the sense node, held low by ENABLE5_B, keeps the start-up device off in power-down by itself. Both guards stay in the design. The tail fault also moves the model's figures: `make model-fault` gives a rising slew of 1.51 V/us and a time constant of 71.2 ns at tt, against 10.47 V/us and 35.5 ns without it (commit cd1cdb8). The target then ends in an error, because on the faulty circuit the model's wake-up also misses the transistors' by 19.4 %.
 
