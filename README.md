@@ -86,7 +86,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | coupling_plate_on_first_stage | the output stage's coupling capacitor drawn with its bottom plate on the first stage, as in the earlier stage, instead of the node tied to AVDD | avdd_rejection_worst | 3.19 to 3.89 dB at every corner and pin, against at least 23.0 dB without it |
 | startup_without_enable | the series device on ENABLE5 removed from the bias start-up branch | not caught, listed as a miss | 0.00402 uA of power-down current at ff_hot, against 0.00305 uA without it |
 
-The last fault is not caught because the sense node, held low by ENABLE5_B, keeps the start-up device off in power-down by itself. Both guards stay in the design. The tail fault also moves the model's figures: `make model-fault` gives a rising slew of 1.51 V/us and a time constant of 71.2 ns at tt, against 10.47 V/us and 35.5 ns without it (commit cd1cdb8). The target then ends in an error, because on the faulty circuit the model's wake-up also misses the transistors' by 19.4 %.
+The last fault is not caught because the sense node, held low by ENABLE5_B, keeps the start-up device off in power-down by itself. Both guards stay in the design. The tail fault also moves the model's figures: `make model-fault` on commit 617cea8 gives a rising slew of 1.49 V/us and a step tail of 74.2 ns at tt, against 10.57 V/us and 32.9 ns without it. The target then ends in an error, because on the faulty circuit no wake-up tail lets the model wake when the transistors do at the 2.325 V fit pin: the model wakes in 1397 to 1557 ns against the transistors' 1336 ns, so model_agreement is not measured.
 
 ## Tools
 

@@ -226,7 +226,7 @@ The model's testbench derives these parameters at each corner from block simulat
 
 The model wakes within 5.4 % of the transistors at every corner and pin. It settles the pin steps 9 to 36 % sooner than the transistors, because it takes its target straight from PIN and leaves out the divider's tap pole, so do not use it to judge settling margins.
 
-A fault in the buffer moves the model's figures as it moves the circuit. With the tail current source drawn with one finger instead of seven, the rising slew at tt falls from 10.47 to 1.51 V/us and TAU_RISE_NS rises from 35.5 to 71.2 ns (`make model-fault` on commit cd1cdb8).
+A fault in the buffer moves the model's figures as it moves the circuit. With the tail current source drawn with one finger instead of seven, the rising slew at tt falls from 10.57 to 1.49 V/us and TAU_RISE_NS rises from 32.9 to 74.2 ns, and the wake-up at the fit pin becomes so slow (1336 ns) that no wake-up tail fits, so the model testbench stops with an error (`make model-fault` on commit 617cea8).
 
 ## Sequencer
 
