@@ -62,11 +62,11 @@ The two supplies are independent. The divider draws PIN / 140 kOhm from the pin 
 
 ## Operation
 
-While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles at OUT to 1 mV within 0.391 us at the slowest corner, and a full-range step of 0 to 5.0 V or back within 0.957 us (extracted core, CI run of commit db8e729), so you can sample at any time once READY is high and the pin has been still for 1 us.
+While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles at OUT to 1 mV within 0.391 us at the slowest corner, and a full-range step of 0 to 5.0 V or back within 0.957 us (extracted core, CI run of commit 648003c), so you can sample at any time once READY is high and the pin has been still for 1 us.
 
 To power down, raise power_down. The sequencer drops ready on the next clock and enable one clock later, so the ADC stops sampling before OUT is pulled to VSS. The string is then open and PIN sees only leakage.
 
-To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.996 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, and the whole circuit with the sequencer raises ready at least 0.588 us after OUT is within 2 mV (extracted core, CI run of commit db8e729). The longest wake-up over the crossings of the operating ranges is 1.02 us at ss and 85 C (`make crossings` on commit 2828b01, extracted core), 0.48 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips by 20 to 49 mV below VSS and overshoots its final value, by 0.23 to 0.36 V at a pin of 0.45 V and by 0.03 to 0.06 V at 4.2 V over the three corners (transistor wake-up records of the model testbench in the same CI run, extracted core), so do not sample before ready. At a low pin the first overshoot is followed by a wait of about 0.6 us at tt while the output PMOS's gate comes down from AVDD, during which OUT is held near VSS.
+To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.996 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, and the whole circuit with the sequencer raises ready at least 0.588 us after OUT is within 2 mV (extracted core, CI run of commit 648003c). The longest wake-up over the crossings of the operating ranges is 1.02 us at ss and 85 C (`make crossings` on commit 2828b01, extracted core), 0.48 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips by 20 to 49 mV below VSS and overshoots its final value, by 0.23 to 0.36 V at a pin of 0.45 V and by 0.03 to 0.06 V at 4.2 V over the three corners (transistor wake-up records of the model testbench in the same CI run, extracted core), so do not sample before ready. At a low pin the first overshoot is followed by a wait of about 0.6 us at tt while the output PMOS's gate comes down from AVDD, during which OUT is held near VSS.
 
 | Event | ready | enable | OUT |
 |---|---|---|---|
@@ -87,7 +87,7 @@ The buffer's output stage is class AB. A floating control, an NMOS and a PMOS de
 
 The ADC's sampling switch connects its capacitor to OUT at each acquisition. A SAR ADC leaves that capacitor wherever its last conversion left it, and a capacitor at 0 V meeting OUT at its highest level is the worst case. The kick-back testbench drives the macro's OUT into a 2 pF kit MIM capacitor behind an nfet_g5v0d10v5 sampling switch whose gate goes to AVDD, with a reset switch to VSS, at 1 MS/s with 1 ns edges, after a wake-up through the sequencer. It judges the first acquisition after ready and a later one, each held open for 2 us. The acquisition time runs from the switch closing until the sampled node stays within 1 mV of its own value at the end of the acquisition, so the static error is left to the error rows.
 
-| Kick-back (extracted core, CI run of commit db8e729) | Pin 2.325 V | Pin 4.2 V | Pin 5.0 V | Limit |
+| Kick-back (extracted core, CI run of commit 648003c) | Pin 2.325 V | Pin 4.2 V | Pin 5.0 V | Limit |
 |---|---|---|---|---|
 | Acquisition from 0 V to 1 mV, tt, ns | 59 | 61 | 61 | 250 |
 | Acquisition from 0 V to 1 mV, ss_cold, ns | 77 | 80 | 81 | 250 |
@@ -99,13 +99,13 @@ The ADC's sampling switch connects its capacitor to OUT at each acquisition. A S
 | Acquisition from 1.4 V to 1 mV, ss_cold, ns | 103 | 60 | 111 | |
 | Acquisition from 1.4 V to 1 mV, ff_hot, ns | 66 | 36 | 70 | |
 
-A dwell at a pin of 0 V leaves nothing stored in the output stage. With the pin held at 0 V in an operating point and then stepped to 2.325 V, the AVDD current and the error 10 us later are those of normal operation: 96.7, 61.8 and 148.2 uA of AVDD current and 0.10, 0.44 and 0.21 mV of error at tt, ss_cold and ff_hot (extracted core, CI run of commit db8e729).
+A dwell at a pin of 0 V leaves nothing stored in the output stage. With the pin held at 0 V in an operating point and then stepped to 2.325 V, the AVDD current and the error 10 us later are those of normal operation: 96.7, 61.8 and 148.2 uA of AVDD current and 0.10, 0.44 and 0.21 mV of error at tt, ss_cold and ff_hot (extracted core, CI run of commit 648003c).
 
 ## Supply rejection and capacitor stress
 
 AVDD is usually the microcontroller's 5 V I/O supply, whose switching ripple lies in the megahertz band. Two paths carry it to OUT, the input pair's n-well and the output PMOS's gate, and both are closed. The pair sits in an n-well of its own, fed from AVDD through about 500 kOhm of res_high_po with a pfet_g5v0d10v5 capacitor of about 10 pF to VSS. The well therefore stays at AVDD at DC, so the bottom of the pin range keeps the pair's body effect, but it is quiet above about 30 kHz. The output PMOS's gate is held to AVDD above the loop's unity gain by the coupling capacitor.
 
-| AVDD to OUT rejection (extracted core, CI run of commit db8e729) | tt | ss_cold | ff_hot | Limit |
+| AVDD to OUT rejection (extracted core, CI run of commit 648003c) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | At 1 MHz, worst of pins 0.45, 2.325 and 4.2 V, dB | 48.8 | 48.5 | 48.7 | at least 30 (40 stretch) |
 | Lowest from 1 kHz to 100 MHz, dB | 24.0 | 24.8 | 23.0 | at least 20 |
@@ -115,13 +115,13 @@ The rejection of VDD ripple at 1 MHz reads above 300 dB in the same testbench, b
 
 ![AVDD rejection at three corners](plots/rejection.png)
 
-The PDK rates its MIM capacitors for 0 to 5.0 V across their plates (SkyWater PDK documentation, device details, MiM capacitors). In power-down both plates of each capacitor sit at the same supply or follow the pin: the Miller capacitor's at VSS, the coupling capacitor's at AVDD, and the tap capacitor, which hangs from TAP to the string's foot, at the pin. The stress testbench ramps both supplies from 0 V at ff_hot with AVDD at 5.5 V and the pin at 5.0 V, holds the macro in power-down, wakes it, kicks OUT with the ADC's capacitor reset to 0 V, steps the pin over the full range and powers down again. The largest voltage it finds is 1.73 V, across the tap capacitor while enabled, with 0.88 V across the coupling capacitor and 1.03 V across the Miller capacitor. The pair's well stays at most 0.085 V below the pair's sources through the whole sequence (extracted core, CI run of commit db8e729).
+The PDK rates its MIM capacitors for 0 to 5.0 V across their plates (SkyWater PDK documentation, device details, MiM capacitors). In power-down both plates of each capacitor sit at the same supply or follow the pin: the Miller capacitor's at VSS, the coupling capacitor's at AVDD, and the tap capacitor, which hangs from TAP to the string's foot, at the pin. The stress testbench ramps both supplies from 0 V at ff_hot with AVDD at 5.5 V and the pin at 5.0 V, holds the macro in power-down, wakes it, kicks OUT with the ADC's capacitor reset to 0 V, steps the pin over the full range and powers down again. The largest voltage it finds is 1.73 V, across the tap capacitor while enabled, with 0.88 V across the coupling capacitor and 1.03 V across the Miller capacitor. The pair's well stays at most 0.085 V below the pair's sources through the whole sequence (extracted core, CI run of commit 648003c).
 
 A supply ramp with the buffer already enabled leaves the filtered well behind AVDD. Trial transients at ff_hot on the schematic buffer of commit 95d3d95 forward-biased the pair's source junctions by 0.28 V for a 20 us ramp, 0.40 V for 10 us and 0.74 to 0.84 V for 1 us. You should therefore keep the macro in power-down while AVDD ramps, or ramp AVDD over 10 us or more.
 
 ## Performance
 
-The figures below come from the CI run on a clean clone of commit db8e729 (`bash .ci/run`, `signoff run` on `signoff/hubpinscaler.toml`). Every analog figure was simulated in ngspice on the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics, and is marked "extracted core" below. The corners are tt (27 C, VDD 1.8 V, AVDD 5.0 V), ss_cold (-40 C, 1.62 V, 4.5 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, 5.5 V, low). Error figures are untrimmed, with 30 fixed-seed mismatch samples.
+The figures below come from the CI run on a clean clone of commit 648003c (`bash .ci/run`, `signoff run` on `signoff/hubpinscaler.toml`). Every analog figure was simulated in ngspice on the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics, and is marked "extracted core" below. The corners are tt (27 C, VDD 1.8 V, AVDD 5.0 V), ss_cold (-40 C, 1.62 V, 4.5 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, 5.5 V, low). Error figures are untrimmed, with 30 fixed-seed mismatch samples.
 
 | Parameter | Conditions | Limit | Worst | Unit | Source |
 |---|---|---|---|---|---|
@@ -210,14 +210,14 @@ The model's testbench derives these parameters at each corner from block simulat
 | NOISE_NV_PER_RTHZ (white) | 29.1 | 27.0 | 29.9 | nV/rtHz |
 | FLICKER_NV_PER_RTHZ_1KHZ | 88.0 | 81.5 | 94.5 | nV/rtHz |
 
-| Wake-up, model against transistors (extracted core, CI run of commit db8e729) | tt | ss_cold | ff_hot |
+| Wake-up, model against transistors (extracted core, CI run of commit 648003c) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | PIN 0.45 V, us | 0.729 / 0.748 (-2.5 %) | 0.942 / 0.996 (-5.4 %) | 0.602 / 0.589 (+2.1 %) |
 | PIN 2.325 V, us | 0.670 / 0.673 (-0.3 %) | 0.832 / 0.825 (+0.9 %) | 0.563 / 0.564 (-0.3 %) |
 | PIN 4.2 V, us | 0.714 / 0.720 (-0.8 %) | 0.912 / 0.914 (-0.2 %) | 0.587 / 0.592 (-1.0 %) |
 | model_agreement, worst pin | 2.53 % | 5.38 % | 2.13 % |
 
-| Settling to 1 mV, model against transistors, us (extracted core, CI run of commit db8e729) | tt | ss_cold | ff_hot |
+| Settling to 1 mV, model against transistors, us (extracted core, CI run of commit 648003c) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0.45 to 3.45 V | 0.256 / 0.309 (-17.1 %) | 0.230 / 0.355 (-35.2 %) | 0.217 / 0.246 (-11.8 %) |
 | 3.45 to 0.45 V | 0.279 / 0.315 (-11.4 %) | 0.317 / 0.390 (-18.6 %) | 0.225 / 0.248 (-9.2 %) |
@@ -238,7 +238,7 @@ A fault in the buffer moves the model's figures as it moves the circuit. With th
 | Worst hold slack, slow, fast and fast hot | 0.273, 0.179 and 0.173 ns |
 | Routing DRC, final DRC and antenna violations | 0, 0 and 0 |
 
-The figures come from `flow/run_flow.py` in the same CI run (commit db8e729). The slow Liberty is at 1.60 V and the fast at 1.95 V, the nearest that the PDK provides to the ends of the logic supply. Setup is worst at ss and -40 C, and hold at ff and 100 C.
+The figures come from `flow/run_flow.py` in the same CI run (commit 648003c). The slow Liberty is at 1.60 V and the fast at 1.95 V, the nearest that the PDK provides to the ends of the logic supply. Setup is worst at ss and -40 C, and hold at ff and 100 C.
 
 ## Known limitations
 
