@@ -66,7 +66,7 @@ While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles 
 
 To power down, raise power_down. The sequencer drops ready on the next clock and enable one clock later, so the ADC stops sampling before OUT is pulled to VSS. The string is then open and PIN sees only leakage.
 
-To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.996 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, and the whole circuit with the sequencer raises ready at least 0.588 us after OUT is within 2 mV (extracted core, CI run of commit 648003c). The longest wake-up over the crossings of the operating ranges is 1.02 us at ss and 85 C (`make crossings` on commit 2828b01, extracted core), 0.48 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips by 20 to 49 mV below VSS and overshoots its final value, by 0.23 to 0.36 V at a pin of 0.45 V and by 0.03 to 0.06 V at 4.2 V over the three corners (transistor wake-up records of the model testbench in the same CI run, extracted core), so do not sample before ready. At a low pin the first overshoot is followed by a wait of about 0.6 us at tt while the output PMOS's gate comes down from AVDD, during which OUT is held near VSS.
+To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.996 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, and the whole circuit with the sequencer raises ready at least 0.588 us after OUT is within 2 mV (extracted core, CI run of commit 648003c). The longest wake-up over the crossings of the operating ranges is 1.02 us at ss and 85 C (`make crossings` on commit 2828b01, extracted core), 0.48 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips by 20 to 49 mV below VSS and overshoots its final value, by 0.23 to 0.36 V at a pin of 0.45 V and by 0.03 to 0.06 V at 4.2 V over the three corners (transistor wake-up records of the model testbench in the same CI run, extracted core), so do not sample before ready. At a low pin the first overshoot is followed by a wait while the output PMOS's gate comes down from AVDD, during which OUT is held near VSS. The model testbench of the same run puts the gate's release 600, 792 and 491 ns after enable at tt, ss_cold and ff_hot.
 
 | Event | ready | enable | OUT |
 |---|---|---|---|

@@ -16,7 +16,7 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | Output noise of 44.9 nV/rtHz at tt | Flicker noise of the w = 4, l = 4 NMOS control sink and its reference | Both are w = 8, l = 8 in two fingers, which gives 40.7 nV/rtHz (noise bench, schematic buffer) |
 | OUT overshot by 0.63 to 1.29 V during a kick-back from 0 V at ss_cold, worse than the class-A stage's 0.61 V (kickback bench, schematic buffer) | The dip of OUT drags first_stage down, and XMCONTROL_N pulls pgate down with it. Only the 4.6 uA source lifts pgate again, so the PMOS keeps driving after OUT is back. Three attempts failed: twice the control current (0.55 to 1.09 V), a longer and narrower XMCONTROL_N (0.37 to 0.79 V), and a pull-up on pgate switched by a copy of the sink, which latched with OUT at 0 V | A 2 pF MIM capacitor from pgate to first_stage makes pgate follow first_stage both ways, and XRZERO is shortened from l = 12 to l = 3 um so that first_stage follows OUT within a few ns. The peak falls to 44 to 78 mV and the acquisition to 76 to 224 ns over the three corners and pins, with 57 to 61 degrees of phase margin (signoff sim of the kickback and stability benches at the three corners on commit 9c5dab8, extracted core and schematic buffer) |
 | The falling full-range step from 5.0 to 0 V settled in 1.01 to 1.04 us at tt and ff_hot | Near ground the sink is in triode and the loop's gain is small, so OUT creeps to its final value at a rate set by the first stage's transconductance over the Miller capacitor | The tail has seven units instead of five (35 uA at tt), which gives 0.78 to 0.98 us (signoff sim of the settle bench on commit 9c5dab8). A narrower XMCONTROL_P, which lowers the PMOS's idle current at the bottom, gave 0.44 us but moved the offset to -11 mV at ff_hot, and twice the control current gave -23 mV there, so neither was kept |
-| AVDD ripple reached OUT attenuated by only about 3 dB near 10 to 20 MHz and by 26.5 dB at 1 MHz at ss_cold, and the coupling capacitor carried 5.5 V in power-down (supply and stress testbenches, schematic buffer) | The coupling capacitor held pgate to first_stage, which is referenced to VSS, and the power-down clamps put pgate at AVDD and first_stage at VSS | The capacitor's far plate is tied to AVDD through about 4 kOhm, and the pair's n-well is filtered from AVDD. Rejection is 48.5 to 48.7 dB at 1 MHz and at least 23.0 dB from 1 kHz to 100 MHz over the corners, and the capacitor carries at most 1.15 V (trial decks of the supply and stress testbenches on the schematic buffer, during design) |
+| AVDD ripple reached OUT attenuated by only about 3 dB near 10 to 20 MHz and by 26.5 dB at 1 MHz at ss_cold, and the coupling capacitor carried 5.5 V in power-down (supply and stress testbenches, schematic buffer) | The coupling capacitor held pgate to first_stage, which is referenced to VSS, and the power-down clamps put pgate at AVDD and first_stage at VSS | The capacitor's far plate is tied to AVDD through about 4 kOhm, and the pair's n-well is filtered from AVDD. Rejection is 48.5 to 48.7 dB at 1 MHz and at least 23.0 dB from 1 kHz to 100 MHz over the corners, and the capacitor carries at most 1.15 V (trial decks of the supply and stress testbenches on the schematic buffer of commit 95d3d95) |
 | With the far plate tied straight to AVDD, the phase margin fell to 41.6 degrees at ss_cold, and the kick-back took 342 ns with a 148 mV peak | pgate was pinned to AVDD, so a kick-back dip reached the PMOS only through its own gate-drain capacitance | A resistor of about 4 kOhm lets the plate follow a dip for a few nanoseconds. The peak is steep in that value: at 2.7 pF it went from 54 mV at about 4 kOhm to 122 mV at about 5 kOhm at ss_cold |
 | A kick device from the far plate to first_stage, meant to pull pgate down harder, raised the peak at ss_cold to 127 to 137 mV against 118 mV without it | The overshoot came from pgate's slow return, not from too little pull-down | The device was dropped |
 | A well capacitor from an nfet_g5v0d10v5 let a 1 V pin step kick the well by 0.37 V, and the full-range step settled in 1.46 us at tt | With its gate at 5 V and the rest at 0 V, the PDK's model gives that device only about 10 fF at any area | The capacitor is a pfet_g5v0d10v5 with its gate at VSS, about 1.15 pF for each 20 by 20 um |
