@@ -15,15 +15,16 @@ $(BUILD)/rtl/scaler_sequencer.vvp: rtl/scaler_sequencer.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
 
-# Drawn core, from the Magic script
+# Drawn blocks, from their Magic scripts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
-layout: $(BUILD)/layout/scaler_core.gds
+layout: $(LAYOUTS)
 
-$(BUILD)/layout/scaler_core.gds: layout/scaler_core.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
-	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 \
-		|| { tail -20 magic.log; exit 1; }
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
 	test -s $@
 
 # Picture of the drawn core for the documents, outside CI

@@ -1,0 +1,96 @@
+# Shared drawing procedures
+
+# Coordinates are in um from the drawn cell's lower-left corner.
+
+# Paint one rectangle in um; corners may be expressions
+proc paint_box {layer x1 y1 x2 y2} {
+    set corners {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend corners [format %.3f [expr $value]]
+    }
+    box values {*}[lmap value $corners {string cat $value um}]
+    paint $layer
+    return [list $layer {*}$corners]
+}
+
+# Drop one via1 cut with its metal pads, centred at a point
+proc place_via1 {x y} {
+    set x [expr $x]
+    set y [expr $y]
+    paint_box metal1 $x-0.16 $y-0.16 $x+0.16 $y+0.16
+    paint_box metal2 $x-0.16 $y-0.16 $x+0.16 $y+0.16
+    paint_box via1 $x-0.13 $y-0.13 $x+0.13 $y+0.13
+}
+
+# Draw one kit device centred at a point
+proc place_device {device x y parameters} {
+    set parent [cellname list self]
+
+    # Draw in a scratch cell, since the kit draws at the origin
+    load device_part -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+
+    # Flatten it in at the point
+    load $parent
+    set x [format %.3f [expr $x]]
+    set y [format %.3f [expr $y]]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell device_part child 0 0
+    flatten -doinplace
+
+    # Empty the scratch cell rather than delete it, which crashes a later drc check
+    load device_part
+    select top cell
+    erase *
+    load $parent
+}
+
+# Round a rectangle to the nanometre
+proc rectangle {args} {
+    lmap value $args {format %.3f $value}
+}
+
+# Order two offsets from a centre line on one side
+proc side_span {centre side near far} {
+    lsort -real [list [expr {$centre + $side * $near}] [expr {$centre + $side * $far}]]
+}
+
+# Drop a stacked via from metal2 up to a given metal, centred at a point
+proc place_stack {x y top} {
+    paint_box metal2 $x-0.3 $y-0.3 $x+0.3 $y+0.3
+    paint_box via2 $x-0.2 $y-0.2 $x+0.2 $y+0.2
+    paint_box metal3 $x-0.3 $y-0.3 $x+0.3 $y+0.3
+    if {$top eq "metal4"} {
+        paint_box via3 $x-0.2 $y-0.2 $x+0.2 $y+0.2
+        paint_box metal4 $x-0.3 $y-0.3 $x+0.3 $y+0.3
+    }
+}
+
+# Drop a via2 array of four cuts with its metal pads, centred at a point
+proc place_via2_array {x y} {
+    paint_box metal2 $x-0.65 $y-0.65 $x+0.65 $y+0.65
+    paint_box via2 $x-0.5 $y-0.5 $x+0.5 $y+0.5
+    paint_box metal3 $x-0.65 $y-0.65 $x+0.65 $y+0.65
+}
+
+# Label a terminal rectangle as a port
+proc label_port {name rectangle index} {
+    lassign $rectangle layer x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+# Name an inner net
+proc label_net {name rectangle} {
+    lassign $rectangle layer x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+# Find the centre of a terminal rectangle
+proc centre {rectangle} {
+    lassign $rectangle layer x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
