@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout core-picture datasheet model-fault typical quiescent crossings flow test-benches check clean
+.PHONY: all rtl layout pictures datasheet model-fault typical quiescent crossings flow test-benches check clean
 
 all: rtl layout
 
@@ -27,11 +27,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 		|| { tail -20 $*.log; exit 1; }
 	test -s $@
 
-# Picture of the drawn core for the documents, outside CI
+# Pictures of the drawn core and macro for the documents, outside CI
 PYTHON_EXE ?= python3
 
-core-picture: layout
-	$(PYTHON_EXE) layout/plot_core.py
+pictures: layout
+	$(PYTHON_EXE) layout/plot_layout.py scaler_core
+	$(PYTHON_EXE) layout/plot_layout.py scaler_top
 
 # Datasheet curves, outside CI
 VENV := $(BUILD)/venv

@@ -1,5 +1,7 @@
 Bias start-up from power-down release and supply ramp
 
+.include $ROOT/cells/scaler_core.spice
+
 * Supplies and enable request
 * Every source takes its DC value in the operating point and its PWL in the
 * transients. The release case holds AVDD at its level and raises the request

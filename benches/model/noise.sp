@@ -22,8 +22,7 @@ XLOAD out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 op
-let bias_ua = @m.xdut.xbuffer.xmdiode.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
-let running = (v(xdut.enable5) gt 0.9 * v(avdd)) and (v(xdut.xbias.vn) gt 0.6) and (bias_ua gt 1) and (abs(v(out) - v(xdut.tap)) lt 0.005)
+let running = (v(xdut.enable5) gt 0.9 * v(avdd)) and (v(avdd) - v(xdut.iref) gt 0.7) and (abs(v(out) - v(xdut.tap)) lt 0.005)
 echo "noise_running = $&running"
 
 * Give every nfet_g5v0d10v5 on in triode plain thermal channel noise, as the noise bench does

@@ -22,18 +22,18 @@ XLOAD out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 * Solve each pin level and print whether the latch and bias are running:
-* ENABLE5 high, VN above threshold, the buffer's bias diode on and OUT on TAP.
+* ENABLE5 high, the bias line a diode drop below AVDD and OUT on TAP.
 foreach level 0.45 4.2
   alter vsource dc = $level
   op
   let pin_v = v(pin)
   let out_v = v(out)
-  let bias_ua = @m.xdut.xbuffer.xmdiode.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
-  let running = (v(xdut.enable5) gt 0.9 * v(avdd)) and (v(xdut.xbias.vn) gt 0.6) and (bias_ua gt 1) and (abs(v(out) - v(xdut.tap)) lt 0.005)
+  let iref_drop_v = v(avdd) - v(xdut.iref)
+  let running = (v(xdut.enable5) gt 0.9 * v(avdd)) and (iref_drop_v gt 0.7) and (abs(v(out) - v(xdut.tap)) lt 0.005)
   echo "op_level = $level"
   echo "op_pin_v = $&pin_v"
   echo "op_out_v = $&out_v"
-  echo "op_bias_ua = $&bias_ua"
+  echo "op_iref_drop_v = $&iref_drop_v"
   echo "op_running = $&running"
 end
 .endc

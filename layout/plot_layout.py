@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Render the drawn core's GDS to a small PNG for the documents."""
+"""Render a drawn cell's GDS to a small PNG for the documents."""
 
 import os
 import sys
@@ -8,12 +8,16 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "scaler_core.gds"
-PNG = ROOT / "doc" / "scaler_core.png"
 LAYERS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 
 def main():
+    if len(sys.argv) != 2:
+        print("usage: plot_layout.py CELL", file=sys.stderr)
+        return 2
+    cell = sys.argv[1]
+    GDS = ROOT / "build" / "layout" / f"{cell}.gds"
+    PNG = ROOT / "doc" / f"{cell}.png"
     if not GDS.exists():
         print(f"missing {GDS.relative_to(ROOT)}: run make layout first", file=sys.stderr)
         return 1
