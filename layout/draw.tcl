@@ -94,3 +94,53 @@ proc centre {rectangle} {
     lassign $rectangle layer x1 y1 x2 y2
     list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 }
+
+# Draw one kit device turned a quarter, centred at a point
+proc place_device_turned {device x y parameters} {
+    set parent [cellname list self]
+
+    load device_part -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+
+    load $parent
+    set x [format %.3f [expr $x]]
+    set y [format %.3f [expr $y]]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell device_part 90 child 0 0
+    flatten -doinplace
+
+    load device_part
+    select top cell
+    erase *
+    load $parent
+}
+
+# Drop a via1 array of at least four cuts with its metal pads, centred at a point
+proc place_via1_array {x y} {
+    paint_box metal1 $x-0.65 $y-0.65 $x+0.65 $y+0.65
+    paint_box via1 $x-0.5 $y-0.5 $x+0.5 $y+0.5
+    paint_box metal2 $x-0.65 $y-0.65 $x+0.65 $y+0.65
+}
+
+# Strap a tap ring to metal1 on all four sides
+# The ring is given by its outer corners and the width of its sides; the
+# contact strips stop short of the corners, as in the kit's own guard ring.
+proc strap_ring {x1 y1 x2 y2 side} {
+    set x1 [expr $x1]
+    set y1 [expr $y1]
+    set x2 [expr $x2]
+    set y2 [expr $y2]
+    set half [expr {$side / 2.0}]
+    set bar [expr {max($side, 0.29) / 2.0}]
+    foreach {vertical centre} [list 1 [expr {$x1 + $half}] 1 [expr {$x2 - $half}] \
+            0 [expr {$y1 + $half}] 0 [expr {$y2 - $half}]] {
+        if {$vertical} {
+            paint_box metal1 $centre-$bar $y1 $centre+$bar $y2
+            paint_box mcon $centre-0.085 $y1+0.5 $centre+0.085 $y2-0.5
+        } else {
+            paint_box metal1 $x1 $centre-$bar $x2 $centre+$bar
+            paint_box mcon $x1+0.5 $centre-0.085 $x2-0.5 $centre+0.085
+        }
+    }
+}
