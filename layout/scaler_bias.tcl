@@ -19,8 +19,10 @@ proc place_mos {device cx cy parameters half_width half_height shift} {
 }
 
 # Draw the bias NMOS row
-# Ten units of w = 10, l = 4 with shared guard ring sides. Every unit has its
-# source on the left, so the matched units carry current the same way.
+# Ten units of w = 10, l = 4. Neighbouring rings overlap by all but 0.04 um,
+# since fully shared sides would put the n-tip implants under the 0.7 um of
+# hvntm.2. Every unit has its source on the left, so the matched units carry
+# current the same way.
 proc draw_nmos_row {} {
     set cy 7.61
     set pitch 5.67
