@@ -94,3 +94,19 @@ proc centre {rectangle} {
     lassign $rectangle layer x1 y1 x2 y2
     list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 }
+
+# Drop at least four cuts at every via level between two metals, centred at a point
+# Each cut box is large enough for two cuts a side wherever Magic's cut grid falls.
+proc place_cut_stack {x y from to} {
+    set metals {metal1 metal2 metal3 metal4}
+    set vias {via1 via2 via3}
+    set sizes {0.9 1.0 1.0}
+    set first [lsearch $metals $from]
+    set last [lsearch $metals $to]
+    for {set level $first} {$level < $last} {incr level} {
+        set half [expr {[lindex $sizes $level] / 2.0}]
+        paint_box [lindex $metals $level] $x-0.65 $y-0.65 $x+0.65 $y+0.65
+        paint_box [lindex $metals $level+1] $x-0.65 $y-0.65 $x+0.65 $y+0.65
+        paint_box [lindex $vias $level] $x-$half $y-$half $x+$half $y+$half
+    }
+}

@@ -32,22 +32,25 @@ proc draw_divider {x y} {
     }
 
     # Strap the heads beyond the body ends
-    # Both ends of leg A sit on top heads and both ends of leg B on bottom ones,
-    # so TAP shows on both sides and the right-hand rail joins them.
+    # Leg A runs from PIN at the left to TAP at the right, leg B back from TAP to
+    # FOOT at slot 3. PIN, TAP and FOOT all sit on bottom heads, so no rail carries
+    # string current. Each entry is the net, the side, the track and the slots joined.
     set straps {
-        PIN   1 1 1 2    a2  1 1 3 5    a4 1 1 6 9    a6 1 1 10 12
-        TAP   1 1 13 14  b1  1 2 4 7    b3 1 2 8 11
-        a1   -1 1 2 3    a3 -1 1 5 6    b2 -1 1 7 8   a5 -1 1 9 10
-        a7   -1 1 12 13  TAP -1 2 4 14
+        PIN -1 1 {1 2}      a2  -1 1 {4 5}     a4  -1 1 {7 8}    a6 -1 1 {10 11}
+        TAP -1 1 {12 13 14} b2  -1 2 {6 9}
+        a1   1 1 {2 4}      a3   1 1 {5 7}     a5   1 1 {8 10}   a7  1 1 {11 13}
+        b3   1 2 {3 6}      b1   1 2 {9 12}
     }
-    foreach {net side track start end} $straps {
+    foreach {net side track slots} $straps {
         set near [expr {$head + 0.5 + ($track - 1) * 1.1}]
         lassign [side_span $centre $side $near [expr {$near + 0.6}]] y1 y2
-        set x1 [expr {$first + ($start - 1) * $pitch - 0.4}]
-        set x2 [expr {$first + ($end - 1) * $pitch + 0.4}]
+        set x1 [expr {$first + ([lindex $slots 0] - 1) * $pitch - 0.4}]
+        set x2 [expr {$first + ([lindex $slots end] - 1) * $pitch + 0.4}]
         paint_box metal1 $x1 $y1 $x2 $y2
-        paint_box via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.06}] [expr {$x1 + 0.7}] [expr {$y2 - 0.06}]
-        paint_box via1 [expr {$x2 - 0.7}] [expr {$y1 + 0.06}] [expr {$x2 - 0.1}] [expr {$y2 - 0.06}]
+        foreach slot $slots {
+            set middle [expr {$first + ($slot - 1) * $pitch}]
+            paint_box via1 $middle-0.3 $y1+0.06 $middle+0.3 $y2-0.06
+        }
     }
 
     # Ring the row with substrate tap
@@ -77,7 +80,8 @@ proc draw_divider {x y} {
         paint_box psc [expr {$left + 0.57}] $edge [expr {$right - 0.57}] [expr {$edge + 0.17}]
     }
 
-    # Tie each dummy's heads on a rail over the ring
+    # Tie each dummy's heads on a rail beside the ring
+    # The left rail is PIN and the right one TAP. Neither carries string current.
     set last [expr {$first + 13 * $pitch}]
     set low [expr {$centre - $head - 3.0}]
     set high [expr {$centre + $head + 3.0}]
@@ -90,26 +94,26 @@ proc draw_divider {x y} {
         paint_box metal2 [expr {$middle - 0.4}] [expr {$centre + $head}] [expr {$middle + 0.4}] $high
         paint_box metal2 $jog1 $low $jog2 [expr {$low + 0.6}]
         paint_box metal2 $jog1 [expr {$high - 0.6}] $jog2 $high
-        paint_box metal2 $rail1 $y $rail2 $high
+        paint_box metal2 $rail1 $low $rail2 $high
     }
 
     # Drop the foot below the ring
-    set foot [expr {$first + 10 * $pitch}]
+    set foot [expr {$first + 2 * $pitch}]
     paint_box metal2 [expr {$foot - 0.4}] $y [expr {$foot + 0.4}] [expr {$centre - $head}]
 
-    # Tap the ring for the ground terminal
-    set ground [expr {$first + 11.5 * $pitch}]
-    paint_box metal1 [expr {$ground - 0.6}] $y [expr {$ground + 0.6}] [expr {$centre - $outer + 0.1}]
-    paint_box via1 [expr {$ground - 0.5}] [expr {$y + 0.1}] [expr {$ground + 0.5}] [expr {$y + 0.9}]
-    paint_box metal2 [expr {$ground - 0.6}] $y [expr {$ground + 0.6}] [expr {$y + 1.0}]
+    # Drop the ring's ground at both ends of the row
+    set ring_bottom [expr {$centre - $outer}]
+    set grounds [list [expr {$x + 2.4}] [expr {$x + $width - 3.5}]]
+    foreach ground $grounds {
+        paint_box metal1 $ground-1.0 $y $ground+1.0 $ring_bottom+0.2
+    }
 
-    # Return the terminals below the ring
-    set bottom [expr {$y + 1.0}]
+    # Return the terminals
     dict create \
-        PIN [list metal2 {*}[rectangle $x $y [expr {$x + 0.7}] $bottom]] \
-        TAP [list metal2 {*}[rectangle [expr {$x + $width - 0.7}] $y [expr {$x + $width}] $bottom]] \
-        FOOT [list metal2 {*}[rectangle [expr {$foot - 0.4}] $y [expr {$foot + 0.4}] $bottom]] \
-        VSS [list metal2 {*}[rectangle [expr {$ground - 0.6}] $y [expr {$ground + 0.6}] $bottom]] \
+        PIN [list metal2 {*}[rectangle $x $low [expr {$x + 0.7}] [expr {$centre - $head}]]] \
+        TAP [list metal2 {*}[rectangle [expr {$x + $width - 0.7}] $low [expr {$x + $width}] $high]] \
+        FOOT [list metal2 {*}[rectangle [expr {$foot - 0.4}] $y [expr {$foot + 0.4}] [expr {$y + 1.0}]]] \
+        grounds $grounds \
         bbox [rectangle $x $y [expr {$x + $width}] [expr {$y + $height}]]
 }
 
@@ -120,12 +124,18 @@ proc draw_tap_capacitor {x y} {
     place_device sky130_fd_pr__cap_mim_m3_1 $centre_x $centre_y {w 22.3 l 22.3}
 
     # Bring both plates out past the bottom plate's edge
+    # The kit draws the bottom plate's contact strip on metal4 along the right
+    # side, so the top plate leaves on metal4 to the left for the tap rail and
+    # under the bottom edge for the core's right edge.
     set top [rectangle $x [expr {$centre_y - 1.0}] [expr {$centre_x - 11.0}] [expr {$centre_y + 1.0}]]
-    set bottom [rectangle [expr {$centre_x - 1.0}] $y [expr {$centre_x + 1.0}] [expr {$centre_y - 11.0}]]
+    paint_box metal4 $centre_x+6.0 $y-1.5 $centre_x+8.0 $centre_y-10.0
+    set edge [rectangle [expr {$centre_x + 6.0}] [expr {$y - 1.5}] [expr {$centre_x + 12.9}] [expr {$y - 0.1}]]
+    set bottom [rectangle [expr {$centre_x - 9.0}] [expr {$y - 2.0}] [expr {$centre_x - 7.0}] [expr {$centre_y - 11.0}]]
     paint_box metal4 {*}$top
+    paint_box metal4 {*}$edge
     paint_box metal3 {*}$bottom
 
-    dict create TAP [list metal4 {*}$top] FOOT [list metal3 {*}$bottom] \
+    dict create TAP [list metal4 {*}$top] EDGE [list metal4 {*}$edge] FOOT [list metal3 {*}$bottom] \
         bbox [rectangle $x $y [expr {$centre_x + 12.08}] [expr {$centre_y + 11.35}]]
 }
 
@@ -134,7 +144,8 @@ proc draw_foot_switch {x y} {
     # Centre the device in its 9.41 by 11.87 um region
     set cx [expr {$x + 4.455}]
     set cy [expr {$y + 5.935}]
-    place_device sky130_fd_pr__nfet_g5v0d10v5 $cx $cy {w 9 l 0.5 nf 8 botc 0}
+    place_device sky130_fd_pr__nfet_g5v0d10v5 $cx $cy \
+        {w 9 l 0.5 nf 8 botc 0 viagb 100 viagt 100 viagl 80 viagr 60}
 
     # Strap the gates and bring GATE5 out to the right
     paint_box metal1 $cx-2.995 $cy+4.505 $cx+4.7 $cy+4.825
@@ -143,7 +154,6 @@ proc draw_foot_switch {x y} {
 
     # Tie the bottom of the guard ring to the source strap
     paint_box metal1 $x+0.3 $y+0.3 $x+8.6 $y+1.1
-    paint_box mcon $x+0.7 $cy-5.395 $x+8.2 $cy-5.225
     paint_box via1 $x+0.4 $y+0.33 $x+8.5 $y+1.07
     dict set pins VSS [paint_box metal2 $x $y $x+9.41 $y+1.1]
 
@@ -307,52 +317,73 @@ proc build_core {} {
     load scaler_core -silent
 
     # Place the blocks
-    # The switch sits under the row's FOOT end, the shifter to its right,
-    # and the capacitor above the shifter beside the row.
-    set switch [draw_foot_switch 29.5 0]
+    # The switch sits under the row's FOOT end at slot 3, the shifter to the
+    # right of the row, and the capacitor above the shifter beside the row.
+    set switch [draw_foot_switch 4.57 0]
     set divider [draw_divider 0 14]
     set shifter [draw_level_shifter 50 0]
-    set capacitor [draw_tap_capacitor 56 20]
+    set capacitor [draw_tap_capacitor 56 23]
+    set right 82.0
 
     # Join the foot to the switch drains
     lassign [dict get $divider FOOT] layer x1 y1 x2 y2
+    set foot_x [expr {($x1 + $x2) / 2.0}]
     paint_box metal2 $x1 11.5 $x2 $y2
 
-    # Drop the ring's ground to the switch source strap
-    lassign [dict get $divider VSS] layer x1 y1 x2 y2
-    paint_box metal2 $x1 0 $x2 $y2
-    paint_box metal2 38.5 0 $x2 1.1
+    # Run the ground bus along the bottom edge
+    lassign [dict get $shifter VSS] layer shifter_x1 y1 shifter_x2 y2
+    set ground [paint_box metal3 0 0 $shifter_x2 2.2]
 
-    # Run the ground bus under the shifter
-    lassign [centre [dict get $divider VSS]] ground_x
-    lassign [centre [dict get $shifter VSS]] shifter_ground_x
-    place_stack $ground_x 0.45 metal3
-    place_stack $shifter_ground_x 0.45 metal3
-    set ground [paint_box metal3 $ground_x-0.3 0.15 $shifter_ground_x+0.3 0.75]
+    # Drop the ring's ground to the bus at both ends of the row
+    foreach ground_x [dict get $divider grounds] {
+        paint_box metal1 $ground_x-1.0 0.45 $ground_x+1.0 14.0
+        place_cut_stack $ground_x 1.1 metal1 metal3
+    }
+
+    # Lift the switch sources and the shifter's ground to the bus
+    lassign [dict get $switch VSS] layer x1 y1 x2 y2
+    paint_box via2 $x1+0.4 0.25 $x2-0.4 0.85
+    paint_box metal3 $x1 0 $x2 1.1
+    paint_box via2 $shifter_x1+1.0 0.2 $shifter_x2-0.4 0.7
 
     # Hang the capacitor's bottom plate on the foot
     # The plate then sits at the pin with the string in power-down, so the capacitor
     # carries almost nothing there, and within a millivolt of VSS when the switch is on.
-    # The run on metal3 passes above the gate route and below the unit bodies.
-    lassign [dict get $divider FOOT] layer x1 y1 x2 y2
-    set foot_x [expr {($x1 + $x2) / 2.0}]
-    place_via2_array $foot_x 16.5
+    # The run on metal4 passes over the ground drop and the shifter.
     lassign [dict get $capacitor FOOT] layer x1 y1 x2 y2
-    paint_box metal3 $foot_x-0.65 15.85 $x2 17.15
-    paint_box metal3 $x1 15.85 $x2 $y2
+    set plate_x [expr {($x1 + $x2) / 2.0}]
+    place_cut_stack $foot_x 13.5 metal2 metal4
+    paint_box metal4 $foot_x-0.65 12.85 $x2 14.15
+    paint_box metal4 $x1 12.85 $x2 $y1+1.3
+    place_cut_stack $plate_x $y1+0.65 metal3 metal4
 
-    # Carry the switch gate over the ground drop on metal3
+    # Carry the switch gate over the row's foot on metal3
+    set switch_right [lindex [dict get $switch bbox] 2]
     lassign [dict get $switch GATE5] layer x1 y1 x2 y2
     set gate_y [expr {($y1 + $y2) / 2.0}]
-    paint_box metal2 $x1 $y1 39.6 $y2
-    place_stack 39.3 $gate_y metal3
+    paint_box metal2 $x1 $y1 $x2+1.5 $y2
+    place_cut_stack $x2+0.85 $gate_y metal2 metal3
     lassign [dict get $shifter GATE5] layer x1 y1 x2 y2
     set gate_x [expr {($x1 + $x2) / 2.0}]
-    paint_box metal2 $x1 $y1 $x2 14.7
-    place_stack $gate_x 14.4 metal3
-    paint_box metal3 39.0 12.5 $gate_x+0.3 12.9
-    paint_box metal3 39.0 $gate_y-0.3 39.6 12.9
-    paint_box metal3 $gate_x-0.3 12.5 $gate_x+0.3 14.7
+    paint_box metal2 $x1 $y1 $x2 18.5
+    place_cut_stack $gate_x 18.5 metal2 metal3
+    paint_box metal3 $switch_right+0.55 18.2 $gate_x 18.8
+    paint_box metal3 $switch_right+0.55 $gate_y $switch_right+1.15 18.8
+
+    # Bring the enable pair to the right edge below the capacitor
+    foreach {name level} {ENABLE5 15.4 ENABLE5_B 16.8} {
+        lassign [dict get $shifter $name] layer x1 y1 x2 y2
+        set column [expr {($x1 + $x2) / 2.0}]
+        paint_box metal2 $x1 $y1 $x2 $level
+        place_cut_stack $column $level metal2 metal3
+        set enables($name) [paint_box metal3 $column-0.65 $level-0.3 $right $level+0.3]
+    }
+
+    # Bring AVDD to the right edge as a wide strap
+    lassign [dict get $shifter AVDD] layer x1 y1 x2 y2
+    paint_box metal1 $x1 $y1 72.3 $y2
+    place_cut_stack 71.65 [expr {$y2 - 0.65}] metal1 metal3
+    set supply [paint_box metal3 71.0 11.2 $right $y2]
 
     # Bring the enable input down to the bottom edge
     lassign [dict get $shifter ENABLE] layer x1 y1 x2 y2
@@ -363,25 +394,36 @@ proc build_core {} {
     lassign [dict get $divider TAP] layer x1 y1 x2 y2
     lassign [dict get $capacitor TAP] layer plate_x1 plate_y1 plate_x2 plate_y2
     set rail_x [expr {($x1 + $x2) / 2.0}]
-    place_stack $rail_x [expr {($plate_y1 + $plate_y2) / 2.0}] metal4
+    place_cut_stack $rail_x [expr {($plate_y1 + $plate_y2) / 2.0}] metal2 metal4
     paint_box metal4 $x1 $plate_y1 $plate_x2 $plate_y2
 
     # Label the ports in the schematic's order
+    set ports [list \
+        PIN [dict get $divider PIN] \
+        TAP [dict get $capacitor EDGE] \
+        ENABLE $enable \
+        ENABLE5 $enables(ENABLE5) \
+        ENABLE5_B $enables(ENABLE5_B) \
+        VDD [dict get $shifter VDD] \
+        AVDD $supply \
+        VSS $ground]
     set index 0
-    label_port PIN [dict get $divider PIN] [incr index]
-    label_port TAP [dict get $divider TAP] [incr index]
-    label_port ENABLE $enable [incr index]
-    label_port ENABLE5 [dict get $shifter ENABLE5] [incr index]
-    label_port ENABLE5_B [dict get $shifter ENABLE5_B] [incr index]
-    label_port VDD [dict get $shifter VDD] [incr index]
-    label_port AVDD [dict get $shifter AVDD] [incr index]
-    label_port VSS $ground [incr index]
+    foreach {name rectangle} $ports {
+        label_port $name $rectangle [incr index]
+    }
     label_net FOOT [dict get $switch FOOT]
     label_net GATE5 [dict get $shifter GATE5]
 
     # Write the cell
     select top cell
-    puts "core size: [box size]"
+    set scale [cif scale out]
+    lassign [box values] x1 y1 x2 y2
+    puts [format "core size: %.3f um by %.3f um, from (%.3f, %.3f)" \
+        [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}] \
+        [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
+    foreach {name rectangle} $ports {
+        puts "port $name: $rectangle"
+    }
     save scaler_core
     gds write scaler_core
 }
