@@ -181,39 +181,41 @@ proc draw_foot_switch {x y} {
 proc draw_level_shifter {x y} {
     # Set the VSS tap line, the AVDD tap line and the four tracks
     # The NMOS stand on the VSS line and the 5 V PMOS hang under the AVDD line,
-    # in 19.6 by 14 um; every gate and drain reaches its track by a metal2 stub.
+    # in 19.6 by 14.8 um; every gate and drain reaches its track by a metal2 stub.
     set vss [expr {$y + 0.6}]
-    set avdd [expr {$y + 13.4}]
-    set enable [expr {$y + 6.06}]
-    set enable_b [expr {$y + 6.66}]
-    set latch_n [expr {$y + 7.26}]
-    set latch_p [expr {$y + 7.86}]
+    set avdd [expr {$y + 14.2}]
+    set enable [expr {$y + 6.635}]
+    set enable_b [expr {$y + 7.095}]
+    set latch_n [expr {$y + 7.555}]
+    set latch_p [expr {$y + 8.015}]
+
+    set rings {viagb 60 viagt 60 viagl 60 viagr 60}
 
     # Place the 1.8 V inverter
-    # Its PMOS sits in the bottom row, 6 um from the AVDD well, in its own VDD well.
+    # Its PMOS sits in the bottom row in its own VDD well.
     set nfet_01v8 sky130_fd_pr__nfet_01v8
     set pfet_01v8 sky130_fd_pr__pfet_01v8
-    place_device $pfet_01v8 $x+2.38 $vss+1.655 {w 2 l 0.5 nf 1 botc 0}
-    place_device $nfet_01v8 $x+5.18 $vss+1.13 {w 1 l 0.5 nf 1 botc 0}
+    place_device $pfet_01v8 $x+2.38 $vss+1.655 [dict merge {w 2 l 0.5 nf 1 botc 0} $rings]
+    place_device $nfet_01v8 $x+5.18 $vss+1.13 [dict merge {w 1 l 0.5 nf 1 botc 0} $rings]
 
     # Place the pull-downs and output NMOS
     # Neighbouring guard rings overlap by all but 0.04 um, not fully: the
     # n-tip implants of two NMOS on a shared ring side would sit 0.68 um
     # apart, under the 0.7 um that hvntm.2 asks.
     set nfet sky130_fd_pr__nfet_g5v0d10v5
-    place_device $nfet $x+9.0 $vss+2.81 {w 4 l 0.5 nf 1 botc 0}
-    place_device $nfet $x+11.17 $vss+2.81 {w 4 l 0.5 nf 1 botc 0}
+    place_device $nfet $x+9.0 $vss+2.81 [dict merge {w 4 l 0.5 nf 1 botc 0} $rings]
+    place_device $nfet $x+11.17 $vss+2.81 [dict merge {w 4 l 0.5 nf 1 botc 0} $rings]
     foreach column {13.34 15.51 17.68} {
-        place_device $nfet $x+$column $vss+1.81 {w 2 l 0.5 nf 1 botc 0}
+        place_device $nfet $x+$column $vss+1.81 [dict merge {w 2 l 0.5 nf 1 botc 0} $rings]
     }
 
     # Place the latch and output PMOS in one AVDD well
     # The output PMOS keep the NMOS pitch, so each inverter's stubs run straight.
     set pfet sky130_fd_pr__pfet_g5v0d10v5
-    place_device $pfet $x+3.83 $avdd-1.335 {w 1 l 4 nf 1 topc 0}
-    place_device $pfet $x+9.46 $avdd-1.335 {w 1 l 4 nf 1 topc 0}
+    place_device $pfet $x+3.83 $avdd-1.335 [dict merge {w 1 l 4 nf 1 topc 0} $rings]
+    place_device $pfet $x+9.46 $avdd-1.335 [dict merge {w 1 l 4 nf 1 topc 0} $rings]
     foreach column {13.34 15.51 17.68} {
-        place_device $pfet $x+$column $avdd-2.835 {w 4 l 0.5 nf 1 topc 0}
+        place_device $pfet $x+$column $avdd-2.835 [dict merge {w 4 l 0.5 nf 1 topc 0} $rings]
     }
 
     # Tie the VDD well and the source of XMP0
@@ -222,6 +224,18 @@ proc draw_level_shifter {x y} {
     paint_box metal1 $x+2.66 $vss $x+2.89 $vss+0.6
     paint_box via1 $x+0.4 $y+0.33 $x+3.4 $y+0.87
     dict set pins VDD [paint_box metal2 $x $y $x+3.5 $y+0.9]
+
+    # Separate the two n-wells with a VSS tap strip
+    # The VDD and AVDD wells sit on independent supplies, 3.88 um apart. The strip
+    # is tied on metal1 to the top of the 1.8 V NMOS ring.
+    set strip [expr {$y + 4.9}]
+    paint_box pwell $x+0.25 $strip-0.15 $x+6.55 $strip+0.44
+    paint_box metal1 $x+0.4 $strip $x+6.4 $strip+0.29
+    paint_box psd $x+0.43 $strip+0.03 $x+6.37 $strip+0.26
+    paint_box locali $x+0.43 $strip+0.03 $x+6.37 $strip+0.26
+    paint_box mcon $x+0.46 $strip+0.06 $x+6.34 $strip+0.23
+    paint_box psc $x+0.6 $strip+0.06 $x+6.2 $strip+0.23
+    paint_box metal1 $x+5.2 $y+2.9 $x+5.5 $strip+0.1
 
     # Tie the NMOS sources and substrate taps to VSS
     paint_box metal1 $x+3.9 $y+0.3 $x+18.9 $y+0.9
@@ -299,12 +313,12 @@ proc draw_level_shifter {x y} {
 
     # Bring the three outputs up through the AVDD line
     foreach {name column} {ENABLE5 12.945 ENABLE5_B 15.115 GATE5 17.285} {
-        paint_box metal2 $x+$column-0.16 $vss+2.335 $x+$column+0.16 $y+14.0
+        paint_box metal2 $x+$column-0.16 $vss+2.335 $x+$column+0.16 $y+14.8
         dict set pins $name [paint_box metal2 \
-            $x+$column-0.16 $y+13.4 $x+$column+0.16 $y+14.0]
+            $x+$column-0.16 $y+14.2 $x+$column+0.16 $y+14.8]
     }
 
-    dict set pins bbox [list $x $y [expr {$x + 19.6}] [expr {$y + 14.0}]]
+    dict set pins bbox [list $x $y [expr {$x + 19.6}] [expr {$y + 14.8}]]
     return $pins
 }
 
