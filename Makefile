@@ -71,7 +71,7 @@ flow:
 	python3 flow/run_flow.py
 
 # Testbench measurements against stand-ins with known answers
-test-benches: rtl
+test-benches: rtl layout
 	python3 tests/test_noise_devices.py
 	python3 tests/test_benches.py
 	python3 tests/test_capacitor_list.py
@@ -80,6 +80,7 @@ test-benches: rtl
 	python3 tests/test_model_bench.py
 	python3 tests/test_model_noise.py
 	python3 tests/test_flow_reports.py
+	python3 tests/test_divider_order.py
 
 # Sign-off of every configuration
 check: all test-benches
