@@ -83,7 +83,7 @@ proc draw_divider {x y} {
         paint_box psc [expr {$left + 0.57}] $edge [expr {$right - 0.57}] [expr {$edge + 0.17}]
     }
 
-    # Tie each dummy's heads on a rail beside the ring
+    # Tie each dummy's heads on a rail over the ring
     # The left rail is PIN and the right one TAP. Neither carries string current.
     set last [expr {$first + 13 * $pitch}]
     set low [expr {$centre - $head - 3.0}]
@@ -151,6 +151,8 @@ proc draw_foot_switch {x y} {
         {w 9 l 0.5 nf 8 botc 0 viagb 100 viagt 100 viagl 80 viagr 60}
 
     # Strap the gates and bring GATE5 out to the right
+    # The ring's right side is strapped over its middle 60 % only, so the gate's
+    # metal1 crosses it above the strap.
     paint_box metal1 $cx-2.995 $cy+4.505 $cx+4.7 $cy+4.825
     place_via1 $cx+4.45 $cy+4.665
     dict set pins GATE5 [paint_box metal2 $cx+4.29 $cy+4.505 $x+9.41 $cy+4.825]
@@ -192,6 +194,9 @@ proc draw_level_shifter {x y} {
     set latch_n [expr {$y + 7.555}]
     set latch_p [expr {$y + 8.015}]
 
+    # Strap every guard ring on all four sides
+    # The straps cover the middle 60 % of each side, which keeps them clear of the
+    # corners, where neighbouring rings meet and the gate vias sit.
     set rings {viagb 60 viagt 60 viagl 60 viagr 60}
 
     # Place the 1.8 V inverter
@@ -374,7 +379,7 @@ proc build_core {} {
     paint_box metal4 $x1 12.85 $x2 $y1+1.3
     place_cut_stack $plate_x $y1+0.65 metal3 metal4
 
-    # Carry the switch gate over the row's foot on metal3
+    # Carry the switch gate on metal3 under the ring and over the shifter
     set switch_right [lindex [dict get $switch bbox] 2]
     lassign [dict get $switch GATE5] layer x1 y1 x2 y2
     set gate_y [expr {($y1 + $y2) / 2.0}]
@@ -382,10 +387,9 @@ proc build_core {} {
     place_cut_stack $x2+0.85 $gate_y metal2 metal3
     lassign [dict get $shifter GATE5] layer x1 y1 x2 y2
     set gate_x [expr {($x1 + $x2) / 2.0}]
-    paint_box metal2 $x1 $y1 $x2 18.5
-    place_cut_stack $gate_x 18.5 metal2 metal3
-    paint_box metal3 $switch_right+0.55 18.2 $gate_x 18.8
-    paint_box metal3 $switch_right+0.55 $gate_y $switch_right+1.15 18.8
+    place_cut_stack $gate_x 12.5 metal2 metal3
+    paint_box metal3 $switch_right+0.55 12.2 $gate_x 12.8
+    paint_box metal3 $switch_right+0.55 $gate_y $switch_right+1.15 12.8
 
     # Bring the enable pair to the right edge below the capacitor
     foreach {name level} {ENABLE5 15.4 ENABLE5_B 16.8} {
