@@ -23,6 +23,7 @@ layout: $(LAYOUTS)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
+	rm -f $@
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }
 	test -s $@

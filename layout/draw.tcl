@@ -142,6 +142,8 @@ proc strap_ring {x1 y1 x2 y2 side} {
             paint_box metal1 $x1 $centre-$bar $x2 $centre+$bar
             paint_box mcon $x1+0.5 $centre-0.085 $x2-0.5 $centre+0.085
         }
+    }
+}
 
 # Drop at least four cuts at every via level between two metals, centred at a point
 # Each cut box is large enough for two cuts a side wherever Magic's cut grid falls.
