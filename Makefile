@@ -28,6 +28,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 		|| { tail -20 $*.log; exit 1; }
 	test -s $@
 
+# The macro reads its blocks from the build folder
+$(BUILD)/layout/scaler_top.gds: $(BUILD)/layout/scaler_core.gds $(BUILD)/layout/scaler_bias.gds $(BUILD)/layout/scaler_buffer.gds
+
 # Pictures of the drawn core and macro for the documents, outside CI
 PYTHON_EXE ?= python3
 
