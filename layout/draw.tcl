@@ -94,3 +94,45 @@ proc centre {rectangle} {
     lassign $rectangle layer x1 y1 x2 y2
     list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 }
+
+# Drop a via1 array of four cuts with its metal pads, centred at a point
+proc place_via1_array {x y} {
+    paint_box metal1 $x-0.37 $y-0.37 $x+0.37 $y+0.37
+    paint_box via1 $x-0.31 $y-0.31 $x+0.31 $y+0.31
+    paint_box metal2 $x-0.37 $y-0.37 $x+0.37 $y+0.37
+}
+
+# Drop a via3 array of four cuts with its metal pads, centred at a point
+proc place_via3_array {x y} {
+    paint_box metal3 $x-0.65 $y-0.65 $x+0.65 $y+0.65
+    paint_box via3 $x-0.5 $y-0.5 $x+0.5 $y+0.5
+    paint_box metal4 $x-0.65 $y-0.65 $x+0.65 $y+0.65
+}
+
+# Paint a 5 V tap ring of 0.29 um, contacted and covered in metal1 on all four sides
+# The contacts stop 0.57 um short of each corner, as in the kit's own guard ring,
+# since a contact run through a corner fails li.5 and licon.7. The caller paints
+# the n-well around an n-tap ring.
+proc paint_tap_ring {type x1 y1 x2 y2} {
+    set x1 [expr $x1]
+    set y1 [expr $y1]
+    set x2 [expr $x2]
+    set y2 [expr $y2]
+    set tap [dict get {p mvpsd n mvnsd} $type]
+    set contact [dict get {p mvpsc n mvnsc} $type]
+    set sides [list \
+        $x1 $y1 [expr {$x1 + 0.29}] $y2 \
+        [expr {$x2 - 0.29}] $y1 $x2 $y2 \
+        $x1 $y1 $x2 [expr {$y1 + 0.29}] \
+        $x1 [expr {$y2 - 0.29}] $x2 $y2]
+    foreach {a b c d} $sides {
+        paint_box metal1 $a $b $c $d
+        paint_box $tap $a+0.03 $b+0.03 $c-0.03 $d-0.03
+        paint_box locali $a+0.03 $b+0.03 $c-0.03 $d-0.03
+        paint_box mcon $a+0.06 $b+0.06 $c-0.06 $d-0.06
+    }
+    paint_box $contact $x1+0.06 $y1+0.57 $x1+0.23 $y2-0.57
+    paint_box $contact $x2-0.23 $y1+0.57 $x2-0.06 $y2-0.57
+    paint_box $contact $x1+0.57 $y1+0.06 $x2-0.57 $y1+0.23
+    paint_box $contact $x1+0.57 $y2-0.23 $x2-0.57 $y2-0.06
+}
