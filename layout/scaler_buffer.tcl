@@ -239,8 +239,8 @@ proc span {x1 y1 x2 y2} {
 
 # Draw the well filter's resistor and the coupling resistor in one ground ring
 # The well resistor is ten segments of l = 45 um in series, which keeps it near
-# 500 kOhm with the kit's 0.35 um model. Its two ends and the coupling resistor's
-# lower end sit at the bottom, where the AVDD trunk comes down.
+# 500 kOhm with the kit's 0.35 um model. Both its ends sit at the bottom, the well
+# end on the left towards the capacitor's ring and the AVDD end on the right.
 proc draw_resistors {x y} {
     set top [expr {$y + 56.0}]
     paint_tap_ring p $x $y $x+15.5 $top
@@ -268,17 +268,263 @@ proc draw_resistors {x y} {
     # Bring the ends down to metal2 pads
     set low_head [expr {$middle - $head}]
     set last [expr {$first + 9 * 0.83}]
-    foreach net {AVDD well} column [list $first $last] {
+    foreach net {well AVDD} column [list $first $last] {
         paint_box metal1 $column-0.125 $low_head-0.9 $column+0.125 $low_head+0.9
         paint_box metal1 $column-0.37 $low_head-2.6 $column+0.37 $low_head-0.8
         place_via1_array $column $low_head-2.1
     }
     dict create \
-        AVDD [list metal2 {*}[span $first-0.37 $low_head-2.47 $first+0.37 $low_head-1.73]] \
-        well [list metal2 {*}[span $last-0.37 $low_head-2.47 $last+0.37 $low_head-1.73]] \
+        well [list metal2 {*}[span $first-0.37 $low_head-2.47 $first+0.37 $low_head-1.73]] \
+        AVDD [list metal2 {*}[span $last-0.37 $low_head-2.47 $last+0.37 $low_head-1.73]] \
         coupling_low [list metal1 {*}[span $coupling_x-0.655 $coupling_y-10.05 $coupling_x+0.655 $coupling_y-7.945]] \
         coupling_high [list metal1 {*}[span $coupling_x-0.655 $coupling_y+7.945 $coupling_x+0.655 $coupling_y+10.05]] \
         ring [list metal1 {*}[span $x $y $x+15.5 $top]]
+}
+
+# Metal3 tracks between the output stage's NMOS and the top well, as level and half width
+# OUT and pgate are wide, since each takes a capacitor plate through four via3 cuts.
+set tracks {
+    first_stage {98.6 0.25} OUT {99.9 0.7} INN {101.2 0.25} pgate {102.5 0.7}
+    control_n {103.8 0.25} control_p {104.7 0.25} mirror {105.6 0.25} stack_n {106.5 0.25}
+    sink_bias {107.4 0.25} feed_p_foot {108.3 0.25} stack_p {109.2 0.25} ENABLE5_B {110.1 0.25}
+}
+set reach {}
+
+# Run a metal2 stub from a point to a net's track and drop a via2 onto it
+proc drop {net x y} {
+    lassign [dict get $::tracks $net] level half
+    lassign [lsort -real [list [expr $y] $level]] low high
+    paint_box metal2 $x-0.16 $low $x+0.16 $high
+    if {$half > 0.5} {
+        place_via2_array $x $level
+    } else {
+        place_stack [expr $x] $level metal3
+    }
+    dict lappend ::reach $net [expr $x]
+}
+
+# Paint every track from its leftmost to its rightmost via, or to given ends
+proc paint_tracks {ends} {
+    dict for {net xs} $::reach {
+        lassign [dict get $::tracks $net] level half
+        set xs [lsort -real $xs]
+        set left [expr {[lindex $xs 0] - 0.3}]
+        set right [expr {[lindex $xs end] + 0.3}]
+        if {[dict exists $ends $net]} {
+            lassign [dict get $ends $net] from to
+            set left [expr {min($left, $from)}]
+            set right [expr {max($right, $to)}]
+        }
+        dict set rails $net [paint_box metal3 $left $level-$half $right $level+$half]
+    }
+    return $rails
+}
+
+# Drop a via1 column on a strip and a stub from it to a track
+proc strip_drop {net x y1 y2} {
+    tap_strip $x $y1 $y2
+    set level [lindex [dict get $::tracks $net] 0]
+    drop $net $x [expr {$level > [expr $y1] ? [expr $y1] : [expr $y2]}]
+}
+
+# Strap a source strip down to a ring band through four cuts
+proc ground_strip {x y1 y2 band} {
+    tap_strip $x $y1 $y2
+    paint_box metal2 $x-0.16 $band $x+0.16 $y2
+    place_via1_array $x $band
+}
+
+# Draw the output stage's NMOS in one ground ring below the tracks
+# XMFEED_P, XMSTACK_N1 and the twelve fingers of XMSINK share one diffusion, the
+# control devices on control_n sit in four islands under one gate bar, and the sink
+# mirror lies below them with its sink_foot joined to the shift device's sources.
+# Every signal strip rises to its track, and every ground strip falls to the ring.
+proc draw_output_nmos {} {
+    set nfet sky130_fd_pr__nfet_g5v0d10v5
+    set band 74.145
+    paint_tap_ring p 39.0 74.0 121.6 97.8
+
+    # Place the nulling resistor on the left, its Miller end down to the capacitor
+    place_device sky130_fd_pr__res_high_po_1p41 41.5 82.0 {l 5.3 guard 0}
+    place_via1 41.5 86.0
+    drop first_stage 41.5 86.0
+    place_via1_array 41.5 78.35
+    place_via2_array 41.5 78.35
+    place_via3_array 41.5 78.35
+    paint_box metal4 40.85 70.0 42.15 79.0
+    dict set pins miller [list metal1 {*}[span 40.845 77.27 42.155 79.43]]
+
+    # Place the sink with its diode-pair copies: FEED_P, STACK_N1, then SINK
+    set cx 54.265
+    set cy 86.075
+    draw_fingers $nfet $cx $cy 20 1 16
+    paint_box metal1 [finger_x $cx 1 16 0]-0.48 $cy+10.205 [finger_x $cx 1 16 3]+0.48 $cy+10.435
+    paint_box metal1 [finger_x $cx 1 16 4]-0.48 $cy+10.205 [finger_x $cx 1 16 15]+0.48 $cy+10.435
+    place_via1 [finger_x $cx 1 16 1] $cy+10.32
+    drop stack_n [finger_x $cx 1 16 1] $cy+10.32
+    place_via1 [finger_x $cx 1 16 9] $cy+10.32
+    drop first_stage [finger_x $cx 1 16 9] $cy+10.32
+    for {set strip 0} {$strip <= 16} {incr strip} {
+        set sx [strip_x $cx 1 16 $strip]
+        if {$strip % 2 == 0} {
+            ground_strip $sx $cy-9.8 $cy-8.6 $band
+        } else {
+            set net [expr {$strip == 1 ? "feed_p_foot" : $strip == 3 ? "stack_n" : "OUT"}]
+            strip_drop $net $sx $cy+8.0 $cy+9.8
+        }
+    }
+
+    # Place the clamps on ENABLE5_B, three islands of w = 1 and one of w = 2
+    # Each island is listed with its centre, width, fingers and strip nets.
+    set clamps {
+        66.835 1 2 {mirror VSS first_stage}
+        69.505 1 2 {control_n VSS stack_n}
+        71.78 1 1 {sink_bias VSS}
+        73.66 2 1 {OUT VSS}
+    }
+    foreach {cx w nf nets} $clamps {
+        set cy [expr {96.075 - $w / 2.0}]
+        draw_fingers $nfet $cx $cy $w 0.5 $nf
+        foreach net $nets strip [lrange {0 1 2} 0 $nf] {
+            set sx [strip_x $cx 0.5 $nf $strip]
+            if {$net eq "VSS"} {
+                ground_strip $sx $cy-$w/2.0+0.1 $cy+$w/2.0-0.1 $band
+            } else {
+                strip_drop $net $sx $cy-$w/2.0+0.1 $cy+$w/2.0-0.1
+            }
+        }
+    }
+    paint_box metal1 65.14 96.28 74.1 96.51
+    place_via1 65.3 96.44
+    drop ENABLE5_B 65.3 96.44
+
+    # Place the control devices on control_n, each island with its strip nets
+    set controls {
+        76.69 1 {first_stage pgate}
+        81.215 2 {stack_n control_n stack_n}
+        86.885 2 {sink_foot sink_bias sink_foot}
+        92.555 2 {feed_p_foot control_p feed_p_foot}
+    }
+    set cy 91.075
+    foreach {cx nf nets} $controls {
+        draw_fingers $nfet $cx $cy 10 2 $nf
+        foreach net $nets strip [lrange {0 1 2} 0 $nf] {
+            set sx [strip_x $cx 2 $nf $strip]
+            if {$net eq "sink_foot"} {
+                tap_strip $sx $cy-4.6 $cy-3.6
+                paint_box metal2 $sx-0.16 82.8 $sx+0.16 $cy-3.6
+            } elseif {$net eq "stack_n" && $strip == 0} {
+                tap_strip $sx $cy-4.6 $cy-3.6
+                paint_box metal2 $sx-0.16 $cy-4.6 [strip_x $cx 2 $nf 2]+0.16 $cy-3.6
+            } elseif {$net eq "stack_n"} {
+                tap_strip $sx $cy-4.6 $cy-3.6
+                strip_drop $net $sx $cy+3.6 $cy+4.6
+            } else {
+                strip_drop $net $sx $cy+3.6 $cy+4.6
+            }
+        }
+    }
+    paint_box metal1 75.7 96.28 94.8 96.51
+    place_via1 76.69 96.395
+    drop control_n 76.69 96.395
+
+    # Place the sink mirror below, two fingers each of XMSINK_DIODE and XMCONTROL_SINK
+    set cx 92.125
+    set cy 77.73
+    draw_fingers $nfet $cx $cy 4 8 4
+    foreach strip {0 2 4} {
+        ground_strip [strip_x $cx 8 4 $strip] $cy-1.9 $cy-1.3 $band
+    }
+    set sx [strip_x $cx 8 4 1]
+    tap_strip $sx $cy+1.3 $cy+1.9
+    paint_box metal2 $sx-0.16 $cy+1.3 $sx+0.16 83.2
+    paint_box metal2 $sx-0.16 82.8 89.335 83.2
+    strip_drop first_stage [strip_x $cx 8 4 3] $cy+1.3 $cy+1.9
+    paint_box metal1 75.7 75.295 110.16 75.525
+    place_via1 110.0 75.41
+    drop sink_bias 110.0 75.41
+
+    return $pins
+}
+
+# Draw the output stage's PMOS at the right end of the top well
+# The control PMOS on control_p hang from one top gate bar, the clamps on ENABLE5
+# stand on a bottom bar, and XMSTACK_P1 shares one diffusion with XMSOURCE. Every
+# signal strip falls to its track, and every AVDD strip rises to the strap.
+proc draw_output_pmos {strap enable} {
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+
+    # Place the control PMOS, tops aligned, each with its strip nets
+    set controls {
+        74.79 10 {sink_feed sink_bias}
+        78.17 10 {stack_p control_p}
+        81.55 5 {pgate first_stage}
+    }
+    foreach {cx w nets} $controls {
+        set cy [expr {122.85 - $w / 2.0}]
+        draw_fingers $pfet $cx $cy $w 2 1
+        foreach net $nets strip {0 1} {
+            set sx [strip_x $cx 2 1 $strip]
+            if {$net eq "sink_feed"} {
+                tap_strip $sx 120.0 120.6
+            } else {
+                strip_drop $net $sx $cy-$w/2.0+0.2 $cy-$w/2.0+1.2
+            }
+        }
+    }
+    paint_box metal1 73.9 123.055 82.4 123.285
+    place_via1 78.17 123.17
+    drop control_p 78.17 123.17
+
+    # Place the clamps on ENABLE5
+    set clamps {
+        85.275 2 {pgate AVDD control_p}
+        87.55 1 {AVDD stack_p}
+    }
+    set cy 113.5
+    foreach {cx nf nets} $clamps {
+        draw_fingers $pfet $cx $cy 1 0.5 $nf
+        foreach net $nets strip {0 1 2} {
+            if {$net eq ""} continue
+            set sx [strip_x $cx 0.5 $nf $strip]
+            if {$net eq "AVDD"} {
+                tap_strip $sx $cy-0.4 $cy+0.4
+                paint_box metal2 $sx-0.16 $cy-0.4 $sx+0.16 $strap
+            } else {
+                strip_drop $net $sx $cy-0.4 $cy+0.4
+            }
+        }
+    }
+    paint_box metal1 83.14 112.565 87.8 112.795
+    place_via1 83.3 112.68
+    paint_box metal2 83.14 112.68 83.46 $enable
+    place_stack 83.3 $enable metal3
+
+    # Place XMSTACK_P1, drain first, and XMSOURCE in one diffusion
+    set cx 96.64
+    set cy 117.85
+    draw_fingers $pfet $cx $cy 8.4 0.5 19
+    paint_box metal1 [finger_x $cx 0.5 19 0]-0.23 $cy-4.635 [finger_x $cx 0.5 19 6]+0.23 $cy-4.405
+    paint_box metal1 [finger_x $cx 0.5 19 7]-0.23 $cy-4.635 [finger_x $cx 0.5 19 18]+0.23 $cy-4.405
+    for {set strip 0} {$strip <= 19} {incr strip} {
+        set sx [strip_x $cx 0.5 19 $strip]
+        if {$strip % 2 == 1} {
+            tap_strip $sx $cy+2.8 $cy+4.0
+            paint_box metal2 $sx-0.16 $cy+2.8 $sx+0.16 $strap
+        } else {
+            tap_strip $sx $cy-3.55 $cy-2.95
+        }
+    }
+    paint_box metal2 [strip_x $cx 0.5 19 0]-0.16 $cy-3.55 [strip_x $cx 0.5 19 6]+0.16 $cy-2.95
+    paint_box metal2 [strip_x $cx 0.5 19 8]-0.16 $cy-3.55 [strip_x $cx 0.5 19 18]+0.16 $cy-2.95
+    drop stack_p [finger_x $cx 0.5 19 1] $cy-3.25
+    place_via1 [finger_x $cx 0.5 19 3] $cy-4.52
+    paint_box metal2 [finger_x $cx 0.5 19 3]-0.16 $cy-4.52 [finger_x $cx 0.5 19 3]+0.16 $cy-3.25
+    foreach finger {11 15} {
+        drop OUT [finger_x $cx 0.5 19 $finger] $cy-3.25
+    }
+    place_via1 [finger_x $cx 0.5 19 9] $cy-4.52
+    drop pgate [finger_x $cx 0.5 19 9] $cy-4.52
 }
 
 # Draw, wire and label the buffer
@@ -299,13 +545,152 @@ proc build_buffer {} {
             mirror [lindex $channel 2] INP 0.3 INN [lindex $channel 3]]]
 
     # Fill the top AVDD well with the current sources and the output stage's PMOS
-    paint_box nwell 0.5 110.7 123.5 125.0
-    paint_tap_ring n 0.9 111.1 123.1 124.6
+    paint_box nwell 0.5 110.7 106.0 125.0
+    paint_tap_ring n 0.9 111.1 105.6 124.6
     set units [draw_units 5.5 112.8 111.39 124.31]
+    draw_output_pmos 124.0 119.0
 
     # Place the well capacitor and the resistors under the two MIM capacitors
     set capacitor [draw_well_capacitor 38.6 2.6 105.2]
     set resistors [draw_resistors 106.0 3.0]
+    place_device sky130_fd_pr__cap_mim_m3_1 60.5 51.0 {w 40 l 40}
+    place_device sky130_fd_pr__cap_mim_m3_1 101.9 51.5 {w 36.7 l 36.7}
+    set nmos [draw_output_nmos]
+
+    # Lay the supply straps
+    set vss [paint_box metal2 0 0 124.0 2.5]
+    set avdd [paint_box metal2 0 123.5 124.0 126.0]
+
+    # Tie the rings to the straps through four cuts at each tap
+    foreach x {3.0 9.0 15.0 21.0 27.0 32.0} {
+        paint_box metal2 $x-0.37 2.0 $x+0.37 3.545
+        place_via1_array $x 3.545
+    }
+    foreach x {108.0 113.0 119.0} {
+        paint_box metal2 $x-0.37 2.0 $x+0.37 3.145
+        place_via1_array $x 3.145
+    }
+    foreach x {3.0 20.0 40.0 60.0 75.0 90.0 102.0} {
+        place_via1_array $x 124.455
+    }
+
+    # Run the ground trunk between the capacitor and the resistors up to the NMOS ring
+    paint_box metal2 104.6 0 105.6 74.515
+    place_via1_array 105.1 74.145
+
+    # Run the AVDD trunk down the right edge to the resistors on metal4
+    paint_box metal4 122.6 4.75 123.6 125.4
+    place_via2_array 123.1 124.75
+    place_via3_array 123.1 124.75
+    foreach level {5.4 36.0} {
+        place_via3_array 123.1 $level
+        place_via2_array 123.1 $level
+    }
+    lassign [dict get $resistors AVDD] layer x1 y1 x2 y2
+    paint_box metal2 $x1 $y1 123.1 $y2
+    lassign [dict get $resistors coupling_low] layer x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2.0}]
+    paint_box metal2 $middle 35.63 123.1 36.37
+    place_via1_array $middle 36.0
+
+    # Hang the coupling resistor's upper end on the coupling capacitor's bottom plate
+    # The via2 cuts sit beside the MIM layer, which no via2 may come near (capm.8).
+    place_via1_array $middle 54.0
+    paint_box metal2 $middle 53.63 120.6 54.37
+    place_via2_array 120.6 54.0
+
+    # Tie the well resistor to the capacitor's ring on metal3
+    lassign [dict get $resistors well] layer x1 y1 x2 y2
+    set well_x [expr {($x1 + $x2) / 2.0}]
+    place_via2_array $well_x 5.4
+    paint_box metal3 103.0 4.75 $well_x 6.05
+    place_via2_array 103.595 5.4
+    place_via1_array 103.595 5.4
+
+    # Tie the pair's well ring to the capacitor's ring
+    paint_box metal2 32.755 60.63 39.145 61.37
+    place_via1_array 32.755 61.0
+    place_via1_array 39.145 61.0
+
+    # Run the pair's nets up the channel beside it on metal3
+    paint_box metal3 33.7 68.15 34.3 107.3
+    place_stack 34.0 107.0 metal4
+    paint_box metal4 33.7 106.7 34.3 115.1
+    place_stack 34.0 114.8 metal4
+    paint_box metal3 34.9 27.45 35.5 99.15
+    paint_box metal2 35.2 98.35 39.7 98.85
+    drop first_stage 39.7 98.6
+    paint_box metal3 36.1 19.88 36.7 105.85
+    dict lappend ::reach mirror 36.4
+    paint_box metal3 37.3 61.69 37.9 101.45
+    dict lappend ::reach INN 37.6
+
+    # Hang the Miller capacitor's bottom plate on OUT and the coupling capacitor's top plate on pgate
+    paint_box metal4 80.52 70.0 81.82 100.55
+    place_via3_array 81.17 99.9
+    paint_box metal4 100.4 69.0 101.7 103.15
+    place_via3_array 101.05 102.5
+
+    # Bring the row's drains out to the tracks and to the shift device
+    paint_box metal2 72.4 118.9 72.9 119.5
+    drop control_n 72.75 119.2
+    paint_box metal2 72.4 120.0 73.805 120.6
+    paint_box metal2 72.4 121.1 74.76 121.7
+    drop pgate 74.6 121.4
+
+    # Place the clamps of the well and the bias line at the left end of the upper row
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+    draw_fingers $pfet 3.135 121.0 1 0.5 2
+    tap_strip 2.345 120.6 121.4
+    paint_box metal2 2.185 107.955 2.505 121.4
+    place_via1_array 2.345 107.955
+    tap_strip 3.135 120.6 121.4
+    paint_box metal2 2.975 120.6 3.295 124.0
+    tap_strip 3.925 120.6 121.4
+    paint_box metal2 3.765 117.3 4.085 121.4
+    paint_box metal2 3.765 117.3 5.9 117.9
+    paint_box metal1 2.51 120.065 3.76 120.295
+    place_via1 3.135 120.18
+    paint_box metal2 2.975 119.0 3.295 120.34
+    place_stack 3.135 119.0 metal3
+
+    # Lay the enable lines from the left edge and the tracks
+    set enable [paint_box metal3 0 118.75 88.0 119.25]
+    set enable_b [paint_box metal3 0 109.85 39.0 110.35]
+    set rails [paint_tracks {OUT {1e9 124.0} INN {1e9 124.0} ENABLE5_B {38.5 0}}]
+
+    # Bring the input and bias lines to the left edge
+    paint_box metal3 0 30.0 0.6 107.11
+    set inp [rectangle 0 30.0 0.6 36.0]
+    place_stack 6.1 117.6 metal3
+    set iref [paint_box metal3 0 117.3 6.4 117.9]
+
+    # Label the ports in the schematic's order
+    set index 0
+    lassign [dict get $rails OUT] layer x1 y1 x2 y2
+    set out [list metal3 {*}[rectangle [expr {$x2 - 1.0}] $y1 $x2 $y2]]
+    lassign [dict get $rails INN] layer x1 y1 x2 y2
+    set inn [list metal3 {*}[rectangle [expr {$x2 - 1.0}] $y1 $x2 $y2]]
+    lassign $enable layer x1 y1 x2 y2
+    set enable5 [list metal3 {*}[rectangle 0 $y1 1.0 $y2]]
+    lassign $enable_b layer x1 y1 x2 y2
+    set enable5_b [list metal3 {*}[rectangle 0 $y1 1.0 $y2]]
+    lassign $iref layer x1 y1 x2 y2
+    set iref [list metal3 {*}[rectangle 0 $y1 1.0 $y2]]
+    foreach {name rectangle} [list INP [list metal3 {*}$inp] INN $inn OUT $out IREF $iref \
+            ENABLE5 $enable5 ENABLE5_B $enable5_b AVDD $avdd VSS $vss] {
+        label_port $name $rectangle [incr index]
+        puts "port $name: $rectangle"
+    }
+
+    # Label the nets that the benches probe
+    label_net well [dict get $capacitor well]
+    label_net tail [dict get $units tail]
+    label_net miller [dict get $nmos miller]
+    label_net coupling [list metal1 {*}[dict get $resistors coupling_high]]
+    foreach net {pgate first_stage control_n control_p mirror} {
+        label_net $net [dict get $rails $net]
+    }
 
     # Write the cell
     select top cell
