@@ -34,7 +34,16 @@ XMINP first_stage INP tail well sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad
 * slow recovery show as a tail in the settling. XMOFF_WELL ties the well to AVDD in power-down,
 * so that it keeps up with a supply ramp. A ramp with the buffer enabled leaves the well behind,
 * and the pair's source junctions then see up to 0.28 V forward in 20 us and 0.84 V in 1 us.
-XRWELL AVDD well VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kOhm, narrowest width for area
+XRWELL1 AVDD well_1 VSS sky130_fd_pr__res_high_po_0p35 l=45 $ ten segments of l = 45 um drawn in a meander, about 510 kOhm with the kit's 0.35 um model
+XRWELL2 well_1 well_2 VSS sky130_fd_pr__res_high_po_0p35 l=45
+XRWELL3 well_2 well_3 VSS sky130_fd_pr__res_high_po_0p35 l=45
+XRWELL4 well_3 well_4 VSS sky130_fd_pr__res_high_po_0p35 l=45
+XRWELL5 well_4 well_5 VSS sky130_fd_pr__res_high_po_0p35 l=45
+XRWELL6 well_5 well_6 VSS sky130_fd_pr__res_high_po_0p35 l=45
+XRWELL7 well_6 well_7 VSS sky130_fd_pr__res_high_po_0p35 l=45
+XRWELL8 well_7 well_8 VSS sky130_fd_pr__res_high_po_0p35 l=45
+XRWELL9 well_8 well_9 VSS sky130_fd_pr__res_high_po_0p35 l=45
+XRWELL10 well_9 well VSS sky130_fd_pr__res_high_po_0p35 l=45
 XCWELL well VSS well well sky130_fd_pr__pfet_g5v0d10v5 w=180 l=20 nf=9 ad=26.1 as=26.1 pd=185 ps=185 $ about 10 pF in inversion, nine 20 um squares
 
 * Mirror load
@@ -71,10 +80,10 @@ XMSTACK_P2 control_p control_p stack_p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=
 * pgate swings freely and OUT overshoots by about 0.9 V. Both plates sit near AVDD in every
 * state, and at AVDD in power-down.
 XCCOUPLE pgate coupling sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ 2.7 pF against about 0.3 pF on pgate, bottom plate on coupling
-XRCOUPLE AVDD coupling VSS sky130_fd_pr__res_high_po w=1.41 l=16 $ about 4 kOhm, damps the kick-back, the overshoot grows with less or more
+XRCOUPLE AVDD coupling VSS sky130_fd_pr__res_high_po_1p41 l=16 $ about 4.2 kOhm with the 1.41 um model that the drawing extracts, damps the kick-back, the overshoot grows with less or more
 
 * Miller compensation
-XRZERO first_stage miller VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ about 1.5 kOhm for phase margin, short so that first_stage follows a kick-back dip of OUT within a few ns
+XRZERO first_stage miller VSS sky130_fd_pr__res_high_po_1p41 l=5.3 $ about 1.7 kOhm with the 1.41 um model that the drawing extracts, for phase margin, short so that first_stage follows a kick-back dip of OUT within a few ns
 XCMILLER miller OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF sets the unity-gain frequency, bottom plate on OUT
 
 * Power-down clamps
@@ -89,24 +98,5 @@ XMOFF_SINK sink_bias ENABLE5_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf
 XMOFF_CONTROL_P control_p ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
 XMOFF_STACK_P stack_p ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the gate line
 XMOFF_WELL well ENABLE5 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, charges the filter in about 50 ns
-
-* Wire loads
-Cw_tail tail VSS 10f $ estimated wire load
-Cw_mirror mirror VSS 10f $ estimated wire load
-Cw_first_stage first_stage VSS 15f $ estimated wire load, to the sink and the floating control
-Cw_miller miller VSS 5f $ estimated wire load
-Cw_IREF IREF VSS 10f $ estimated wire load, gate line along the unit row
-Cw_pgate pgate VSS 10f $ estimated wire load
-Cw_control_n control_n VSS 5f $ estimated wire load
-Cw_stack_n stack_n VSS 5f $ estimated wire load
-Cw_control_p control_p VSS 5f $ estimated wire load
-Cw_stack_p stack_p VSS 5f $ estimated wire load
-Cw_sink_bias sink_bias VSS 5f $ estimated wire load
-Cw_sink_feed sink_feed VSS 5f $ estimated wire load
-Cw_sink_foot sink_foot VSS 5f $ estimated wire load
-Cw_feed_p_foot feed_p_foot VSS 5f $ estimated wire load
-Cw_coupling coupling VSS 5f $ estimated wire load
-Cw_well well VSS 240f $ estimated n-well area of the pair, 16 fingers and dummies in about 2000 um2 at 120 aF/um2
-Cw_well_capacitor well VSS 550f $ estimated n-well area of XCWELL, about 4600 um2 at 120 aF/um2
 
 .ends scaler_buffer

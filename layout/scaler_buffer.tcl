@@ -41,8 +41,7 @@ proc gate_bar {y w side} {
 # Each row has its own tap ring, the two sharing the side between the rows, since
 # a single ring leaves the middle of a row more than 15 um from a tap (LU.2, LU.3).
 # Fingers 1 to 8 share their drains two by two. The dummies share the end sources and
-# have their outer strips on the source, so they drop out as shorted devices, and
-# their gates are tied to the ring. The caller gives the source and drain nets, the
+# have their outer strips and gates on the source, so they drop out as shorted devices. The caller gives the source and drain nets, the
 # gate nets (one net on the top bars, or A on top and B below) and the x at which
 # each net's bus leaves the block.
 proc draw_matched_pair {device type x y w nets exits} {
@@ -119,11 +118,23 @@ proc draw_matched_pair {device type x y w nets exits} {
             place_stack $end [expr {$side == 1 ? $high - 0.3 : $low + 0.3}] metal3
         }
 
-        # Tie the dummy gates to the ring with their bottom contacts
+        # Tie the dummy gates through their bottom contacts, to the ring where it is the
+        # source net and otherwise to the dummy's outer strip
         set low [expr {$row - $w / 2.0 - 0.435}]
         set high [expr {$row - $w / 2.0 - 0.205}]
-        paint_box metal1 $left $low [finger_x $cx $l 10 0] $high
-        paint_box metal1 [finger_x $cx $l 10 9] $low $right $high
+        set first [finger_x $cx $l 10 0]
+        set last [finger_x $cx $l 10 9]
+        if {$ring eq $source} {
+            paint_box metal1 $left $low $first $high
+            paint_box metal1 $last $low $right $high
+        } else {
+            set outer [strip_x $cx $l 10 0]
+            paint_box metal1 $outer-0.115 $low $first $high
+            paint_box metal1 $outer-0.115 $low $outer+0.115 $row-$w/2.0
+            set outer [strip_x $cx $l 10 10]
+            paint_box metal1 $last $low $outer+0.115 $high
+            paint_box metal1 $outer-0.115 $low $outer+0.115 $row-$w/2.0
+        }
     }
 
     dict create ring [list metal1 {*}[rectangle $left [expr {$y + 0.4}] $right $ring_top]] \
@@ -283,6 +294,7 @@ proc draw_resistors {x y} {
 
 # Metal3 tracks between the output stage's NMOS and the top well, as level and half width
 # OUT and pgate are wide, since each takes a capacitor plate through four via3 cuts.
+# Device stubs land with one via2, so that a stub passing beside another keeps its space.
 set tracks {
     first_stage {98.6 0.25} OUT {99.9 0.7} INN {101.2 0.25} pgate {102.5 0.7}
     control_n {103.8 0.25} control_p {104.7 0.25} mirror {105.6 0.25} stack_n {106.5 0.25}
@@ -295,11 +307,7 @@ proc drop {net x y} {
     lassign [dict get $::tracks $net] level half
     lassign [lsort -real [list [expr $y] $level]] low high
     paint_box metal2 $x-0.16 $low $x+0.16 $high
-    if {$half > 0.5} {
-        place_via2_array $x $level
-    } else {
-        place_stack [expr $x] $level metal3
-    }
+    place_stack [expr $x] $level metal3
     dict lappend ::reach $net [expr $x]
 }
 
@@ -582,30 +590,30 @@ proc build_buffer {} {
     paint_box metal4 122.6 4.75 123.6 125.4
     place_via2_array 123.1 124.75
     place_via3_array 123.1 124.75
-    foreach level {5.4 36.0} {
+    lassign [centre [dict get $resistors coupling_low]] coupling_x low_y
+    lassign [centre [dict get $resistors coupling_high]] coupling_x high_y
+    foreach level [list 5.4 $low_y] {
         place_via3_array 123.1 $level
         place_via2_array 123.1 $level
     }
     lassign [dict get $resistors AVDD] layer x1 y1 x2 y2
     paint_box metal2 $x1 $y1 123.1 $y2
-    lassign [dict get $resistors coupling_low] layer x1 y1 x2 y2
-    set middle [expr {($x1 + $x2) / 2.0}]
-    paint_box metal2 $middle 35.63 123.1 36.37
-    place_via1_array $middle 36.0
+    paint_box metal2 $coupling_x $low_y-0.37 123.1 $low_y+0.37
+    place_via1_array $coupling_x $low_y
 
     # Hang the coupling resistor's upper end on the coupling capacitor's bottom plate
     # The via2 cuts sit beside the MIM layer, which no via2 may come near (capm.8).
-    place_via1_array $middle 54.0
-    paint_box metal2 $middle 53.63 120.6 54.37
-    place_via2_array 120.6 54.0
+    place_via1_array $coupling_x $high_y
+    paint_box metal2 $coupling_x $high_y-0.37 120.6 $high_y+0.37
+    place_via2_array 120.6 $high_y
 
     # Tie the well resistor to the capacitor's ring on metal3
     lassign [dict get $resistors well] layer x1 y1 x2 y2
     set well_x [expr {($x1 + $x2) / 2.0}]
     place_via2_array $well_x 5.4
-    paint_box metal3 103.0 4.75 $well_x 6.05
-    place_via2_array 103.595 5.4
-    place_via1_array 103.595 5.4
+    paint_box metal3 102.945 4.75 $well_x+0.65 6.85
+    place_via2_array 103.595 6.2
+    place_via1_array 103.595 6.2
 
     # Tie the pair's well ring to the capacitor's ring
     paint_box metal2 32.755 60.63 39.145 61.37
@@ -630,6 +638,7 @@ proc build_buffer {} {
     place_via3_array 81.17 99.9
     paint_box metal4 100.4 69.0 101.7 103.15
     place_via3_array 101.05 102.5
+    dict lappend ::reach pgate 101.05
 
     # Bring the row's drains out to the tracks and to the shift device
     paint_box metal2 72.4 118.9 72.9 119.5
@@ -687,7 +696,7 @@ proc build_buffer {} {
     label_net well [dict get $capacitor well]
     label_net tail [dict get $units tail]
     label_net miller [dict get $nmos miller]
-    label_net coupling [list metal1 {*}[dict get $resistors coupling_high]]
+    label_net coupling [dict get $resistors coupling_high]
     foreach net {pgate first_stage control_n control_p mirror} {
         label_net $net [dict get $rails $net]
     }
