@@ -144,7 +144,8 @@ proc draw_matched_pair {device type x y w nets exits} {
 # Draw the current-source units in the top AVDD well
 # The lower row holds the units of w = 4, l = 4 as islands of one finger, the diode
 # among the tail units. The upper row shares one diffusion, with the three control
-# sources of two fingers of l = 8 between two dummies. Both rows take their gates
+# sources of two fingers of l = 8 between two dummies, the pgate source nearest the
+# output stage to keep that node short. Both rows take their gates
 # from one IREF bar between them, and every source is strapped up or down to the ring.
 # Every finger keeps both gate contacts, because the kit centres a finger with only
 # one of them half a contact off, which breaks a shared diffusion.
@@ -194,7 +195,7 @@ proc draw_units {x y ring_low ring_high} {
     }
 
     # Run the three drains out to the right on metal2
-    foreach strip {2 4 6} net {pgate sink_feed control_n} level {1.0 -0.1 -1.2} {
+    foreach strip {2 4 6} net {control_n sink_feed pgate} level {-1.2 -0.1 1.0} {
         set sx [expr {$x + 0.145 + $strip * 8.29}]
         tap_strip $sx $upper+$level-0.3 $upper+$level+0.3
         dict set pins $net [paint_box metal2 $sx-0.16 $upper+$level-0.3 $x+66.9 $upper+$level+0.3]
@@ -220,15 +221,13 @@ proc draw_well_capacitor {x y trunk} {
         paint_tap_ring n $x+0.4 $low $right [expr {$low + 23.45}]
         draw_fingers $pfet $cx $cy 20 20 3
 
-        # Tie the strips to the well bus
-        paint_box metal2 $x+0.4 $cy-2.0 $right $cy+2.0
+        # Tie the strips to a narrow well bus, which keeps the MIM plates above it quiet
+        paint_box metal2 $x+0.4 $cy-0.7 $right $cy+0.7
         for {set strip 0} {$strip <= 3} {incr strip} {
-            tap_strip [strip_x $cx 20 3 $strip] $cy-1.9 $cy+1.9
+            tap_strip [strip_x $cx 20 3 $strip] $cy-0.6 $cy+0.6
         }
-        foreach step {-1.2 0 1.2} {
-            place_via1_array $x+0.545 $cy+$step
-            place_via1_array $right-0.145 $cy+$step
-        }
+        place_via1_array $x+0.545 $cy
+        place_via1_array $right-0.145 $cy
 
         # Bar the gates to ground on both sides of the row
         foreach side {1 -1} {
@@ -294,11 +293,13 @@ proc draw_resistors {x y} {
 
 # Metal3 tracks between the output stage's NMOS and the top well, as level and half width
 # OUT and pgate are wide, since each takes a capacitor plate through four via3 cuts.
+# pgate runs between the AVDD-referenced tracks and away from OUT, since every femtofarad
+# that it sees towards ground lets AVDD ripple through the output PMOS.
 # Device stubs land with one via2, so that a stub passing beside another keeps its space.
 set tracks {
-    first_stage {98.6 0.25} OUT {99.9 0.7} INN {101.2 0.25} pgate {102.5 0.7}
-    control_n {103.8 0.25} control_p {104.7 0.25} mirror {105.6 0.25} stack_n {106.5 0.25}
-    sink_bias {107.4 0.25} feed_p_foot {108.3 0.25} stack_p {109.2 0.25} ENABLE5_B {110.1 0.25}
+    first_stage {98.6 0.25} OUT {99.9 0.7} INN {101.2 0.25} mirror {102.1 0.25}
+    stack_n {103.0 0.25} sink_bias {103.9 0.25} feed_p_foot {104.8 0.25} control_n {105.7 0.25}
+    ENABLE5_B {106.6 0.25} control_p {107.5 0.25} pgate {108.8 0.7} stack_p {110.1 0.25}
 }
 set reach {}
 
@@ -481,8 +482,8 @@ proc draw_output_pmos {strap enable} {
         }
     }
     paint_box metal1 73.9 123.055 82.4 123.285
-    place_via1 78.17 123.17
-    drop control_p 78.17 123.17
+    place_via1 81.55 123.17
+    drop control_p 81.55 123.17
 
     # Place the clamps on ENABLE5
     set clamps {
@@ -628,7 +629,7 @@ proc build_buffer {} {
     paint_box metal3 34.9 27.45 35.5 99.15
     paint_box metal2 35.2 98.35 39.7 98.85
     drop first_stage 39.7 98.6
-    paint_box metal3 36.1 19.88 36.7 105.85
+    paint_box metal3 36.1 19.88 36.7 105.55
     dict lappend ::reach mirror 36.4
     paint_box metal3 37.3 61.69 37.9 101.45
     dict lappend ::reach INN 37.6
@@ -636,8 +637,8 @@ proc build_buffer {} {
     # Hang the Miller capacitor's bottom plate on OUT and the coupling capacitor's top plate on pgate
     paint_box metal4 80.52 70.0 81.82 100.55
     place_via3_array 81.17 99.9
-    paint_box metal4 100.4 69.0 101.7 103.15
-    place_via3_array 101.05 102.5
+    paint_box metal4 100.4 69.0 101.7 109.45
+    place_via3_array 101.05 108.8
     dict lappend ::reach pgate 101.05
 
     # Bring the row's drains out to the tracks and to the shift device
@@ -665,8 +666,10 @@ proc build_buffer {} {
 
     # Lay the enable lines from the left edge and the tracks
     set enable [paint_box metal3 0 118.75 88.0 119.25]
-    set enable_b [paint_box metal3 0 109.85 39.0 110.35]
-    set rails [paint_tracks {OUT {1e9 124.0} INN {1e9 124.0} ENABLE5_B {38.5 0}}]
+    set enable_b [paint_box metal3 0 109.85 39.2 110.35]
+    place_stack 38.9 110.1 metal3
+    drop ENABLE5_B 38.9 110.1
+    set rails [paint_tracks {OUT {1e9 124.0} INN {1e9 124.0}}]
 
     # Bring the input and bias lines to the left edge
     paint_box metal3 0 30.0 0.6 107.11
