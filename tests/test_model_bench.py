@@ -288,14 +288,51 @@ def test_stimulus(results):
     print(f"{'pass' if passed else 'FAIL'}  model stimulus lines: {text.splitlines()}", flush=True)
 
 
+FLAT_TOP = """* scaler_top, extracted by Magic
+.subckt scaler_top PIN OUT ENABLE VDD AVDD VSS
+X1 OUT xbuffer_pgate AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=8.4 l=0.5
+.ends
+"""
+
+HIERARCHICAL_TOP = """* scaler_top
+.subckt scaler_top PIN OUT ENABLE VDD AVDD VSS
+XBUFFER TAP OUT OUT IREF ENABLE5 ENABLE5_B AVDD VSS scaler_buffer
+.ends
+"""
+
+
 def test_decks(results):
-    # The wake deck at another pin, with its record; a deck without its source line fails
-    text = bench.wake_deck(Path("header.spice"), Path("cells.spice"), 0.45)
+    folder = Path(tempfile.mkdtemp())
+    flat, hierarchical, empty = folder / "flat.spice", folder / "hierarchical.spice", folder / "empty.spice"
+    flat.write_text(FLAT_TOP)
+    hierarchical.write_text(HIERARCHICAL_TOP)
+    empty.write_text("* no cells\n")
+
+    # The wake deck at another pin, with its record and the macro from the netlist alone
+    text = bench.wake_deck(Path("header.spice"), flat, 0.45)
     passed = ("set pins = ( 0.45 )\n" in text and text.count("set pins =") == 1
-              and "wrdata wake_pin0v45.txt v(out) v(enable) v(pin)" in text)
+              and "wrdata wake_pin0v45.txt v(out) v(enable) v(pin)" in text
+              and f".include {flat}" in text and "cells/scaler_top.spice" not in text)
     results.append(passed)
     print(f"{'pass' if passed else 'FAIL'}  wake deck at a pin of 0.45 V", flush=True)
-    text = bench.settle_deck(Path("header.spice"), Path("cells.spice"))
+
+    # Inner nets follow the netlist's naming, and a netlist without the macro fails
+    template = "save v(xdut.xbuffer.pgate) v(xdut.tap)\n.include @NETLIST@\n"
+    text = bench.render(template, Path("header.spice"), flat)
+    passed = "v(xdut.xbuffer_pgate) v(xdut.tap)" in text
+    results.append(passed)
+    print(f"{'pass' if passed else 'FAIL'}  inner nets named flat for the extracted macro", flush=True)
+    text = bench.render(template, Path("header.spice"), hierarchical)
+    passed = "v(xdut.xbuffer.pgate) v(xdut.tap)" in text
+    results.append(passed)
+    print(f"{'pass' if passed else 'FAIL'}  inner nets named by instance for the schematic macro", flush=True)
+    check_raises(results, "netlist without the macro", lambda: bench.render(template, Path("header.spice"), empty))
+    columns = bench.hierarchical_names({"time": [0.0], "v(xdut.xbuffer_pgate)": [5.0]})
+    passed = list(columns) == ["time", "v(xdut.xbuffer.pgate)"]
+    results.append(passed)
+    print(f"{'pass' if passed else 'FAIL'}  record columns named back by instance", flush=True)
+
+    text = bench.settle_deck(Path("header.spice"), flat)
     first = text.index("\ntran ")
     passed = ("save v(out) v(enable) v(pin)\n" in text
               and text.index("wrdata settle.txt v(out) v(enable) v(pin)") < text.index("\ntran ", first + 1))
@@ -306,7 +343,7 @@ def test_decks(results):
         bench.WAKE_DECK = Path(name) / "wake.sp"
         bench.WAKE_DECK.write_text(saved.read_text().replace("set pins = (", "set levels = ("))
         check_raises(results, "wake deck without its list of pins",
-                     lambda: bench.wake_deck(Path("header.spice"), Path("cells.spice"), 0.45))
+                     lambda: bench.wake_deck(Path("header.spice"), flat, 0.45))
     bench.WAKE_DECK = saved
     saved = bench.SETTLE_DECK
     with tempfile.TemporaryDirectory() as name:
@@ -315,7 +352,7 @@ def test_decks(results):
         last = text.rindex("\ntran ")
         bench.SETTLE_DECK.write_text(text[:last] + "\n* tran " + text[last + 6:])
         check_raises(results, "settle deck without its dwell transient",
-                     lambda: bench.settle_deck(Path("header.spice"), Path("cells.spice")))
+                     lambda: bench.settle_deck(Path("header.spice"), flat))
     bench.SETTLE_DECK = saved
 
 

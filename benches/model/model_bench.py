@@ -307,20 +307,49 @@ def pin_name(pin):
 
 # Running the simulators
 
+BLOCKS = ("xcore", "xbias", "xbuffer")
+
+
+def top_is_flat(netlist):
+    """Whether the netlist holds the macro's flat extraction, where a block's inner net n is xblock_n."""
+    text = Path(netlist).read_text()
+    if not re.search(r"(?im)^\.subckt scaler_top\b", text):
+        raise BenchError(f"{Path(netlist).name}: no scaler_top, which the bench's cell list must name")
+    return bool(re.search(r"(?i)\bxbuffer_pgate\b", text))
+
+
+def flat_names(text):
+    """Inner nets of the blocks named as the flat extraction of the macro names them."""
+    for block in BLOCKS:
+        text = text.replace(f"xdut.{block}.", f"xdut.{block}_")
+    return text
+
+
+def hierarchical_names(columns):
+    """Record columns named back as the schematic names them."""
+    renamed = {}
+    for name, values in columns.items():
+        for block in BLOCKS:
+            name = name.replace(f"xdut.{block}_", f"xdut.{block}.")
+        renamed[name] = values
+    return renamed
+
+
 def render(template, header, netlist):
     text = template.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@ROOT@", str(ROOT))
     left = re.findall(r"@[A-Z]+@", text)
     if left:
         raise BenchError(f"deck keeps {left}")
-    return text
+    return flat_names(text) if top_is_flat(netlist) else text
 
 
 def include_netlist(text, name, header, netlist):
-    """A bench deck with the signoff netlist in place of the top cell's include, and its record written."""
+    """A bench deck with the signoff netlist, which holds the macro, in place of the top cell's include."""
     include = ".include $ROOT/cells/scaler_top.spice"
     if text.count(include) != 1:
         raise BenchError(f"{name}: expected one line {include!r}")
-    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT}/cells/scaler_top.spice")
+    text = text.replace(include, f".include {header}\n.include {netlist}")
+    text = flat_names(text) if top_is_flat(netlist) else text
     return text.replace("$ROOT", str(ROOT))
 
 
@@ -388,7 +417,7 @@ def read_output(folder, name, what):
     path = folder / name
     if not path.exists():
         raise BenchError(f"{what}: no {name}")
-    return read_table(path.read_text(), what)
+    return hierarchical_names(read_table(path.read_text(), what))
 
 
 def simulate_model(parameters, stimulus_text, stop_ns, folder, name):

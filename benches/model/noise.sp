@@ -2,7 +2,6 @@ Model characterisation: output noise density
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/scaler_top.spice
 
 * Supplies
 VAVDD avdd 0 {avdd}

@@ -2,7 +2,6 @@ Model characterisation: static transfer of the top cell at two pin levels
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/scaler_top.spice
 
 * Supplies
 VAVDD avdd 0 {avdd}

@@ -2,7 +2,6 @@ Model characterisation: wake-up of the top cell at one pin level
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/scaler_top.spice
 
 * Supplies
 VAVDD avdd 0 {avdd}

@@ -2,7 +2,6 @@ Model characterisation: buffer steps in unity gain with 2 pF
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/scaler_top.spice
 
 * Supplies
 VAVDD avdd 0 {avdd}
