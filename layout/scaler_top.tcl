@@ -188,14 +188,15 @@ proc build_top {} {
     place_cut_stack 55.75 1.5 metal2 metal3
     set vdd [paint_box metal3 54.0 0 57.5 2.15]
 
-    # Label the ports in the schematic's order
+    # Label the ports in the schematic's order, with their direction and use for the abstract
     set index 0
-    label_port PIN $pin [incr index]
-    label_port OUT $out [incr index]
-    label_port ENABLE $enable [incr index]
-    label_port VDD $vdd [incr index]
-    label_port AVDD $avdd [incr index]
-    label_port VSS $vss [incr index]
+    foreach {name rectangle direction use} [list \
+            PIN $pin input signal  OUT $out output signal  ENABLE $enable input signal \
+            VDD $vdd inout power  AVDD $avdd inout power  VSS $vss inout ground] {
+        label_port $name $rectangle [incr index]
+        port class $direction
+        port use $use
+    }
 
     # Name the nets between the blocks
     label_net TAP [list metal4 90.0 26.5 100.0 27.9]
