@@ -55,10 +55,17 @@ def main():
         print("no figures in values.csv", file=sys.stderr)
         return 1
 
-    # Tell whether the core was simulated from its extraction
-    # signoff calls a run schematic while any block in it is, so read the core's own netlist.
-    core = (OUT / "netlists" / "scaler_core.spice").read_text().splitlines()[0]
-    source = "Magic extraction" if "extracted" in core else "schematic"
+    # Tell which netlist each block got, from the first line of its own
+    sources = []
+    for cell in ("scaler_top", "scaler_core", "scaler_buffer", "scaler_bias"):
+        found = [path for path in (OUT / "netlists" / f"{cell}.spice", OUT / "netlists" / f"{cell}.schematic.spice")
+                 if path.exists()]
+        if len(found) != 1:
+            print(f"expected one netlist of {cell} in build/crossings/netlists, found {len(found)}", file=sys.stderr)
+            return 1
+        first = found[0].read_text().splitlines()[0]
+        sources.append(f"{cell} from its {'Magic extraction' if 'extracted' in first else 'schematic'}")
+    source = ", ".join(sources)
 
     # Read each row's limit from the configuration
     limits = {}
@@ -88,8 +95,9 @@ def main():
     text = f"""# Crossings
 
 This file is written by `make crossings` (crossings/run_crossings.py), which ran
-`{" ".join(command)}` on commit {commit}. The core came from its {source},
-with the buffer and bias on transistors from their schematics. The error rows are nominal runs with no mismatch.
+`{" ".join(command)}` on commit {commit}, with {source}.
+Benches that place the macro simulate its flat extraction, and the stability, startup and tap
+benches, which place blocks, the blocks' own. The error rows are nominal runs with no mismatch.
 
 The crossings pair the ends of the specification's ranges that no sign-off corner holds.
 
@@ -99,8 +107,7 @@ The crossings pair the ends of the specification's ranges that no sign-off corne
 
 ## Rows against their limits
 
-The table is signoff's own. Its status reads "on the schematic" whenever any block of a run is a
-schematic, which the buffer and bias are.
+The table is signoff's own.
 
 {table}
 

@@ -36,7 +36,9 @@ def main():
             layer.visible = False
 
     # Write the picture
-    view.save_image(str(PNG), 800, 800)
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, round(900 * box.height() / box.width()))
+    view.save_image(str(PNG), 900, height)
     print(f"wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size} bytes)")
     return 0
 
