@@ -190,10 +190,10 @@ def main():
     if shutil.which("signoff") is None or shutil.which("ngspice") is None:
         print("signoff and ngspice are needed", file=sys.stderr)
         return 1
-    if not (ROOT / "build" / "layout" / "scaler_core.gds").exists():
-        print("missing build/layout/scaler_core.gds: run make layout first", file=sys.stderr)
+    if not (ROOT / "build" / "layout" / "scaler_top.gds").exists():
+        print("missing build/layout/scaler_top.gds: run make layout first", file=sys.stderr)
         return 1
-    source = f"extracted core, buffer and bias from schematics, commit {commit()}"
+    source = f"extracted macro, commit {commit()}"
     plot_wake(source)
     plot_settle(source)
     plot_noise(source)
