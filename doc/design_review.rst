@@ -294,3 +294,53 @@ The class-AB buffer as built was read and run outside CI on the extracted core w
      - medium
      - first_stage stays clamped to VSS, and the coupling capacitor's far plate is on the node tied to AVDD.
      - ``capacitor_stress``, ``wake_up`` and ``ready_order`` at three corners
+
+Drawn core repairs and the macro
+--------------------------------
+
+The findings on the core's layout (D2 to D7) and on the top's schematic (R17) were repaired when the buffer and the bias were drawn and the macro was assembled. Each fix below is in the scripts and schematics, and the last column says what was run on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - One via2 joined the string's ground, its ring and the switch sources to the VSS pin, the tap capacitor hung on TAP through one via2 and one via3, and the AVDD pin reached its line through one via1.
+     - high
+     - Every supply, ground and capacitor-plate connection of the core, the buffer, the bias and the top has at least four cuts at each via level. In the core's GDS the ring's ground has two drops of 9 via1 and 4 via2 cuts, the switch sources 21 via2 cuts, the capacitor's plates 4 via2 and 4 via3 cuts at each end, and AVDD 9 via1 and 4 via2 cuts. The shared procedure ``place_cut_stack`` drops such a stack.
+     - the scripts, and the cut counts read once from the core's GDS with KLayout outside CI; DRC and LVS of ``signoff/core.toml`` and ``signoff/macro.toml``
+   * - D3
+     - Each guard ring was strapped on one side only, and no grounded p-tap lay between the 1.8 V and 5 V n-wells.
+     - medium
+     - Every ring of the core is strapped to metal1 on all four sides: the divider's fully, the switch's fully at top and bottom and over 80 and 60 % of its left and right sides, where its gate crosses, and the level shifter's over 60 % of each side. A VSS tap strip runs between the two wells, which are now 3.88 um apart. The buffer's and bias's rings are strapped on all four sides too.
+     - the scripts; DRC of the three blocks and of the macro
+   * - D4
+     - The order D A A B A A B B A A B A A D gave the A units a mean squared distance from the centre of 14.75 slot2 against 6.25 for B, so a quadratic gradient of the sheet resistance moved the ratio by 8.5 g.
+     - medium
+     - The row is drawn in the order D A B A A B A A B A A B A D, which keeps both centroids at the centre and leaves 12.25 against 11.25 slot2, a difference of 1.0.
+     - ``tap_error`` of ``signoff/core.toml`` and the error rows on the extracted macro, and the order test of D6
+   * - D5
+     - The divider's schematic named the generic res_high_po and the extraction the 2p85 model, and the foot switch was written as one device of w = 72 um, which falls in another model bin than the 8 fingers of 9 um it is drawn with.
+     - medium
+     - The divider's units are sky130_fd_pr__res_high_po_2p85 and the switch is written with its drawn fingers. The buffer's and bias's schematics give every device the finger width and count of their layouts, and every resistor segment its own instance with the model that its width extracts as.
+     - the nominal tap error at 4.2 V of 0.46897 mV on the schematic and 0.46895 mV on the extraction, and the error at 2.325 V of 0.10216 and 0.10215 mV (``signoff sim`` at tt during design)
+   * - D6
+     - No check saw the row order or the dummy ties, because netgen merges series resistors and drops shorted dummies, so an A and B swap whose straps still join the same chains passes LVS.
+     - medium
+     - ``tests/test_divider_order.py`` extracts the drawn core in Magic, sorts the 14 units by position, finds each unit's leg from the nets at its ends and checks the order and the dummies' ties.
+     - that test in ``make test-benches``, with the planted swap ``tests/faults/divider_slot_swap.patch``, which passes LVS and which the test catches
+   * - D7
+     - The plan and the script's comments claimed identical straps for every unit while leg A's current also ran through both 110 um rails (about 0.3 mV at 4.2 V, not booked), the wells were 3.08 um apart against the 6 um of a comment, and the switch's on-resistance named no model bin.
+     - low
+     - With PIN, TAP and FOOT on bottom heads no rail carries string current. The straps in series with leg A are about 52 ohm and with leg B about 28 ohm, which moves TAP by about +0.03 mV at a 4.2 V pin, and the datasheet's error budget books it. The comments give the drawn well spacing.
+     - the script's comments and the datasheet's error budget, from a hand calculation with the PDK's sheet and via resistances
+   * - R17
+     - scaler_top.spice carried four ideal wire-load capacitors, so LVS of a drawn top would fail, and a models configuration that listed the top could hide the leaves' layouts from the benches that place leaves.
+     - medium
+     - The top's schematic carries no wire loads. ``signoff/hubpinscaler.toml`` lists scaler_top and the three blocks, each with its layout, so every bench that places the macro simulates its flat extraction and the stability, startup and tap benches the blocks' own.
+     - LVS of ``signoff/macro.toml``, and the first line of each block's netlist in every bench's ``cells.spice`` of a run at tt, read before CI
