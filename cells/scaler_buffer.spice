@@ -25,6 +25,7 @@ XMCONTROL_SINK first_stage sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=
 * headroom, but the tail still keeps more than 1 V at OUT 1.4 V on ss, -40 C and 4.5 V.
 XMINN mirror INN tail well sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
 XMINP first_stage INP tail well sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 400 um2 for offset, moderate inversion keeps Cc small for slew
+XMINDUMMY well well tail well sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2.5 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ the four end dummies of the drawn pair, off, listed because they share the tail's end strips
 
 * Pair well filter
 * AVDD ripple on the well reaches first_stage through the pair's drain junctions and body,

@@ -40,8 +40,11 @@ proc gate_bar {y w side} {
 # Draw a matched pair in two rows of ten fingers, ABBA over BAAB with end dummies
 # Each row has its own tap ring, the two sharing the side between the rows, since
 # a single ring leaves the middle of a row more than 15 um from a tap (LU.2, LU.3).
-# Fingers 1 to 8 share their drains two by two. The dummies share the end sources and
-# have their outer strips and gates on the source, so they drop out as shorted devices. The caller gives the source and drain nets, the
+# Fingers 1 to 8 share their drains two by two. The dummies share the end sources, and
+# their gates and outer strips are tied to the ring. Where the ring is the source net
+# they drop out as shorted devices. In the input pair they are off devices from the tail
+# to the well, since a dummy with its outer strip on the tail adds a quarter to the
+# tail's junction, which slows the kick-back recovery (tens of millivolts at tt). The caller gives the source and drain nets, the
 # gate nets (one net on the top bars, or A on top and B below) and the x at which
 # each net's bus leaves the block.
 proc draw_matched_pair {device type x y w nets exits} {
@@ -74,8 +77,14 @@ proc draw_matched_pair {device type x y w nets exits} {
             lappend buses $net [list $low [expr {$low + $band - 0.6}]]
         }
 
-        # Tie each strip to its bus
+        # Tie each strip to its bus, and a pair's outer dummy strips to the well ring
         for {set strip 0} {$strip <= 10} {incr strip} {
+            set sx [strip_x $cx $l 10 $strip]
+            if {($strip == 0 || $strip == 10) && $ring ne $source} {
+                set edge [expr {$strip == 0 ? $left : $right}]
+                paint_box metal1 [expr {min($edge, $sx)}] $row-3.0 [expr {max($edge, $sx)}] $row+3.0
+                continue
+            }
             if {$strip % 2 == 1 || $strip == 0 || $strip == 10} {
                 set net $source
             } else {
@@ -83,7 +92,7 @@ proc draw_matched_pair {device type x y w nets exits} {
                 set net [set $net]
             }
             lassign [dict get $buses $net] low high
-            tap_strip [strip_x $cx $l 10 $strip] $low+0.1 $high-0.1
+            tap_strip $sx $low+0.1 $high-0.1
         }
 
         # Run the buses out to the right, or tie a ground bus to both ring sides
@@ -118,23 +127,11 @@ proc draw_matched_pair {device type x y w nets exits} {
             place_stack $end [expr {$side == 1 ? $high - 0.3 : $low + 0.3}] metal3
         }
 
-        # Tie the dummy gates through their bottom contacts, to the ring where it is the
-        # source net and otherwise to the dummy's outer strip
+        # Tie the dummy gates to the ring through their bottom contacts
         set low [expr {$row - $w / 2.0 - 0.435}]
         set high [expr {$row - $w / 2.0 - 0.205}]
-        set first [finger_x $cx $l 10 0]
-        set last [finger_x $cx $l 10 9]
-        if {$ring eq $source} {
-            paint_box metal1 $left $low $first $high
-            paint_box metal1 $last $low $right $high
-        } else {
-            set outer [strip_x $cx $l 10 0]
-            paint_box metal1 $outer-0.115 $low $first $high
-            paint_box metal1 $outer-0.115 $low $outer+0.115 $row-$w/2.0
-            set outer [strip_x $cx $l 10 10]
-            paint_box metal1 $last $low $outer+0.115 $high
-            paint_box metal1 $outer-0.115 $low $outer+0.115 $row-$w/2.0
-        }
+        paint_box metal1 $left $low [finger_x $cx $l 10 0] $high
+        paint_box metal1 [finger_x $cx $l 10 9] $low $right $high
     }
 
     dict create ring [list metal1 {*}[rectangle $left [expr {$y + 0.4}] $right $ring_top]] \
