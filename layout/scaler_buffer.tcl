@@ -69,12 +69,13 @@ proc draw_matched_pair {device type x y w nets exits} {
     }
 
     foreach {row pattern} $rows {
-        # Split the row's height into source, drain A and drain B buses
+        # Run narrow source, drain A and drain B buses across the row, one in each third
+        # Wide buses over the strips of the other nets would load the tail and first_stage.
         set band [expr {($w - 0.8) / 3.0}]
         set buses {}
         foreach net [list $source $drain_a $drain_b] {
-            set low [expr {$row - $w / 2.0 + 0.7 + [llength $buses] / 2 * $band}]
-            lappend buses $net [list $low [expr {$low + $band - 0.6}]]
+            set middle [expr {$row - $w / 2.0 + 0.4 + ([llength $buses] / 2 + 0.5) * $band}]
+            lappend buses $net [list [expr {$middle - 0.8}] [expr {$middle + 0.8}]]
         }
 
         # Tie each strip to its bus, and a pair's outer dummy strips to the well ring
@@ -100,10 +101,8 @@ proc draw_matched_pair {device type x y w nets exits} {
             lassign $span low high
             if {$net eq $ring} {
                 paint_box metal2 $left $low $right $high
-                for {set step [expr {$low + 0.6}]} {$step < $high - 0.5} {set step [expr {$step + 1.2}]} {
-                    place_via1_array $left+0.145 $step
-                    place_via1_array $right-0.145 $step
-                }
+                place_via1_array $left+0.145 ($low+$high)/2.0
+                place_via1_array $right-0.145 ($low+$high)/2.0
                 continue
             }
             set end [dict get $exits $net]
@@ -619,14 +618,15 @@ proc build_buffer {} {
     place_via1_array 39.145 61.0
 
     # Run the pair's nets up the channel beside it on metal3
-    paint_box metal3 33.7 68.15 34.3 107.3
+    paint_box metal3 33.7 66.0 34.3 107.3
     place_stack 34.0 107.0 metal4
     paint_box metal4 33.7 106.7 34.3 115.1
     place_stack 34.0 114.8 metal4
-    paint_box metal3 34.9 27.45 35.5 99.15
+    paint_box metal3 34.9 24.7 35.5 98.9
+    place_stack 35.2 98.6 metal3
     paint_box metal2 35.2 98.35 39.7 98.85
     drop first_stage 39.7 98.6
-    paint_box metal3 36.1 19.88 36.7 105.55
+    paint_box metal3 36.1 17.1 36.7 105.55
     dict lappend ::reach mirror 36.4
     paint_box metal3 37.3 61.69 37.9 101.45
     dict lappend ::reach INN 37.6
