@@ -161,17 +161,17 @@ proc draw_units {x y ring_low ring_high} {
             continue
         }
         gate_via $cx $lower 4 4 1
-        tap_strip $cx-2.145 $lower-1.6 $lower-1.0
-        paint_box metal2 $cx-2.305 $ring_low-0.3 $cx-1.985 $lower-1.0
+        tap_strip $cx-2.145 $lower-1.95 $lower-0.5
+        paint_box metal2 $cx-2.305 $ring_low-0.3 $cx-1.985 $lower-0.5
         place_via1_array $cx-2.145 $ring_low-0.145
         if {$unit eq "tail"} {
-            tap_strip $cx+2.145 $lower-0.45 $lower+0.45
+            tap_strip $cx+2.145 $lower-0.2 $lower+0.6
         } else {
             tap_strip $cx+2.145 $lower+1.0 $lower+1.6
             paint_box metal2 $cx+1.985 $lower+1.0 $cx+2.305 $lower+2.5
         }
     }
-    dict set pins tail [paint_box metal2 $x+7.4 $lower-0.5 $x+47.0 $lower+0.5]
+    dict set pins tail [paint_box metal2 $x+7.4 $lower-0.3 $x+47.0 $lower+0.7]
 
     # Place the upper row: dummy, two fingers each of the three sources, dummy
     for {set finger 0} {$finger < 8} {incr finger} {
@@ -185,16 +185,16 @@ proc draw_units {x y ring_low ring_high} {
     }
     foreach strip {0 1 3 5 7 8} {
         set sx [expr {$x + 0.145 + $strip * 8.29}]
-        tap_strip $sx $upper+1.6 $upper+2.0
-        paint_box metal2 $sx-0.16 $upper+1.6 $sx+0.16 $ring_high+0.3
+        tap_strip $sx $upper+0.2 $upper+1.95
+        paint_box metal2 $sx-0.16 $upper+0.2 $sx+0.16 $ring_high+0.3
         place_via1_array $sx $ring_high+0.145
     }
 
     # Run the three drains out to the right on metal2
-    foreach strip {2 4 6} net {control_n sink_feed pgate} level {-1.2 -0.1 1.0} {
+    foreach strip {2 4 6} net {control_n sink_feed pgate} level {-1.75 -1.05 -0.35} {
         set sx [expr {$x + 0.145 + $strip * 8.29}]
-        tap_strip $sx $upper+$level-0.3 $upper+$level+0.3
-        dict set pins $net [paint_box metal2 $sx-0.16 $upper+$level-0.3 $x+66.9 $upper+$level+0.3]
+        tap_strip $sx $upper+$level-0.2 $upper+$level+0.2
+        dict set pins $net [paint_box metal2 $sx-0.16 $upper+$level-0.2 $x+66.9 $upper+$level+0.2]
     }
 
     # Join the gates on one IREF bar between the rows
@@ -218,9 +218,9 @@ proc draw_well_capacitor {x y trunk} {
         draw_fingers $pfet $cx $cy 20 20 3
 
         # Tie the strips to a narrow well bus, which keeps the MIM plates above it quiet
-        paint_box metal2 $x+0.4 $cy-0.7 $right $cy+0.7
+        paint_box metal2 $x+0.4 $cy-0.75 $right $cy+0.75
         for {set strip 0} {$strip <= 3} {incr strip} {
-            tap_strip [strip_x $cx 20 3 $strip] $cy-0.6 $cy+0.6
+            tap_strip [strip_x $cx 20 3 $strip] $cy-0.7 $cy+0.7
         }
         place_via1_array $x+0.545 $cy
         place_via1_array $right-0.145 $cy
@@ -372,7 +372,7 @@ proc draw_output_nmos {} {
     for {set strip 0} {$strip <= 16} {incr strip} {
         set sx [strip_x $cx 1 16 $strip]
         if {$strip % 2 == 0} {
-            ground_strip $sx $cy-9.8 $cy-8.6 $band
+            ground_strip $sx $cy-9.8 $cy-8.3 $band
         } else {
             set net [expr {$strip == 1 ? "feed_p_foot" : $strip == 3 ? "stack_n" : "OUT"}]
             strip_drop $net $sx $cy+8.0 $cy+9.8
@@ -438,7 +438,7 @@ proc draw_output_nmos {} {
     set cy 77.73
     draw_fingers $nfet $cx $cy 4 8 4
     foreach strip {0 2 4} {
-        ground_strip [strip_x $cx 8 4 $strip] $cy-1.9 $cy-1.3 $band
+        ground_strip [strip_x $cx 8 4 $strip] $cy-1.9 $cy-0.4 $band
     }
     set sx [strip_x $cx 8 4 1]
     tap_strip $sx $cy+1.3 $cy+1.9
@@ -471,7 +471,7 @@ proc draw_output_pmos {strap enable} {
         foreach net $nets strip {0 1} {
             set sx [strip_x $cx 2 1 $strip]
             if {$net eq "sink_feed"} {
-                tap_strip $sx 120.0 120.6
+                tap_strip $sx 119.15 119.55
             } else {
                 strip_drop $net $sx $cy-$w/2.0+0.2 $cy-$w/2.0+1.2
             }
@@ -514,8 +514,8 @@ proc draw_output_pmos {strap enable} {
     for {set strip 0} {$strip <= 19} {incr strip} {
         set sx [strip_x $cx 0.5 19 $strip]
         if {$strip % 2 == 1} {
-            tap_strip $sx $cy+2.8 $cy+4.0
-            paint_box metal2 $sx-0.16 $cy+2.8 $sx+0.16 $strap
+            tap_strip $sx $cy+2.6 $cy+4.1
+            paint_box metal2 $sx-0.16 $cy+2.6 $sx+0.16 $strap
         } else {
             tap_strip $sx $cy-3.55 $cy-2.95
         }
@@ -639,11 +639,11 @@ proc build_buffer {} {
     dict lappend ::reach pgate 101.05
 
     # Bring the row's drains out to the tracks and to the shift device
-    paint_box metal2 72.4 118.9 72.9 119.5
-    drop control_n 72.75 119.2
-    paint_box metal2 72.4 120.0 73.805 120.6
-    paint_box metal2 72.4 121.1 74.76 121.7
-    drop pgate 74.6 121.4
+    paint_box metal2 72.4 118.45 72.91 118.85
+    drop control_n 72.75 118.65
+    paint_box metal2 72.4 119.15 73.805 119.55
+    paint_box metal2 72.4 119.85 74.76 120.25
+    drop pgate 74.6 120.05
 
     # Place the clamps of the well and the bias line at the left end of the upper row
     set pfet sky130_fd_pr__pfet_g5v0d10v5
@@ -703,7 +703,8 @@ proc build_buffer {} {
 
     # Write the cell
     select top cell
-    puts "buffer size: [box size]"
+    lassign [box size] width height
+    puts [format "buffer size: %.3f um by %.3f um" [expr {$width * 0.005}] [expr {$height * 0.005}]]
     save scaler_buffer
     gds write scaler_buffer
 }
