@@ -551,6 +551,10 @@ proc build_buffer {} {
 
     # Fill the top AVDD well with the current sources and the output stage's PMOS
     paint_box nwell 0.5 110.7 106.0 125.0
+
+    # Reach the well down under the AVDD-referenced tracks, so that what pgate sees
+    # below them is AVDD rather than the substrate
+    paint_box nwell 38.6 107.0 106.0 110.7
     paint_tap_ring n 0.9 111.1 105.6 124.6
     set units [draw_units 5.5 112.8 111.39 124.31]
     draw_output_pmos 124.0 119.0
