@@ -5,8 +5,10 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # Draw a row of 5 V fingers sharing diffusion, centred at a point
-proc draw_fingers {device x y w l nf {top 1} {bottom 1}} {
-    place_device $device $x $y [dict create w $w l $l nf $nf guard 0 topc $top botc $bottom]
+# Every finger keeps both gate contacts, because the kit centres a finger with only one
+# of them half a contact off, which breaks a shared diffusion.
+proc draw_fingers {device x y w l nf} {
+    place_device $device $x $y [dict create w $w l $l nf $nf guard 0]
 }
 
 # Find the centre line of a finger or of a diffusion strip in such a row
@@ -38,15 +40,14 @@ proc gate_bar {y w side} {
 }
 
 # Draw a matched pair in two rows of ten fingers, ABBA over BAAB with end dummies
-# Each row has its own tap ring, the two sharing the side between the rows, since
-# a single ring leaves the middle of a row more than 15 um from a tap (LU.2, LU.3).
+# Each row has its own tap ring, the two sharing the side between the rows, since a
+# single ring leaves the middle of a row more than 15 um from a tap (LU.2, LU.3).
 # Fingers 1 to 8 share their drains two by two. The dummies share the end sources, and
-# their gates and outer strips are tied to the ring. Where the ring is the source net
-# they drop out as shorted devices. In the input pair they are off devices from the tail
-# to the well, since a dummy with its outer strip on the tail adds a quarter to the
-# tail's junction, which slows the kick-back recovery (tens of millivolts at tt). The caller gives the source and drain nets, the
-# gate nets (one net on the top bars, or A on top and B below) and the x at which
-# each net's bus leaves the block.
+# their gates and outer strips are tied to the ring, so where the ring is the source net
+# they drop out as shorted devices. In the input pair they stay as off devices from the
+# tail to the well: with their outer strips on the tail they added a quarter to the
+# tail's junction and about 35 mV to the kick-back peak at tt.
+# The caller names the nets and gives the x at which each bus leaves the block.
 proc draw_matched_pair {device type x y w nets exits} {
     set l 2.5
     set cx [expr {$x + 16.4}]
@@ -74,8 +75,8 @@ proc draw_matched_pair {device type x y w nets exits} {
         set band [expr {($w - 0.8) / 3.0}]
         set buses {}
         foreach net [list $source $drain_a $drain_b] {
-            set middle [expr {$row - $w / 2.0 + 0.4 + ([llength $buses] / 2 + 0.5) * $band}]
-            lappend buses $net [list [expr {$middle - 0.8}] [expr {$middle + 0.8}]]
+            set level [expr {$row - $w / 2.0 + 0.4 + ([llength $buses] / 2 + 0.5) * $band}]
+            lappend buses $net [list [expr {$level - 0.8}] [expr {$level + 0.8}]]
         }
 
         # Tie each strip to its bus, and a pair's outer dummy strips to the well ring
@@ -141,10 +142,8 @@ proc draw_matched_pair {device type x y w nets exits} {
 # The lower row holds the units of w = 4, l = 4 as islands of one finger, the diode
 # among the tail units. The upper row shares one diffusion, with the three control
 # sources of two fingers of l = 8 between two dummies, the pgate source nearest the
-# output stage to keep that node short. Both rows take their gates
-# from one IREF bar between them, and every source is strapped up or down to the ring.
-# Every finger keeps both gate contacts, because the kit centres a finger with only
-# one of them half a contact off, which breaks a shared diffusion.
+# output stage to keep that node short. Both rows take their gates from one IREF bar
+# between them, and every source is strapped up or down to the ring.
 proc draw_units {x y ring_low ring_high} {
     set pfet sky130_fd_pr__pfet_g5v0d10v5
     set lower [expr {$y + 2.0}]
