@@ -71,15 +71,18 @@ proc draw_matched_pair {device type x y w nets exits} {
 
     foreach {row pattern} $rows {
         # Run narrow source, drain A and drain B buses across the row, one in each third
-        # Wide buses over the strips of the other nets would load the tail and first_stage.
+        # Wide buses over the strips of the other nets would load the tail and first_stage,
+        # so only a ground bus, which needs four cuts on each strip, is 1.6 um wide.
         set band [expr {($w - 0.8) / 3.0}]
         set buses {}
         foreach net [list $source $drain_a $drain_b] {
             set level [expr {$row - $w / 2.0 + 0.4 + ([llength $buses] / 2 + 0.5) * $band}]
-            lappend buses $net [list [expr {$level - 0.8}] [expr {$level + 0.8}]]
+            set half [expr {$net eq $ring ? 0.8 : 0.5}]
+            lappend buses $net [list [expr {$level - $half}] [expr {$level + $half}]]
         }
 
         # Tie each strip to its bus, and a pair's outer dummy strips to the well ring
+        set first {}
         for {set strip 0} {$strip <= 10} {incr strip} {
             set sx [strip_x $cx $l 10 $strip]
             if {($strip == 0 || $strip == 10) && $ring ne $source} {
@@ -95,9 +98,13 @@ proc draw_matched_pair {device type x y w nets exits} {
             }
             lassign [dict get $buses $net] low high
             tap_strip $sx $low+0.1 $high-0.1
+            if {![dict exists $first $net]} {
+                dict set first $net $sx
+            }
         }
 
-        # Run the buses out to the right, or tie a ground bus to both ring sides
+        # Run the buses from their first strip out to the right, or tie a ground bus to
+        # both ring sides
         foreach {net span} $buses {
             lassign $span low high
             if {$net eq $ring} {
@@ -107,8 +114,8 @@ proc draw_matched_pair {device type x y w nets exits} {
                 continue
             }
             set end [dict get $exits $net]
-            paint_box metal2 $left $low $end+0.3 $high
-            place_stack $end [expr {$high - 0.3}] metal3
+            paint_box metal2 [dict get $first $net]-0.16 $low $end+0.3 $high
+            place_stack $end [expr {($low + $high) / 2.0}] metal3
         }
 
         # Strap the gates, A on the top bar and B on the bottom one (or all on top)
@@ -289,11 +296,12 @@ proc draw_resistors {x y} {
 # Metal3 tracks between the output stage's NMOS and the top well, as level and half width
 # OUT and pgate are wide, since each takes a capacitor plate through four via3 cuts.
 # pgate runs between the AVDD-referenced tracks and away from OUT, since every femtofarad
-# that it sees towards ground lets AVDD ripple through the output PMOS.
+# that it sees towards ground lets AVDD ripple through the output PMOS, and the quiet
+# stack_n track keeps first_stage away from OUT.
 # Device stubs land with one via2, so that a stub passing beside another keeps its space.
 set tracks {
-    first_stage {98.6 0.25} OUT {99.9 0.7} INN {101.2 0.25} mirror {102.1 0.25}
-    stack_n {103.0 0.25} sink_bias {103.9 0.25} feed_p_foot {104.8 0.25} control_n {105.7 0.25}
+    first_stage {98.6 0.25} stack_n {99.5 0.25} OUT {100.8 0.7} INN {102.1 0.25}
+    mirror {103.0 0.25} sink_bias {103.9 0.25} feed_p_foot {104.8 0.25} control_n {105.7 0.25}
     ENABLE5_B {106.6 0.25} control_p {107.5 0.25} pgate {108.8 0.7} stack_p {110.1 0.25}
 }
 set reach {}
@@ -539,7 +547,7 @@ proc build_buffer {} {
     load scaler_buffer -silent
 
     # Place the mirror load above the ground strap and the input pair above it
-    set channel {34.0 35.2 36.4 37.6}
+    set channel {33.85 35.2 36.55 37.75}
     set load [draw_matched_pair sky130_fd_pr__nfet_g5v0d10v5 p 0.5 3.0 23.5 \
         {ring VSS source VSS drain_a mirror drain_b first_stage gate_a mirror gate_b mirror} \
         [dict create first_stage [lindex $channel 1] mirror [lindex $channel 2]]]
@@ -620,23 +628,23 @@ proc build_buffer {} {
     place_via1_array 32.755 61.0
     place_via1_array 39.145 61.0
 
-    # Run the pair's nets up the channel beside it on metal3
-    paint_box metal3 33.7 66.0 34.3 107.3
-    place_stack 34.0 107.0 metal4
-    paint_box metal4 33.7 106.7 34.3 115.1
-    place_stack 34.0 114.8 metal4
-    paint_box metal3 34.9 24.7 35.5 98.9
+    # Run the pair's nets up the channel beside it on metal3, spaced for first_stage's sake
+    paint_box metal3 33.65 66.0 34.05 107.3
+    place_stack 33.85 107.0 metal4
+    paint_box metal4 33.55 106.7 34.15 115.1
+    place_stack 33.85 114.8 metal4
+    paint_box metal3 35.0 24.7 35.4 98.9
     place_stack 35.2 98.6 metal3
     paint_box metal2 35.2 98.35 39.7 98.85
     drop first_stage 39.7 98.6
-    paint_box metal3 36.1 17.1 36.7 105.55
-    dict lappend ::reach mirror 36.4
-    paint_box metal3 37.3 61.69 37.9 101.45
-    dict lappend ::reach INN 37.6
+    paint_box metal3 36.35 17.1 36.75 105.55
+    dict lappend ::reach mirror 36.55
+    paint_box metal3 37.55 61.69 37.95 102.35
+    dict lappend ::reach INN 37.75
 
     # Hang the Miller capacitor's bottom plate on OUT and the coupling capacitor's top plate on pgate
-    paint_box metal4 80.52 70.0 81.82 100.55
-    place_via3_array 81.17 99.9
+    paint_box metal4 80.52 70.0 81.82 101.45
+    place_via3_array 81.17 100.8
     paint_box metal4 100.4 69.0 101.7 109.45
     place_via3_array 101.05 108.8
     dict lappend ::reach pgate 101.05
