@@ -5,8 +5,10 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # Draw a row of 5 V fingers sharing diffusion, centred at a point
-proc draw_fingers {device x y w l nf {top 1} {bottom 1}} {
-    place_device $device $x $y [dict create w $w l $l nf $nf guard 0 topc $top botc $bottom]
+# Every finger keeps both gate contacts, because the kit centres a finger with only one
+# of them half a contact off, which breaks a shared diffusion.
+proc draw_fingers {device x y w l nf} {
+    place_device $device $x $y [dict create w $w l $l nf $nf guard 0]
 }
 
 # Find the centre line of a finger or of a diffusion strip in such a row
@@ -38,12 +40,14 @@ proc gate_bar {y w side} {
 }
 
 # Draw a matched pair in two rows of ten fingers, ABBA over BAAB with end dummies
-# Each row has its own tap ring, the two sharing the side between the rows, since
-# a single ring leaves the middle of a row more than 15 um from a tap (LU.2, LU.3).
-# Fingers 1 to 8 share their drains two by two. The dummies share the end sources and
-# have their outer strips and gates on the source, so they drop out as shorted devices. The caller gives the source and drain nets, the
-# gate nets (one net on the top bars, or A on top and B below) and the x at which
-# each net's bus leaves the block.
+# Each row has its own tap ring, the two sharing the side between the rows, since a
+# single ring leaves the middle of a row more than 15 um from a tap (LU.2, LU.3).
+# Fingers 1 to 8 share their drains two by two. The dummies share the end sources, and
+# their gates and outer strips are tied to the ring, so where the ring is the source net
+# they drop out as shorted devices. In the input pair they stay as off devices from the
+# tail to the well: with their outer strips on the tail they added a quarter to the
+# tail's junction and about 35 mV to the kick-back peak at tt.
+# The caller names the nets and gives the x at which each bus leaves the block.
 proc draw_matched_pair {device type x y w nets exits} {
     set l 2.5
     set cx [expr {$x + 16.4}]
@@ -66,16 +70,26 @@ proc draw_matched_pair {device type x y w nets exits} {
     }
 
     foreach {row pattern} $rows {
-        # Split the row's height into source, drain A and drain B buses
+        # Run narrow source, drain A and drain B buses across the row, one in each third
+        # Wide buses over the strips of the other nets would load the tail and first_stage,
+        # so only a ground bus, which needs four cuts on each strip, is 1.6 um wide.
         set band [expr {($w - 0.8) / 3.0}]
         set buses {}
         foreach net [list $source $drain_a $drain_b] {
-            set low [expr {$row - $w / 2.0 + 0.7 + [llength $buses] / 2 * $band}]
-            lappend buses $net [list $low [expr {$low + $band - 0.6}]]
+            set level [expr {$row - $w / 2.0 + 0.4 + ([llength $buses] / 2 + 0.5) * $band}]
+            set half [expr {$net eq $ring ? 0.8 : 0.5}]
+            lappend buses $net [list [expr {$level - $half}] [expr {$level + $half}]]
         }
 
-        # Tie each strip to its bus
+        # Tie each strip to its bus, and a pair's outer dummy strips to the well ring
+        set first {}
         for {set strip 0} {$strip <= 10} {incr strip} {
+            set sx [strip_x $cx $l 10 $strip]
+            if {($strip == 0 || $strip == 10) && $ring ne $source} {
+                set edge [expr {$strip == 0 ? $left : $right}]
+                paint_box metal1 [expr {min($edge, $sx)}] $row-3.0 [expr {max($edge, $sx)}] $row+3.0
+                continue
+            }
             if {$strip % 2 == 1 || $strip == 0 || $strip == 10} {
                 set net $source
             } else {
@@ -83,23 +97,25 @@ proc draw_matched_pair {device type x y w nets exits} {
                 set net [set $net]
             }
             lassign [dict get $buses $net] low high
-            tap_strip [strip_x $cx $l 10 $strip] $low+0.1 $high-0.1
+            tap_strip $sx $low+0.1 $high-0.1
+            if {![dict exists $first $net]} {
+                dict set first $net $sx
+            }
         }
 
-        # Run the buses out to the right, or tie a ground bus to both ring sides
+        # Run the buses from their first strip out to the right, or tie a ground bus to
+        # both ring sides
         foreach {net span} $buses {
             lassign $span low high
             if {$net eq $ring} {
                 paint_box metal2 $left $low $right $high
-                for {set step [expr {$low + 0.6}]} {$step < $high - 0.5} {set step [expr {$step + 1.2}]} {
-                    place_via1_array $left+0.145 $step
-                    place_via1_array $right-0.145 $step
-                }
+                place_via1_array $left+0.145 ($low+$high)/2.0
+                place_via1_array $right-0.145 ($low+$high)/2.0
                 continue
             }
             set end [dict get $exits $net]
-            paint_box metal2 $left $low $end+0.3 $high
-            place_stack $end [expr {$high - 0.3}] metal3
+            paint_box metal2 [dict get $first $net]-0.16 $low $end+0.3 $high
+            place_stack $end [expr {($low + $high) / 2.0}] metal3
         }
 
         # Strap the gates, A on the top bar and B on the bottom one (or all on top)
@@ -118,23 +134,11 @@ proc draw_matched_pair {device type x y w nets exits} {
             place_stack $end [expr {$side == 1 ? $high - 0.3 : $low + 0.3}] metal3
         }
 
-        # Tie the dummy gates through their bottom contacts, to the ring where it is the
-        # source net and otherwise to the dummy's outer strip
+        # Tie the dummy gates to the ring through their bottom contacts
         set low [expr {$row - $w / 2.0 - 0.435}]
         set high [expr {$row - $w / 2.0 - 0.205}]
-        set first [finger_x $cx $l 10 0]
-        set last [finger_x $cx $l 10 9]
-        if {$ring eq $source} {
-            paint_box metal1 $left $low $first $high
-            paint_box metal1 $last $low $right $high
-        } else {
-            set outer [strip_x $cx $l 10 0]
-            paint_box metal1 $outer-0.115 $low $first $high
-            paint_box metal1 $outer-0.115 $low $outer+0.115 $row-$w/2.0
-            set outer [strip_x $cx $l 10 10]
-            paint_box metal1 $last $low $outer+0.115 $high
-            paint_box metal1 $outer-0.115 $low $outer+0.115 $row-$w/2.0
-        }
+        paint_box metal1 $left $low [finger_x $cx $l 10 0] $high
+        paint_box metal1 [finger_x $cx $l 10 9] $low $right $high
     }
 
     dict create ring [list metal1 {*}[rectangle $left [expr {$y + 0.4}] $right $ring_top]] \
@@ -145,10 +149,8 @@ proc draw_matched_pair {device type x y w nets exits} {
 # The lower row holds the units of w = 4, l = 4 as islands of one finger, the diode
 # among the tail units. The upper row shares one diffusion, with the three control
 # sources of two fingers of l = 8 between two dummies, the pgate source nearest the
-# output stage to keep that node short. Both rows take their gates
-# from one IREF bar between them, and every source is strapped up or down to the ring.
-# Every finger keeps both gate contacts, because the kit centres a finger with only
-# one of them half a contact off, which breaks a shared diffusion.
+# output stage to keep that node short. Both rows take their gates from one IREF bar
+# between them, and every source is strapped up or down to the ring.
 proc draw_units {x y ring_low ring_high} {
     set pfet sky130_fd_pr__pfet_g5v0d10v5
     set lower [expr {$y + 2.0}]
@@ -165,17 +167,17 @@ proc draw_units {x y ring_low ring_high} {
             continue
         }
         gate_via $cx $lower 4 4 1
-        tap_strip $cx-2.145 $lower-1.6 $lower-1.0
-        paint_box metal2 $cx-2.305 $ring_low-0.3 $cx-1.985 $lower-1.0
+        tap_strip $cx-2.145 $lower-1.95 $lower-0.5
+        paint_box metal2 $cx-2.305 $ring_low-0.3 $cx-1.985 $lower-0.5
         place_via1_array $cx-2.145 $ring_low-0.145
         if {$unit eq "tail"} {
-            tap_strip $cx+2.145 $lower-0.45 $lower+0.45
+            tap_strip $cx+2.145 $lower-0.2 $lower+0.6
         } else {
             tap_strip $cx+2.145 $lower+1.0 $lower+1.6
             paint_box metal2 $cx+1.985 $lower+1.0 $cx+2.305 $lower+2.5
         }
     }
-    dict set pins tail [paint_box metal2 $x+7.4 $lower-0.5 $x+47.0 $lower+0.5]
+    dict set pins tail [paint_box metal2 $x+7.4 $lower-0.3 $x+47.0 $lower+0.7]
 
     # Place the upper row: dummy, two fingers each of the three sources, dummy
     for {set finger 0} {$finger < 8} {incr finger} {
@@ -189,16 +191,16 @@ proc draw_units {x y ring_low ring_high} {
     }
     foreach strip {0 1 3 5 7 8} {
         set sx [expr {$x + 0.145 + $strip * 8.29}]
-        tap_strip $sx $upper+1.6 $upper+2.0
-        paint_box metal2 $sx-0.16 $upper+1.6 $sx+0.16 $ring_high+0.3
+        tap_strip $sx $upper+0.2 $upper+1.95
+        paint_box metal2 $sx-0.16 $upper+0.2 $sx+0.16 $ring_high+0.3
         place_via1_array $sx $ring_high+0.145
     }
 
     # Run the three drains out to the right on metal2
-    foreach strip {2 4 6} net {control_n sink_feed pgate} level {-1.2 -0.1 1.0} {
+    foreach strip {2 4 6} net {control_n sink_feed pgate} level {-1.75 -1.05 -0.35} {
         set sx [expr {$x + 0.145 + $strip * 8.29}]
-        tap_strip $sx $upper+$level-0.3 $upper+$level+0.3
-        dict set pins $net [paint_box metal2 $sx-0.16 $upper+$level-0.3 $x+66.9 $upper+$level+0.3]
+        tap_strip $sx $upper+$level-0.2 $upper+$level+0.2
+        dict set pins $net [paint_box metal2 $sx-0.16 $upper+$level-0.2 $x+66.9 $upper+$level+0.2]
     }
 
     # Join the gates on one IREF bar between the rows
@@ -208,8 +210,8 @@ proc draw_units {x y ring_low ring_high} {
 
 # Draw the pair well's capacitor as three rows of three 20 um squares
 # Each row has its own n-tap ring on the well, the rings sharing their sides, so
-# no channel lies more than 15 um from a tap. The gate bars leave on the right to
-# the ground trunk, and a well bus in each row ties the diffusion to both ring sides.
+# no channel lies more than 15 um from a tap. The gate bars leave on the right to a
+# ground line at x, and a well bus in each row ties the diffusion to both ring sides.
 proc draw_well_capacitor {x y trunk} {
     set pfet sky130_fd_pr__pfet_g5v0d10v5
     set cx [expr {$x + 31.87}]
@@ -222,9 +224,9 @@ proc draw_well_capacitor {x y trunk} {
         draw_fingers $pfet $cx $cy 20 20 3
 
         # Tie the strips to a narrow well bus, which keeps the MIM plates above it quiet
-        paint_box metal2 $x+0.4 $cy-0.7 $right $cy+0.7
+        paint_box metal2 $x+0.4 $cy-0.75 $right $cy+0.75
         for {set strip 0} {$strip <= 3} {incr strip} {
-            tap_strip [strip_x $cx 20 3 $strip] $cy-0.6 $cy+0.6
+            tap_strip [strip_x $cx 20 3 $strip] $cy-0.7 $cy+0.7
         }
         place_via1_array $x+0.545 $cy
         place_via1_array $right-0.145 $cy
@@ -235,7 +237,8 @@ proc draw_well_capacitor {x y trunk} {
             set middle [expr {($bar_low + $bar_high) / 2.0}]
             paint_box metal1 $cx-30.43 $bar_low $right-1.8 $bar_high
             place_via1_array $right-1.6 $middle
-            paint_box metal2 $right-1.97 $middle-0.37 $trunk $middle+0.37
+            paint_box metal2 $right-1.97 $middle-0.37 $trunk+0.37 $middle+0.37
+            place_via1_array $trunk $middle
         }
     }
     dict create well [list metal1 {*}[rectangle [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + 0.69}] [expr {$y + 70.17}]]] \
@@ -294,11 +297,12 @@ proc draw_resistors {x y} {
 # Metal3 tracks between the output stage's NMOS and the top well, as level and half width
 # OUT and pgate are wide, since each takes a capacitor plate through four via3 cuts.
 # pgate runs between the AVDD-referenced tracks and away from OUT, since every femtofarad
-# that it sees towards ground lets AVDD ripple through the output PMOS.
+# that it sees towards ground lets AVDD ripple through the output PMOS, and the quiet
+# stack_n track keeps first_stage away from OUT.
 # Device stubs land with one via2, so that a stub passing beside another keeps its space.
 set tracks {
-    first_stage {98.6 0.25} OUT {99.9 0.7} INN {101.2 0.25} mirror {102.1 0.25}
-    stack_n {103.0 0.25} sink_bias {103.9 0.25} feed_p_foot {104.8 0.25} control_n {105.7 0.25}
+    first_stage {98.6 0.25} stack_n {99.5 0.25} OUT {100.8 0.7} INN {102.1 0.25}
+    mirror {103.0 0.25} sink_bias {103.9 0.25} feed_p_foot {104.8 0.25} control_n {105.7 0.25}
     ENABLE5_B {106.6 0.25} control_p {107.5 0.25} pgate {108.8 0.7} stack_p {110.1 0.25}
 }
 set reach {}
@@ -376,7 +380,7 @@ proc draw_output_nmos {} {
     for {set strip 0} {$strip <= 16} {incr strip} {
         set sx [strip_x $cx 1 16 $strip]
         if {$strip % 2 == 0} {
-            ground_strip $sx $cy-9.8 $cy-8.6 $band
+            ground_strip $sx $cy-9.8 $cy-8.3 $band
         } else {
             set net [expr {$strip == 1 ? "feed_p_foot" : $strip == 3 ? "stack_n" : "OUT"}]
             strip_drop $net $sx $cy+8.0 $cy+9.8
@@ -442,7 +446,7 @@ proc draw_output_nmos {} {
     set cy 77.73
     draw_fingers $nfet $cx $cy 4 8 4
     foreach strip {0 2 4} {
-        ground_strip [strip_x $cx 8 4 $strip] $cy-1.9 $cy-1.3 $band
+        ground_strip [strip_x $cx 8 4 $strip] $cy-1.9 $cy-0.4 $band
     }
     set sx [strip_x $cx 8 4 1]
     tap_strip $sx $cy+1.3 $cy+1.9
@@ -475,7 +479,7 @@ proc draw_output_pmos {strap enable} {
         foreach net $nets strip {0 1} {
             set sx [strip_x $cx 2 1 $strip]
             if {$net eq "sink_feed"} {
-                tap_strip $sx 120.0 120.6
+                tap_strip $sx 119.15 119.55
             } else {
                 strip_drop $net $sx $cy-$w/2.0+0.2 $cy-$w/2.0+1.2
             }
@@ -518,8 +522,8 @@ proc draw_output_pmos {strap enable} {
     for {set strip 0} {$strip <= 19} {incr strip} {
         set sx [strip_x $cx 0.5 19 $strip]
         if {$strip % 2 == 1} {
-            tap_strip $sx $cy+2.8 $cy+4.0
-            paint_box metal2 $sx-0.16 $cy+2.8 $sx+0.16 $strap
+            tap_strip $sx $cy+2.6 $cy+4.1
+            paint_box metal2 $sx-0.16 $cy+2.6 $sx+0.16 $strap
         } else {
             tap_strip $sx $cy-3.55 $cy-2.95
         }
@@ -544,7 +548,7 @@ proc build_buffer {} {
     load scaler_buffer -silent
 
     # Place the mirror load above the ground strap and the input pair above it
-    set channel {34.0 35.2 36.4 37.6}
+    set channel {33.85 35.2 36.55 37.75}
     set load [draw_matched_pair sky130_fd_pr__nfet_g5v0d10v5 p 0.5 3.0 23.5 \
         {ring VSS source VSS drain_a mirror drain_b first_stage gate_a mirror gate_b mirror} \
         [dict create first_stage [lindex $channel 1] mirror [lindex $channel 2]]]
@@ -555,12 +559,16 @@ proc build_buffer {} {
 
     # Fill the top AVDD well with the current sources and the output stage's PMOS
     paint_box nwell 0.5 110.7 106.0 125.0
+
+    # Reach the well down under the AVDD-referenced tracks, so that what pgate sees
+    # below them is AVDD rather than the substrate
+    paint_box nwell 38.6 107.0 106.0 110.7
     paint_tap_ring n 0.9 111.1 105.6 124.6
     set units [draw_units 5.5 112.8 111.39 124.31]
     draw_output_pmos 124.0 119.0
 
     # Place the well capacitor and the resistors under the two MIM capacitors
-    set capacitor [draw_well_capacitor 38.6 2.6 105.2]
+    set capacitor [draw_well_capacitor 38.6 2.6 106.145]
     set resistors [draw_resistors 106.0 3.0]
     place_device sky130_fd_pr__cap_mim_m3_1 60.5 51.0 {w 40 l 40}
     place_device sky130_fd_pr__cap_mim_m3_1 101.9 51.5 {w 36.7 l 36.7}
@@ -583,9 +591,22 @@ proc build_buffer {} {
         place_via1_array $x 124.455
     }
 
-    # Run the ground trunk between the capacitor and the resistors up to the NMOS ring
-    paint_box metal2 104.6 0 105.6 74.515
-    place_via1_array 105.1 74.145
+    # Tie the NMOS ring down to the resistors' ground ring, which also takes the
+    # capacitor's gates and the top gate bar of its upper row
+    paint_box metal2 105.775 58.33 106.515 74.515
+    place_via1_array 106.145 58.7
+    place_via1_array 106.145 74.145
+
+    # Shield the coupling capacitor's bottom plate with AVDD on metal2
+    # The plate follows AVDD through XRCOUPLE, so what it sees below must be AVDD rather
+    # than ground or the well: 50 fF of ground there cost 2.5 dB of the worst rejection
+    # at ff_hot. The shield stops short of the well buses and the gate lines.
+    paint_box metal2 107.3 33.3 118.2 56.2
+    paint_box metal2 118.2 38.63 118.7 39.37
+    paint_box metal2 83.0 39.0 107.3 47.5
+    paint_box metal2 83.0 47.5 101.4 51.4
+    paint_box metal2 83.0 51.4 107.3 56.2
+    paint_box metal2 83.0 56.2 105.4 59.95
 
     # Run the AVDD trunk down the right edge to the resistors on metal4
     paint_box metal4 122.6 4.75 123.6 125.4
@@ -621,32 +642,33 @@ proc build_buffer {} {
     place_via1_array 32.755 61.0
     place_via1_array 39.145 61.0
 
-    # Run the pair's nets up the channel beside it on metal3
-    paint_box metal3 33.7 68.15 34.3 107.3
-    place_stack 34.0 107.0 metal4
-    paint_box metal4 33.7 106.7 34.3 115.1
-    place_stack 34.0 114.8 metal4
-    paint_box metal3 34.9 27.45 35.5 99.15
+    # Run the pair's nets up the channel beside it on metal3, spaced for first_stage's sake
+    paint_box metal3 33.65 66.0 34.05 107.3
+    place_stack 33.85 107.0 metal4
+    paint_box metal4 33.55 106.7 34.15 115.1
+    place_stack 33.85 114.8 metal4
+    paint_box metal3 35.0 24.7 35.4 98.9
+    place_stack 35.2 98.6 metal3
     paint_box metal2 35.2 98.35 39.7 98.85
     drop first_stage 39.7 98.6
-    paint_box metal3 36.1 19.88 36.7 105.55
-    dict lappend ::reach mirror 36.4
-    paint_box metal3 37.3 61.69 37.9 101.45
-    dict lappend ::reach INN 37.6
+    paint_box metal3 36.35 17.1 36.75 105.55
+    dict lappend ::reach mirror 36.55
+    paint_box metal3 37.55 61.69 37.95 102.35
+    dict lappend ::reach INN 37.75
 
     # Hang the Miller capacitor's bottom plate on OUT and the coupling capacitor's top plate on pgate
-    paint_box metal4 80.52 70.0 81.82 100.55
-    place_via3_array 81.17 99.9
+    paint_box metal4 80.52 70.0 81.82 101.45
+    place_via3_array 81.17 100.8
     paint_box metal4 100.4 69.0 101.7 109.45
     place_via3_array 101.05 108.8
     dict lappend ::reach pgate 101.05
 
     # Bring the row's drains out to the tracks and to the shift device
-    paint_box metal2 72.4 118.9 72.9 119.5
-    drop control_n 72.75 119.2
-    paint_box metal2 72.4 120.0 73.805 120.6
-    paint_box metal2 72.4 121.1 74.76 121.7
-    drop pgate 74.6 121.4
+    paint_box metal2 72.4 118.45 72.91 118.85
+    drop control_n 72.75 118.65
+    paint_box metal2 72.4 119.15 73.805 119.55
+    paint_box metal2 72.4 119.85 74.76 120.25
+    drop pgate 74.6 120.05
 
     # Place the clamps of the well and the bias line at the left end of the upper row
     set pfet sky130_fd_pr__pfet_g5v0d10v5
@@ -706,7 +728,8 @@ proc build_buffer {} {
 
     # Write the cell
     select top cell
-    puts "buffer size: [box size]"
+    lassign [box size] width height
+    puts [format "buffer size: %.3f um by %.3f um" [expr {$width * 0.005}] [expr {$height * 0.005}]]
     save scaler_buffer
     gds write scaler_buffer
 }

@@ -95,8 +95,6 @@ proc build_top {} {
     expect_port [block_pin scaler_bias $bias AVDD] metal3 90.0 34.0 92.0 130.5
     expect_port [block_pin scaler_bias $bias VSS] metal3 120.0 34.0 122.0 130.5
     expect_port [block_pin scaler_buffer $buffer INP] metal3 128.0 35.0 128.6 41.0
-    expect_port [block_pin scaler_buffer $buffer INN] metal3 251.0 105.95 252.0 106.45
-    expect_port [block_pin scaler_buffer $buffer OUT] metal3 251.0 104.2 252.0 105.6
     expect_port [block_pin scaler_buffer $buffer IREF] metal3 128.0 122.3 129.0 122.9
     expect_port [block_pin scaler_buffer $buffer ENABLE5] metal3 128.0 123.75 129.0 124.25
     expect_port [block_pin scaler_buffer $buffer ENABLE5_B] metal3 128.0 114.85 129.0 115.35
@@ -178,7 +176,9 @@ proc build_top {} {
     set pin [paint_box metal3 0 20.85 2.15 22.15]
 
     # Tie the buffer's feedback input to OUT at the right edge
-    set out [paint_box metal3 251.0 104.2 $width 106.45]
+    lassign [block_pin scaler_buffer $buffer OUT] layer edge out_low x2 out_high
+    lassign [block_pin scaler_buffer $buffer INN] layer x1 inn_low x2 inn_high
+    set out [paint_box metal3 $edge [expr {min($out_low, $inn_low)}] $width [expr {max($out_high, $inn_high)}]]
 
     # Bring ENABLE and VDD to the bottom edge on metal3
     paint_box metal2 52.5 0 52.82 5.0
