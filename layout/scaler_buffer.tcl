@@ -210,8 +210,8 @@ proc draw_units {x y ring_low ring_high} {
 
 # Draw the pair well's capacitor as three rows of three 20 um squares
 # Each row has its own n-tap ring on the well, the rings sharing their sides, so
-# no channel lies more than 15 um from a tap. The gate bars leave on the right to a
-# ground line at x, and a well bus in each row ties the diffusion to both ring sides.
+# no channel lies more than 15 um from a tap. The gate bars leave on the right to
+# the ground trunk, and a well bus in each row ties the diffusion to both ring sides.
 proc draw_well_capacitor {x y trunk} {
     set pfet sky130_fd_pr__pfet_g5v0d10v5
     set cx [expr {$x + 31.87}]
@@ -237,8 +237,7 @@ proc draw_well_capacitor {x y trunk} {
             set middle [expr {($bar_low + $bar_high) / 2.0}]
             paint_box metal1 $cx-30.43 $bar_low $right-1.8 $bar_high
             place_via1_array $right-1.6 $middle
-            paint_box metal2 $right-1.97 $middle-0.37 $trunk+0.37 $middle+0.37
-            place_via1_array $trunk $middle
+            paint_box metal2 $right-1.97 $middle-0.37 $trunk $middle+0.37
         }
     }
     dict create well [list metal1 {*}[rectangle [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + 0.69}] [expr {$y + 70.17}]]] \
@@ -568,7 +567,7 @@ proc build_buffer {} {
     draw_output_pmos 124.0 119.0
 
     # Place the well capacitor and the resistors under the two MIM capacitors
-    set capacitor [draw_well_capacitor 38.6 2.6 106.145]
+    set capacitor [draw_well_capacitor 38.6 2.6 105.2]
     set resistors [draw_resistors 106.0 3.0]
     place_device sky130_fd_pr__cap_mim_m3_1 60.5 51.0 {w 40 l 40}
     place_device sky130_fd_pr__cap_mim_m3_1 101.9 51.5 {w 36.7 l 36.7}
@@ -591,22 +590,9 @@ proc build_buffer {} {
         place_via1_array $x 124.455
     }
 
-    # Tie the NMOS ring down to the resistors' ground ring, which also takes the
-    # capacitor's gates and the top gate bar of its upper row
-    paint_box metal2 105.775 58.33 106.515 74.515
-    place_via1_array 106.145 58.7
-    place_via1_array 106.145 74.145
-
-    # Shield the coupling capacitor's bottom plate with AVDD on metal2
-    # The plate follows AVDD through XRCOUPLE, so what it sees below must be AVDD rather
-    # than ground or the well: 50 fF of ground there cost 2.5 dB of the worst rejection
-    # at ff_hot. The shield stops short of the well buses and the gate lines.
-    paint_box metal2 107.3 33.3 118.2 56.2
-    paint_box metal2 118.2 38.63 118.7 39.37
-    paint_box metal2 83.0 39.0 107.3 47.5
-    paint_box metal2 83.0 47.5 101.4 51.4
-    paint_box metal2 83.0 51.4 107.3 56.2
-    paint_box metal2 83.0 56.2 105.4 59.95
+    # Run the ground trunk between the capacitor and the resistors up to the NMOS ring
+    paint_box metal2 104.6 0 105.6 74.515
+    place_via1_array 105.1 74.145
 
     # Run the AVDD trunk down the right edge to the resistors on metal4
     paint_box metal4 122.6 4.75 123.6 125.4
