@@ -16,13 +16,22 @@ hubpinscaler is a SKY130 hard macro that scales a 5 V analog pin by one third in
                      VSS
 ```
 
-The divider is a row of 12 equal res_high_po units (w = 2.85 um, l = 100 um) in the order D A A B A A B B A A B A A D. Both legs have their centroid at the middle of the row, so a linear gradient cancels, and the end dummies are tied to the potential of their neighbours. A 1 pF MIM capacitor sits from the tap to the string's foot, which follows the pin in power-down. A 5 V NMOS foot switch opens the string in power-down, driven through a cross-coupled level shifter from the 1.8 V enable. The buffer is a two-stage Miller amplifier in unity gain with a 5 V PMOS input pair, biased from a beta multiplier with start-up. Its output stage is class AB: a floating control between the first stage and the PMOS output device's gate sets a quiescent current of six times the bias current through two diode pairs. A 2.7 pF capacitor from that gate to a node tied to AVDD through about 4 kOhm holds the gate to AVDD above the loop's unity gain, so that supply ripple does not reach OUT, while the resistor lets a kick-back pull the gate down within nanoseconds. The input pair sits in an n-well of its own, fed from AVDD through a low-pass of about 30 kHz, which keeps the ripple out of the first stage. In power-down both plates of every capacitor sit at the same supply or follow the pin, so none carries more than the 5.0 V that the PDK allows.
+The divider is a row of 12 equal res_high_po units (w = 2.85 um, l = 100 um) in the order D A B A A B A A B A A B A D. Both legs have their centroid at the middle of the row, so a linear gradient cancels, and a quadratic one moves the ratio by only 1.0 slot2 times its curvature. The end dummies are tied to the potential of their neighbours. A 1 pF MIM capacitor sits from the tap to the string's foot, which follows the pin in power-down. A 5 V NMOS foot switch opens the string in power-down, driven through a cross-coupled level shifter from the 1.8 V enable. The buffer is a two-stage Miller amplifier in unity gain with a 5 V PMOS input pair, biased from a beta multiplier with start-up. Its output stage is class AB: a floating control between the first stage and the PMOS output device's gate sets a quiescent current of six times the bias current through two diode pairs. A 2.7 pF capacitor from that gate to a node tied to AVDD through about 4 kOhm holds the gate to AVDD above the loop's unity gain, so that supply ripple does not reach OUT, while the resistor lets a kick-back pull the gate down within nanoseconds. The input pair sits in an n-well of its own, fed from AVDD through a low-pass of about 30 kHz, which keeps the ripple out of the first stage. In power-down both plates of every capacitor sit at the same supply or follow the pin, so none carries more than the 5.0 V that the PDK allows.
 
-The divider, its tap capacitor, the foot switch and the level shifter form the drawn core, about 81 um by 125 um. It is drawn by one Magic script, `layout/scaler_core.tcl`, from the PDK's device generators. The switch sits under the FOOT end of the row, the level shifter to its right with its 5 V and 1.8 V n-wells apart, and the capacitor beside the row. The buffer and the bias are not drawn yet and are simulated from their schematics.
+The macro is drawn. Each block has its own short Magic script built on the PDK's device generators, and a fourth script places the three blocks and wires them:
 
-![The drawn core](doc/scaler_core.png)
+| Block | Script | Size | Contents |
+|---|---|---|---|
+| Core | `layout/scaler_core.tcl` | 82 um by 125 um | the divider row in its ring, the tap capacitor beside it, the foot switch under slot 3 and the level shifter, with a VSS tap strip between its 1.8 V and 5 V n-wells |
+| Bias | `layout/scaler_bias.tcl` | 96.5 um by 32 um | the eight NMOS units with XMN1 at the centre, the PMOS mirror as ABBA with dummies, the resistor as four segments with dummies, the start-up in one AVDD n-well |
+| Buffer | `layout/scaler_buffer.tcl` | 124 um by 126 um | the input pair as a common centroid in its own filtered n-well, the interdigitated mirror load, the current-source row with the diode at the centre, the output stage and the Miller and coupling capacitors |
+| Macro | `layout/scaler_top.tcl` | 254 um by 135 um | the core on the left, the bias turned a quarter in the channel, the buffer on the right, VSS along the bottom edge and AVDD along the top edge on metal4 |
 
-The picture is rendered by `layout/plot_core.py` from the GDS that `make layout` writes, here from the script of commit 21e8f06.
+The shared drawing procedures are in `layout/draw.tcl`. Every supply, ground and capacitor-plate connection has at least four cuts at each via level, and every guard ring is strapped on all four sides. `make layout` writes each block's Magic view and GDS into `build/layout/`, and the macro's GDS and its LEF abstract (`build/layout/scaler_top.lef`). Every testbench that places the macro simulates the macro's flat extraction (Magic, capacitance only), and the testbenches that place blocks (stability, startup, tap) simulate the blocks' own extractions.
+
+![The drawn macro](doc/scaler_top.png)
+
+The picture is rendered by `layout/plot_layout.py` from the GDS that `make layout` writes, here from the scripts of commit @PICTURE@.
 
 A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, covers gain, offset, the start-up dead time and overshoot, the wait for the output PMOS's gate at a low pin, slewing, settling, white and flicker noise and power-down for simulations too long for transistors. Its command testbench takes the model's parameters from block simulations at each corner at a pin of 2.325 V and compares its wake-up time with the transistors' at pins of 0.45, 2.325 and 4.2 V. The sequencer is checked by a self-checking testbench around the model and a reset test in Icarus, and goes through the PDK's stock OpenROAD flow on sky130hd, timed at a slow and two fast corners. The user guide is the [datasheet](doc/datasheet.md).
 
@@ -100,11 +109,11 @@ To run the whole circuit at the typical corner, with the sequencer in d_cosim, a
 make typical
 ```
 
-To draw the core into `build/layout/` (Magic view and GDS), and to render its picture into `doc/scaler_core.png`:
+To draw the blocks and the macro into `build/layout/` (Magic views, GDS and the macro's LEF), and to render the pictures of the core and the macro into `doc/`:
 
 ```
 make layout
-make core-picture
+make pictures
 ```
 
 To run the shortest testbench of each block at the seven crossings of the specification's ranges and write `doc/crossings.md`, which takes about 3 minutes on 5 cores and is not part of CI (the target fails when a row is missed at a crossing, after writing the report):
@@ -149,6 +158,7 @@ make check
 |---|---|
 | tests/test_noise_devices.py | the noise testbench's script on listings with known answers |
 | tests/test_benches.py | the testbenches on stand-in circuits with known answers |
+| tests/test_divider_order.py | the drawn core's divider order and dummy ties, read from Magic's extraction, and the same on a copy with an A and a B slot swapped, which must be caught |
 | tests/test_capacitor_list.py | the capacitor list of the stress testbench against the MIM capacitors of the cells, and on small decks and cells of its own |
 | tests/test_logic_bench.py | the logic testbench and reset test on copies of the sequencer, each patched with a known fault, and its runner on broken logs |
 | tests/test_model_waveform.py | the model testbench's waveform measurements and its reading of simulator output, on synthetic records with known answers and on missing or garbled output |
@@ -167,11 +177,11 @@ It then prints `signoff/pending` and runs `signoff run` on every configuration i
 | rtl | the wake-up sequencer in SystemVerilog |
 | model | the real-number model of the analog path |
 | flow | the sequencer's configuration and constraints for the OpenROAD flow, and the script that runs it |
-| layout | the Magic script of the drawn core and the script of its picture |
-| signoff | the sign-off configurations of the macro and of the drawn core, the copy of the locked limits, and the pending list |
+| layout | the Magic scripts of the three blocks and of the macro, their shared drawing procedures, and the script of the pictures |
+| signoff | the sign-off configurations of the whole circuit, of the macro and of each drawn block, the copy of the locked limits, and the pending list |
 | crossings | the configuration and script of the crossings |
 | tests | the testbench tests, their stand-in circuits in `tests/cases`, and planted faults in `tests/faults` |
-| doc | the datasheet and its curves with their script, the design review table, the design failures, the crossings and the picture of the core |
+| doc | the datasheet and its curves with their script, the design review table, the design failures, the crossings and the pictures of the core and the macro |
 
 ## Ports
 

@@ -27,7 +27,7 @@ hubpinscaler is a SKY130 hard macro that lets a 1.8 V ADC read a 5 V analog pin.
 | Bias | beta multiplier with start-up, 5 uA reference, clamped in power-down |
 | Sequencer | wake counter and ready flag in SystemVerilog, 10 MHz clock |
 
-The divider, tap capacitor, foot switch and level shifter form the drawn core (81 um by 125 um). The buffer and the bias are not drawn yet and are characterised from their schematics.
+Every analog block is drawn, and every figure in this datasheet comes from the macro's extraction unless it says otherwise.
 
 ## Ports
 
@@ -44,6 +44,23 @@ The divider, tap capacitor, foot switch and level shifter form the drawn core (8
 | power_down | input | 1.8 V | power-down request, synchronous to clk |
 | enable | output | 1.8 V | sequencer output to ENABLE |
 | ready | output | 1.8 V | high while OUT may be sampled |
+
+## Macro
+
+The macro is 254 um wide and 135 um tall (34,290 um2). It is placed as one block with its LEF abstract, `build/layout/scaler_top.lef`, which `make layout` writes from the drawn macro with Magic's `lef write -hide`. The abstract has one obstruction on each layer from the n-well to metal4 over everything but the pins, so route to the pins from outside the macro and run nothing over it.
+
+| Pin | Direction | Use | Layer | Edge | Rectangle (um) |
+|---|---|---|---|---|---|
+| PIN | input | signal | metal3 | left | 0.000 20.850 2.150 22.150 |
+| OUT | output | signal | metal3 | right | 251.000 105.100 254.000 107.350 |
+| ENABLE | input | signal | metal3 | bottom | 52.010 0.000 53.310 2.150 |
+| VDD | inout | power | metal3 | bottom | 54.000 0.000 57.500 2.150 |
+| AVDD | inout | power | metal4 | top, full width | 0.000 131.500 254.000 135.000 |
+| VSS | inout | ground | metal4 | bottom, full width | 0.000 0.000 254.000 3.000 |
+
+ENABLE and VDD lie on metal3 under the VSS strap, so reach them from below. The core stands on the left with the divider next to PIN, the bias is turned a quarter in the channel beside it, and the buffer stands on the right with OUT at its right edge. The 1.8 V n-well of the level shifter is kept apart from every 5 V n-well by a grounded tap strip.
+
+![The drawn macro](scaler_top.png)
 
 ## Operating conditions
 
