@@ -376,7 +376,7 @@ def test_command(results):
         fake.write_text(FAKE_NGSPICE)
         fake.chmod(0o755)
         (folder / "header.spice").write_text("* header\n")
-        (folder / "cells.spice").write_text("* cells\n")
+        (folder / "cells.spice").write_text(HIERARCHICAL_TOP)
         base = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
         signoff = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
                    "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
