@@ -80,3 +80,15 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | Magic crashed in a later drc check of the same session | The scratch cell had been deleted with cellname delete | The scratch cell is emptied instead of deleted |
 | A rebuild would have painted the new core over the old one | Magic reads a scaler_core.mag left in the build folder when the script loads the cell | The script deletes the old views before it loads the cell, and a Tcl error in the script exits non-zero |
 | Two 5 V NMOS of the level shifter on one shared guard-ring side broke hvntm.2 | Their n-tip implants sat 0.68 um apart against the 0.7 um rule | Neighbouring rings overlap at a pitch of 2.17 um instead of sharing a side |
+| The first bias build stopped on a Tcl error | The shared rectangle procedure does not evaluate expressions | That rectangle is built with paint_box |
+| Two dummy PMOS of the bias had floating gates in LVS | With botc 0 the PDK's MOS generator draws the device lower than its origin and shrinks its ring, so the ring straps and dummy ties missed | The bias script lifts each device by that shift and straps the ring where it is drawn |
+| A metal4 stub from the tap capacitor's top plate to the core's right edge shorted TAP to FOOT | The PDK's MIM generator always draws the bottom plate's contact strip on metal4 along its right side | The stub leaves under the capacitor's bottom edge |
+| Strapping the foot switch's ring fully on every side failed DRC at the corners (ct.2, mcon.2, m1.1, m1.2) | The contact strips met at the corners, and the gate crosses the ring | Top and bottom fully, left over 80 % and right over 60 % |
+| Strapping the level shifter's rings shorted ENABLE to VSS | The tracks merged with the tall NMOS rings' tops, and the latch_p track touched the PMOS rings | The tracks moved up 0.15 to 0.58 um, and the PMOS row and AVDD line 0.8 um, which makes the shifter 14.8 um tall |
+| The buffer's shared diffusions failed licon.14, poly.4 and li.3 | The PDK's generator re-centres a finger that has only its top or only its bottom gate contact | Every finger has both gate contacts, and the connections are chosen in metal |
+| One tap ring around each two-row block of the buffer left the middle of each row more than 15 um from a tap (LU.2, LU.3) | The ring was too far from the inner devices | One ring per row, the two rings sharing a side |
+| The buffer's first extraction had the well shorted to VSS, control_n shorted to pgate, a misplaced label and a via3 beyond its track | A via2 pad on a gate jog, and a via2 array's pad that touched a neighbouring stub | Device stubs use a single via2, and the faults were found from the device list and Magic's net selection |
+| With the input pair's end dummies on the tail, the kick-back peak at tt and a 5.0 V pin rose from 55 to 110 mV on the extracted buffer, although LVS passed (kickback bench at tt) | The dummies' gate capacitance and end-strip junctions loaded the tail | The dummies are tied to the well and off (76 mV), and narrower drain buses brought it to 72 mV |
+| An AVDD shield under the coupling capacitor raised the worst AVDD rejection at ff_hot from 19.2 to 20.1 dB but the kick-back peak to 121 mV at ss_cold (supply and kickback benches, extracted buffer) | The shield moved the bottom plate's parasitic to AVDD, which slowed the plate's follow of a kick-back dip | Taken out |
+| Merging two blocks' additions to the shared drawing procedures left one unclosed, and the failed script still left a GDS behind that `make layout` accepted | A conflict resolution cut through a procedure, and Magic exits with 0 after a Tcl parse error | The procedure was closed, and `make layout` deletes the old GDS before it runs a script |
+| The macro script stopped with "wrong # args" at its first port label | Its procedure for a block's pin was named port, which hid Magic's own port command | The procedure is named block_pin |
