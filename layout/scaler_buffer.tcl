@@ -357,9 +357,9 @@ proc draw_output_nmos {} {
     paint_tap_ring p 39.0 74.0 121.6 97.8
 
     # Place the nulling resistor on the left, its Miller end down to the capacitor
-    place_device sky130_fd_pr__res_high_po_1p41 41.5 82.0 {l 5.3 guard 0}
-    place_via1 41.5 86.0
-    drop first_stage 41.5 86.0
+    place_device sky130_fd_pr__res_high_po_1p41 41.5 81.1 {l 3.5 guard 0}
+    place_via1 41.5 84.2
+    drop first_stage 41.5 84.2
     place_via1_array 41.5 78.35
     place_via2_array 41.5 78.35
     place_via3_array 41.5 78.35
