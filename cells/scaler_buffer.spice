@@ -80,7 +80,7 @@ XMSTACK_P2 control_p control_p stack_p AVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=
 * the far plate follow for a few nanoseconds before it returns pgate. Without the capacitor
 * pgate swings freely and OUT overshoots by about 0.9 V. Both plates sit near AVDD in every
 * state, and at AVDD in power-down.
-XCCOUPLE pgate coupling sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ 2.7 pF against about 0.3 pF on pgate, bottom plate on coupling
+XCCOUPLE coupling pgate sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ 2.7 pF against about 0.3 pF on pgate, bottom plate on pgate over an AVDD shield
 XRCOUPLE AVDD coupling VSS sky130_fd_pr__res_high_po_1p41 l=16 $ about 4.2 kOhm with the 1.41 um model that the drawing extracts, damps the kick-back, the overshoot grows with less or more
 
 * Miller compensation

@@ -210,8 +210,8 @@ proc draw_units {x y ring_low ring_high} {
 
 # Draw the pair well's capacitor as three rows of three 20 um squares
 # Each row has its own n-tap ring on the well, the rings sharing their sides, so
-# no channel lies more than 15 um from a tap. The gate bars leave on the right to
-# the ground trunk, and a well bus in each row ties the diffusion to both ring sides.
+# no channel lies more than 15 um from a tap. The gate bars leave on the right to a
+# ground line at x, and a well bus in each row ties the diffusion to both ring sides.
 proc draw_well_capacitor {x y trunk} {
     set pfet sky130_fd_pr__pfet_g5v0d10v5
     set cx [expr {$x + 31.87}]
@@ -237,7 +237,8 @@ proc draw_well_capacitor {x y trunk} {
             set middle [expr {($bar_low + $bar_high) / 2.0}]
             paint_box metal1 $cx-30.43 $bar_low $right-1.8 $bar_high
             place_via1_array $right-1.6 $middle
-            paint_box metal2 $right-1.97 $middle-0.37 $trunk $middle+0.37
+            paint_box metal2 $right-1.97 $middle-0.37 $trunk+0.37 $middle+0.37
+            place_via1_array $trunk $middle
         }
     }
     dict create well [list metal1 {*}[rectangle [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + 0.69}] [expr {$y + 70.17}]]] \
@@ -567,7 +568,7 @@ proc build_buffer {} {
     draw_output_pmos 124.0 119.0
 
     # Place the well capacitor and the resistors under the two MIM capacitors
-    set capacitor [draw_well_capacitor 38.6 2.6 105.2]
+    set capacitor [draw_well_capacitor 38.6 2.6 106.145]
     set resistors [draw_resistors 106.0 3.0]
     place_device sky130_fd_pr__cap_mim_m3_1 60.5 51.0 {w 40 l 40}
     place_device sky130_fd_pr__cap_mim_m3_1 101.9 51.5 {w 36.7 l 36.7}
@@ -590,9 +591,29 @@ proc build_buffer {} {
         place_via1_array $x 124.455
     }
 
-    # Run the ground trunk between the capacitor and the resistors up to the NMOS ring
-    paint_box metal2 104.6 0 105.6 74.515
-    place_via1_array 105.1 74.145
+    # Tie the NMOS ring down to the resistors' ground ring, which also takes the
+    # capacitor's gates and the top gate bar of its upper row
+    paint_box metal2 105.775 58.33 106.515 74.515
+    place_via1_array 106.145 58.7
+    place_via1_array 106.145 74.145
+
+    # Shield the coupling capacitor's bottom plate with AVDD on metal2
+    # The bottom plate is pgate, whose ground load lets AVDD ripple through the output
+    # PMOS, so it must see AVDD below rather than ground or the well. The coupling node
+    # takes the top plate, since any load there slows the kick-back recovery and, to
+    # ground, costs rejection. The shield stops short of the well buses and the gate lines.
+    paint_box metal2 107.3 33.3 118.2 56.2
+    paint_box metal2 118.2 38.63 118.7 39.37
+    paint_box metal2 83.0 39.0 107.3 47.5
+    paint_box metal2 83.0 47.5 101.4 51.4
+    paint_box metal2 83.0 51.4 107.3 56.2
+    paint_box metal2 83.0 56.2 105.4 59.95
+    paint_box metal2 104.4 59.95 105.4 62.15
+    paint_box metal2 83.0 62.15 105.4 70.3
+    paint_box metal2 107.3 56.2 118.2 70.3
+    paint_box metal2 83.0 32.7 107.3 36.75
+    paint_box metal2 104.4 36.75 107.3 39.0
+    paint_box metal2 118.2 33.3 121.4 56.0
 
     # Run the AVDD trunk down the right edge to the resistors on metal4
     paint_box metal4 122.6 4.75 123.6 125.4
@@ -609,11 +630,13 @@ proc build_buffer {} {
     paint_box metal2 $coupling_x $low_y-0.37 123.1 $low_y+0.37
     place_via1_array $coupling_x $low_y
 
-    # Hang the coupling resistor's upper end on the coupling capacitor's bottom plate
-    # The via2 cuts sit beside the MIM layer, which no via2 may come near (capm.8).
+    # Hang the coupling resistor's upper end on the coupling capacitor's top plate
+    # The stack sits above the bottom plate, 1.34 um from the MIM layer (capm.11).
     place_via1_array $coupling_x $high_y
-    paint_box metal2 $coupling_x $high_y-0.37 120.6 $high_y+0.37
-    place_via2_array 120.6 $high_y
+    paint_box metal2 $coupling_x-0.37 $high_y $coupling_x+0.37 71.9
+    place_via2_array $coupling_x 71.9
+    place_via3_array $coupling_x 71.9
+    paint_box metal4 $coupling_x-0.65 69.0 $coupling_x+0.3 71.9
 
     # Tie the well resistor to the capacitor's ring on metal3
     lassign [dict get $resistors well] layer x1 y1 x2 y2
@@ -642,10 +665,12 @@ proc build_buffer {} {
     paint_box metal3 37.55 61.69 37.95 102.35
     dict lappend ::reach INN 37.75
 
-    # Hang the Miller capacitor's bottom plate on OUT and the coupling capacitor's top plate on pgate
+    # Hang the Miller capacitor's bottom plate on OUT and the coupling capacitor's bottom plate on pgate
     paint_box metal4 80.52 70.0 81.82 101.45
     place_via3_array 81.17 100.8
-    paint_box metal4 100.4 69.0 101.7 109.45
+    paint_box metal3 100.4 69.9 101.7 72.45
+    place_via3_array 101.05 71.8
+    paint_box metal4 100.4 71.15 101.7 109.45
     place_via3_array 101.05 108.8
     dict lappend ::reach pgate 101.05
 
