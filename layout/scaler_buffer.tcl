@@ -224,12 +224,16 @@ proc draw_well_capacitor {x y trunk} {
         draw_fingers $pfet $cx $cy 20 20 3
 
         # Tie the strips to a narrow well bus, which keeps the MIM plates above it quiet
-        paint_box metal2 $x+0.4 $cy-0.75 $right $cy+0.75
-        for {set strip 0} {$strip <= 3} {incr strip} {
+        # The bus stops short of the coupling capacitor, whose AVDD shield takes its
+        # place, and the last strip reaches the ring on metal1.
+        set last [strip_x $cx 20 3 3]
+        paint_box metal2 $x+0.4 $cy-0.75 [strip_x $cx 20 3 2]+0.3 $cy+0.75
+        for {set strip 0} {$strip <= 2} {incr strip} {
             tap_strip [strip_x $cx 20 3 $strip] $cy-0.7 $cy+0.7
         }
+        paint_box metal1 $last-0.16 $cy-0.7 $last+0.16 $cy+0.7
+        paint_box metal1 $last-0.16 $cy-0.35 $right $cy+0.35
         place_via1_array $x+0.545 $cy
-        place_via1_array $right-0.145 $cy
 
         # Bar the gates to ground on both sides of the row
         foreach side {1 -1} {
@@ -601,18 +605,18 @@ proc build_buffer {} {
     # The bottom plate is pgate, whose ground load lets AVDD ripple through the output
     # PMOS, so it must see AVDD below rather than ground or the well. The coupling node
     # takes the top plate, since any load there slows the kick-back recovery and, to
-    # ground, costs rejection. The shield stops short of the well buses and the gate lines.
+    # ground, costs rejection. The shield stops short of the gate lines.
     paint_box metal2 107.3 33.3 118.2 56.2
     paint_box metal2 118.2 38.63 118.7 39.37
     paint_box metal2 83.0 39.0 107.3 47.5
     paint_box metal2 83.0 47.5 101.4 51.4
     paint_box metal2 83.0 51.4 107.3 56.2
     paint_box metal2 83.0 56.2 105.4 59.95
-    paint_box metal2 104.4 59.95 105.4 62.15
+    paint_box metal2 83.0 59.95 105.4 62.15
     paint_box metal2 83.0 62.15 105.4 70.3
     paint_box metal2 107.3 56.2 118.2 70.3
     paint_box metal2 83.0 32.7 107.3 36.75
-    paint_box metal2 104.4 36.75 107.3 39.0
+    paint_box metal2 83.0 36.75 107.3 39.0
     paint_box metal2 118.2 33.3 121.4 56.0
 
     # Run the AVDD trunk down the right edge to the resistors on metal4
