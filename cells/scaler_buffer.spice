@@ -84,7 +84,7 @@ XCCOUPLE coupling pgate sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ 2.7 pF agains
 XRCOUPLE AVDD coupling VSS sky130_fd_pr__res_high_po_1p41 l=16 $ about 4.2 kOhm with the 1.41 um model that the drawing extracts, damps the kick-back, the overshoot grows with less or more
 
 * Miller compensation
-XRZERO first_stage miller VSS sky130_fd_pr__res_high_po_1p41 l=3.5 $ about 1.2 kOhm with the 1.41 um model that the drawing extracts, for phase margin, short so that first_stage follows a kick-back dip of OUT within a few ns
+XRZERO first_stage miller VSS sky130_fd_pr__res_high_po_1p41 l=3.5 $ about 1.3 kOhm with the 1.41 um model that the drawing extracts, for phase margin, short so that first_stage follows a kick-back dip of OUT within a few ns
 XCMILLER miller OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF sets the unity-gain frequency, bottom plate on OUT
 
 * Power-down clamps
