@@ -54,8 +54,9 @@ FAULT_COPY := $(BUILD)/model-fault
 model-fault: rtl layout
 	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)/copy/build
 	git archive HEAD | tar -x -C $(FAULT_COPY)/copy
-	cd $(FAULT_COPY)/copy && patch -p1 < tests/faults/tail_one_finger.patch
 	cp -r $(BUILD)/layout $(BUILD)/rtl $(FAULT_COPY)/copy/build/
+	cd $(FAULT_COPY)/copy && patch -p1 < tests/faults/tail_one_finger.patch
+	$(MAKE) -C $(FAULT_COPY)/copy layout
 	signoff sim signoff/hubpinscaler.toml model --corner tt --out $(FAULT_COPY)/design -j 1
 	cd $(FAULT_COPY)/copy && signoff sim signoff/hubpinscaler.toml model --corner tt --out ../fault -j 1
 
