@@ -64,6 +64,8 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | On the output stage with the AVDD-referenced coupling capacitor, the model woke 15.4 % early at a 0.45 V pin at tt, 23.1 % at ss_cold and 8.4 % at ff_hot, while the pins of 2.325 and 4.2 V stayed within 1.2 % (model bench on commit 2828b01, extracted core) | At a low pin the head start carries OUT past the tap before XMCONTROL_N has brought pgate down, and the first stage, turned high, starves that device. The output PMOS then waits for the PMOS diode pair and for XMCONTROL_P to pull pgate from AVDD through the coupling capacitor, and the sink takes OUT to about 0 V meanwhile (0.615, 0.836 and 0.48 us after release at tt, ss_cold and ff_hot). The model knew no such wait | Where the head start peaks at twice its target or more, the model sinks OUT to ground until pgate's release. That boundary is a rule and not fitted: the peak line gives 1.5 times the target at the 1.2 V fit pin and 2.5 to 3.2 times at 0.45 V. The release is measured at the fit pin as the start of the PMOS diode pair (10 % of its swing) plus pgate's descent there, from the start of the NMOS diode pair to 90 % of pgate's swing (600, 792 and 491 ns) |
 | With the wait in place the model still woke 8.5 % early at a 0.45 V pin at tt (model bench on commit 2828b01 with the change) | The tap's kick had fired in the first head start and died away before the PMOS rose | The kick is fired again at pgate's release. model_agreement was then 2.41, 1.36 and 6.89 % at tt, ss_cold and ff_hot |
 | The model woke 6.9 % late at a 0.45 V pin at ff_hot | The rise after pgate's release took the fit pin's whole kick of 83 mV, where the transistors' tap rose by 28 mV. The kick follows the swing of OUT's fast rise (about 70 to 100 mV a volt at tt and ff_hot), because the input pair's tail follows OUT and couples through the gate capacitance onto the tap | The rise after the release is a head start with the fit pin's overshoot above its target, and a head start's kick scales with its peak against the fit pin's. model_agreement is 2.53, 5.38 and 2.13 % at tt, ss_cold and ff_hot (model bench on commit 3c98328). At ss_cold the measured release is about 40 ns earlier than the transistors' |
+| On the extracted macro the worst AVDD rejection fell to 19.1 to 19.2 dB at ff_hot, and the full-range settling at tt rose to 0.99 to 1.001 us, against 23.0 dB and 0.96 us with the schematic buffer (supply and settle benches, extracted buffer) | About 50 fF from the coupling capacitor's bottom plate, then the coupling node, to ground and the well, and 20 fF from pgate to OUT and VSS; first_stage, well and tail parasitics for the settling | The coupling capacitor's plates are swapped, so pgate is the bottom plate over a metal2 shield tied to AVDD and the coupling node the top plate, and XRZERO is shortened from l = 5.3 to 3.5 um. Rejection is 21.2, 21.8 and 20.5 dB and the full-range settling 0.978, 0.796 and 0.939 us at tt, ss_cold and ff_hot, with kick-back peaks of 70 to 95 mV (signoff sim at each corner on the drawn buffer). Not kept: a larger or smaller XCCOUPLE (18.9 to 19.4 dB, or peaks up to 136 mV), XRCOUPLE at l = 10 to 13 (20.0 to 20.5 dB, but peaks of 106 to 115 mV at ff_hot), and XRZERO alone (19.0 dB at ff_hot) |
+| With the swapped plates and the first shield the rejection at ff_hot was still 19.3, then 20.1 dB | pgate saw 16 fF to VSS and 12 fF to the well through holes in the shield, then 9 fF through the well buses | The shield was extended and the well buses stop short of the capacitor |
 
 ## Logic
 
@@ -92,3 +94,7 @@ Each entry is a failure met while the circuit, its layout and its testbenches we
 | An AVDD shield under the coupling capacitor raised the worst AVDD rejection at ff_hot from 19.2 to 20.1 dB but the kick-back peak to 121 mV at ss_cold (supply and kickback benches, extracted buffer) | The shield moved the bottom plate's parasitic to AVDD, which slowed the plate's follow of a kick-back dip | Taken out |
 | Merging two blocks' additions to the shared drawing procedures left one unclosed, and the failed script still left a GDS behind that `make layout` accepted | A conflict resolution cut through a procedure, and Magic exits with 0 after a Tcl parse error | The procedure was closed, and `make layout` deletes the old GDS before it runs a script |
 | The macro script stopped with "wrong # args" at its first port label | Its procedure for a block's pin was named port, which hid Magic's own port command | The procedure is named block_pin |
+| The coupling capacitor's first top-plate wiring shorted the coupling node to pgate, and the moved stack then broke capm.11 and capm.2b_a | The via stack landed on the bottom plate's metal3, and then sat too near the MIM layer | The stack sits above the plate at y = 71.9 um |
+| A via on the last well strip shorted the well to AVDD through the shield | The via reached the shield's metal2 | That strip is joined on metal1 only |
+| The buffer's and bias's planted faults still patched only the schematics, so a fault changed nothing that was simulated once the blocks were drawn | The blocks are simulated from their layouts' extractions | Each fault is now the same slip in the script and the schematic, rebuilt with make layout before it is judged |
+| The first drawn faults broke met1.2 (control gate), capm.8 against via2.4 (coupling plate), and the bias configuration's LVS, where the clamp's ring reached VSS only through the substrate (start-up switch removed) | A via1 too near a metal1 strip, a via2 under the MIM capacitor, and a ring left without a metal tie | The via and the stack were moved, and a metal1 bar joins the rings |
