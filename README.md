@@ -31,71 +31,78 @@ The shared drawing procedures are in `layout/draw.tcl`. Every supply, ground and
 
 ![The drawn macro](doc/scaler_top.png)
 
-The picture is rendered by `layout/plot_layout.py` from the GDS that `make layout` writes, here from the scripts of commit @PICTURE@.
+The picture is rendered by `layout/plot_layout.py` from the GDS that `make layout` writes, here from the scripts of commit 67af05a.
 
 A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, covers gain, offset, the start-up dead time and overshoot, the wait for the output PMOS's gate at a low pin, slewing, settling, white and flicker noise and power-down for simulations too long for transistors. Its command testbench takes the model's parameters from block simulations at each corner at a pin of 2.325 V and compares its wake-up time with the transistors' at pins of 0.45, 2.325 and 4.2 V. The sequencer is checked by a self-checking testbench around the model and a reset test in Icarus, and goes through the PDK's stock OpenROAD flow on sky130hd, timed at a slow and two fast corners. The user guide is the [datasheet](doc/datasheet.md).
 
 ## Results
 
-The tables below are `spec/table.md` of the two configurations from the CI run (`bash .ci/run` on a clean clone of commit 648003c with an empty HOME, 7.7 minutes on 8 cores, verdicts SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hubpinscaler.toml`, where the only open item is the listed fault miss). Every figure of the macro comes from the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics. signoff's own status for such a run reads "on the schematic", because some blocks are schematics, and the tables below say "extracted core" instead. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and two fast corners. The rows after the flow's are the project's own: the wake-up with 5.5 V on the latch, the noise analysis's NaN count, the ADC's kick-back, the full pin range of 0 to 5.0 V, the active power at the slow and fast corners (a stretch row that is printed beside the typical row and gates nothing), the rejection of AVDD ripple at OUT, the largest voltage across any MIM capacitor, and the margin of the input pair's filtered n-well over the pair's sources. The rejection rows run the pin at 0.45, 2.325 and 4.2 V with AVDD ripple from 1 kHz to 100 MHz, and the last two come from one transient at ff_hot with AVDD at 5.5 V and the pin at 5.0 V, which ramps the supplies from 0 V and goes through power-down, wake-up, a kick-back from 0 V and the full-range steps.
+The tables below are `spec/table.md` of the configurations from the CI run (`bash .ci/run` on a clean clone of commit 67af05a with an empty HOME, 8.4 minutes on 8 cores). `signoff/hubpinscaler.toml` ends in SIGNOFF OPEN, where the only open item is the listed fault miss, and `signoff/core.toml`, `signoff/buffer.toml`, `signoff/bias.toml` and `signoff/macro.toml` end in SIGNOFF PASS. Every analog figure comes from Magic's extraction (capacitance only): the testbenches that place the macro simulate the macro's flat extraction, and the stability, startup and tap testbenches, which place blocks, the blocks' own extractions. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and two fast corners. The rows after the flow's are the project's own: the wake-up with 5.5 V on the latch, the noise analysis's NaN count, the ADC's kick-back, the full pin range of 0 to 5.0 V, the active power at the slow and fast corners (a stretch row that is printed beside the typical row and gates nothing), the rejection of AVDD ripple at OUT, the largest voltage across any MIM capacitor, and the margin of the input pair's filtered n-well over the pair's sources. The rejection rows run the pin at 0.45, 2.325 and 4.2 V with AVDD ripple from 1 kHz to 100 MHz, and the last two come from one transient at ff_hot with AVDD at 5.5 V and the pin at 5.0 V, which ramps the supplies from 0 V and goes through power-down, wake-up, a kick-back from 0 V and the full-range steps.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output error against a third of the pin voltage, 3 sigma of mismatch, across the input range | at least -8, at most 8 | 4.5952 | mV | ss_cold vin=4.2, 3sigma of 30 samples | -4.0435 | 4.5952 | met, extracted core |
-| Output noise density at 10 kHz | at most 60 | 40.25 | nV/rtHz | tt | 40.25 | 40.25 | met, extracted core |
-| Output noise density at 10 kHz, stretch | at most 45 | 40.25 | nV/rtHz | tt | 40.25 | 40.25 | met, extracted core (stretch) |
-| Output noise from 1 Hz to 1 MHz | at most 100 | 30.155 | uVrms | tt | 30.155 | 30.155 | met, extracted core |
-| Settling to 1 mV after a 3 V pin step, worse of rising and falling | at most 1 | 0.39068 | us | ss_cold | 0.24814 | 0.39068 | met, extracted core |
-| Wake-up to within 2 mV of final after power-down is released | at most 5 | 0.99589 | us | ss_cold | 0.60507 | 0.99589 | met, extracted core |
-| Power-down current from both supplies at their maximum, excluding the pin | at most 0.5 | 0.0030514 | uA | ff_hot | 0.0030514 | 0.0030514 | met, extracted core |
-| Active power from both supplies, excluding the pin | at most 0.6 | 0.48758 | mW | tt | 0.48758 | 0.48758 | met, extracted core |
-| Whole circuit after ready: worst tracking error against a third of the pin, typical corner | at most 8 | 0.27559 | mV | tt | 0.27559 | 0.27559 | met, extracted core |
-| Whole circuit after ready: worst tracking error against a third of the pin, every corner | at most 8 | 0.6557 | mV | ss_cold | 0.27559 | 0.6557 | met, extracted core |
-| Ready rises after the output is within 2 mV of final | at least 0 | 0.58752 | us | ss_cold | 0.58752 | 0.90757 | met, extracted core |
-| Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 52.816 | deg | ss_cold | 52.816 | 56.78 | met, extracted core |
-| Bias current after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99994 |  | tt | 0.99994 | 1 | met, extracted core |
-| Wake-up time of the behavioural model against the transistors | at most 10 | 5.3806 | % | ss_cold | 2.1322 | 5.3806 | met, model against the extracted core |
-| Self-checking bench of the sequencer around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
-| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
-| Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met, OpenROAD flow |
-| Worst setup slack at the slow and fast corners with 5 percent derate | at least 0 | 77.76 | ns | tt | 77.76 | 77.76 | met, OpenROAD flow |
-| Worst hold slack at the slow and fast corners with 5 percent derate | at least 0 | 0.1734 | ns | tt | 0.1734 | 0.1734 | met, OpenROAD flow |
-| Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.82622 | us | ss_cold avdd=5.5 | 0.82622 | 0.82622 | met, extracted core |
-| Devices whose output noise is NaN in the noise analysis, which ngspice leaves out of the total | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
-| Acquisition of the ADC's 2 pF from 0 V to within 1 mV of its own end value, worse of the first after ready and a later one | at most 250 | 81.24 | ns | ss_cold vin=5.0 | 47.437 | 81.24 | met, extracted core |
-| Highest excursion of OUT above a third of the pin during an acquisition from 0 V | at most 100 | 87.54 | mV | ff_hot vin=4.2 | 37.241 | 87.54 | met, extracted core |
-| Output error against a third of the pin voltage at the ends of the full pin range, 3 sigma of mismatch | at least -8, at most 8 | 4.8706 | mV | ss_cold vin=5.0, 3sigma of 30 samples | -4.1939 | 4.8706 | met, extracted core |
-| Settling to 1 mV after a pin step of 0 to 5.0 V, worse of rising and falling | at most 1 | 0.95662 | us | tt | 0.84438 | 0.95662 | met, extracted core |
-| Active power from both supplies at the slow and fast corners, excluding the pin | at most 0.6 | 0.82086 | mW | ff_hot | 0.28097 | 0.82086 | printed, extracted core (stretch) |
-| Rejection of AVDD ripple at OUT at 1 MHz, enabled, 2 pF load | at least 30 | 48.549 | dB | ss_cold vin=0.45 | 48.549 | 50.033 | met, extracted core |
-| Lowest rejection of AVDD ripple at OUT from 1 kHz to 100 MHz, enabled, 2 pF load | at least 20 | 23.015 | dB | ff_hot vin=2.325 | 23.015 | 25.389 | met, extracted core |
-| Rejection of AVDD ripple at OUT at 1 MHz, stretch | at least 40 | 48.549 | dB | ss_cold vin=0.45 | 48.549 | 50.033 | met, extracted core (stretch) |
-| Largest voltage across any MIM capacitor of the macro through supply ramp, power-down, wake-up, kick-back and full-range steps | at most 5 | 1.7282 | V | ff_hot vin=5.0 | 1.7282 | 1.7282 | met, extracted core |
-| Lowest voltage of the input pair's filtered n-well above the pair's sources, through supply ramp, power-down, wake-up, kick-back and full-range steps | at least -0.3 | -0.085235 | V | ff_hot vin=5.0 | -0.085235 | -0.085235 | met, extracted core |
+| Output error against a third of the pin voltage, 3 sigma of mismatch, across the input range | at least -8, at most 8 | 4.4824 | mV | ss_cold vin=4.2, 3sigma of 30 samples | -3.4627 | 4.4824 | met |
+| Output noise density at 10 kHz | at most 60 | 40.243 | nV/rtHz | tt | 40.243 | 40.243 | met |
+| Output noise density at 10 kHz, stretch | at most 45 | 40.243 | nV/rtHz | tt | 40.243 | 40.243 | met (stretch) |
+| Output noise from 1 Hz to 1 MHz | at most 100 | 30.179 | uVrms | tt | 30.179 | 30.179 | met |
+| Settling to 1 mV after a 3 V pin step, worse of rising and falling | at most 1 | 0.40881 | us | ss_cold | 0.24994 | 0.40881 | met |
+| Wake-up to within 2 mV of final after power-down is released | at most 5 | 1.099 | us | ss_cold | 0.65206 | 1.099 | met |
+| Power-down current from both supplies at their maximum, excluding the pin | at most 0.5 | 0.0033827 | uA | ff_hot | 0.0033827 | 0.0033827 | met |
+| Active power from both supplies, excluding the pin | at most 0.6 | 0.48443 | mW | tt | 0.48443 | 0.48443 | met |
+| Whole circuit after ready: worst tracking error against a third of the pin, typical corner | at most 8 | 0.27371 | mV | tt | 0.27371 | 0.27371 | met |
+| Whole circuit after ready: worst tracking error against a third of the pin, every corner | at most 8 | 0.65443 | mV | ss_cold | 0.27371 | 0.65443 | met |
+| Ready rises after the output is within 2 mV of final | at least 0 | 0.51551 | us | ss_cold | 0.51551 | 0.86128 | met |
+| Buffer loop phase margin with the 2 pF load, worst output level | at least 45 | 47.955 | deg | ss_cold | 47.955 | 51.827 | met |
+| Bias current after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99989 |  | tt | 0.99989 | 1 | met |
+| Wake-up time of the behavioural model against the transistors | at most 10 | 7.4303 | % | ss_cold | 0.88542 | 7.4303 | met |
+| Self-checking bench of the sequencer around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners with 5 percent derate | at least 0 | 77.76 | ns | tt | 77.76 | 77.76 | met |
+| Worst hold slack at the slow and fast corners with 5 percent derate | at least 0 | 0.1734 | ns | tt | 0.1734 | 0.1734 | met |
+| Wake-up to within 2 mV of final at ss, -40 C and 1.62 V logic with 5.5 V on the latch | at most 5 | 0.90442 | us | ss_cold avdd=5.5 | 0.90442 | 0.90442 | met |
+| Devices whose output noise is NaN in the noise analysis, which ngspice leaves out of the total | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Acquisition of the ADC's 2 pF from 0 V to within 1 mV of its own end value, worse of the first after ready and a later one | at most 250 | 92.007 | ns | tt vin=2.325 | 62.449 | 92.007 | met |
+| Highest excursion of OUT above a third of the pin during an acquisition from 0 V | at most 100 | 94.66 | mV | ff_hot vin=4.2 | 43.091 | 94.66 | met |
+| Output error against a third of the pin voltage at the ends of the full pin range, 3 sigma of mismatch | at least -8, at most 8 | 4.7473 | mV | ss_cold vin=5.0, 3sigma of 30 samples | -3.6685 | 4.7473 | met |
+| Settling to 1 mV after a pin step of 0 to 5.0 V, worse of rising and falling | at most 1 | 0.97812 | us | tt | 0.79617 | 0.97812 | met |
+| Active power from both supplies at the slow and fast corners, excluding the pin | at most 0.6 | 0.82154 | mW | ff_hot | 0.27901 | 0.82154 | missed (stretch) |
+| Rejection of AVDD ripple at OUT at 1 MHz, enabled, 2 pF load | at least 30 | 46.142 | dB | ss_cold vin=0.45 | 46.142 | 47.702 | met |
+| Lowest rejection of AVDD ripple at OUT from 1 kHz to 100 MHz, enabled, 2 pF load | at least 20 | 20.533 | dB | ff_hot vin=4.2 | 20.533 | 22.518 | met |
+| Rejection of AVDD ripple at OUT at 1 MHz, stretch | at least 40 | 46.142 | dB | ss_cold vin=0.45 | 46.142 | 47.702 | met (stretch) |
+| Largest voltage across any MIM capacitor of the macro through supply ramp, power-down, wake-up, kick-back and full-range steps | at most 5 | 1.7334 | V | ff_hot vin=5.0 | 1.7334 | 1.7334 | met |
+| Lowest voltage of the input pair's filtered n-well above the pair's sources, through supply ramp, power-down, wake-up, kick-back and full-range steps | at least -0.3 | -0.096119 | V | ff_hot vin=5.0 | -0.096119 | -0.096119 | met |
 
-The core has its own configuration, `signoff/core.toml`, which runs DRC, LVS and extraction on the drawn core and holds the tap's error, with the buffer's input on the tap, to its own limit.
+Each drawn block and the macro have their own configuration, which runs DRC (the PDK's KLayout deck and Magic's full rules), LVS, extraction and, for the macro, the LEF abstract, and holds one row on that block alone. The core's row takes the tap's error with the buffer's input on it, the buffer's its input offset in unity gain with an ideal 5 uA reference, the bias's its start-up with the core's level shifter from its schematic, and the macro's the whole circuit with the sequencer.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tap error of the drawn core against a third of the pin, 3 sigma of mismatch | at least -3.5, at most 3.5 | 2.4797 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -1.569 | 2.4797 | met, extracted core |
+| Tap error of the drawn core against a third of the pin, 3 sigma of mismatch | at least -3.5, at most 3.5 | 2.9346 | mV | ff_hot vin=4.2, 3sigma of 30 samples | -1.8782 | 2.9346 | met |
+| Input offset of the drawn buffer in unity gain, 3 sigma of mismatch | at least -4.8, at most 4.8 | 3.9546 | mV | ss_cold vin=1.4, 3sigma of 30 samples | -3.0396 | 3.9546 | met |
+| Bias current of the drawn bias after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99989 |  | tt | 0.99989 | 1 | met |
+| Whole circuit with the sequencer on the fully extracted macro: worst tracking error against a third of the pin after ready | at most 8 | 0.65443 | mV | ss_cold | 0.27371 | 0.65443 | met |
 
-Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block, the supply testbench among them, was also run on the extracted core at seven crossings of the specification's ranges, outside CI (`make crossings` on commit 2828b01, whose circuits are those of the CI run). Every row held there except the full-range settling, whose falling step takes 1.34 us at ff, 85 C, 5.5 V with high passives and 1.20 us at ss, 85 C, 4.5 V. The worst wake-up there, 1.02 us at ss, 85 C, leaves 0.48 us before ready, against the 0.5 us that the plan keeps between them. Both are listed in `signoff/pending`, and `doc/crossings.md` gives the figures.
+Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block, the supply testbench among them, was also run on the extracted macro and blocks at seven crossings of the specification's ranges, outside CI (`make crossings`), and `doc/crossings.md` gives the figures. The run on commit 0c673dc, whose circuits are those of the CI run, met every row at the crossings except three. The falling full-range step takes 1.40 us at ff, 85 C, 5.5 V with high passives and 1.25 us at ss, 85 C, 4.5 V. The worst AVDD rejection is 19.9 dB at ff, 85 C, 1.62 V and 4.5 V with low passives and a 4.2 V pin. The worst wake-up, 1.10 us at ss, 85 C, leaves 0.40 us before ready, against the 0.5 us that the plan keeps between them. All three are listed in `signoff/pending`.
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail a row that passes without it. The figures are from the same CI run.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail a row or a check that passes without it. A fault in a drawn block changes its script and its schematic together, so that the copy still passes LVS and the row sees what the slip does, and the copy's layout is rebuilt before it is judged. The layout faults of the blocks and the macro are slips in the scripts alone, which LVS catches. The figures are from the same CI run, except where a run is named.
 
-| Fault | Slip | Caught by | Figure with the fault |
-|---|---|---|---|
-| pullup_on_enable | the bias start-up's sense pull-up gated by ENABLE5 instead of ENABLE5_B | bias_startup | current ratio 1.7e-6 at tt |
-| tail_one_finger | the buffer's tail source drawn with one finger instead of seven | settling | 1.64 us at ss_cold |
-| control_gate_swapped | the gate of the floating control's NMOS device tied to the PMOS diode pair | kickback_peak | 192 mV at tt and 137 mV at ff_hot with a 5.0 V pin, and no figure at ss_cold |
-| count_without_restart | the wake counter cleared on power_down only while ready is high | logic_bench | 25 failures |
-| strap_off_by_one | a divider strap starting one slot early in the core script (`signoff/core.toml`) | LVS | 14 nets in the layout against 13 in the schematic |
-| coupling_plate_on_first_stage | the output stage's coupling capacitor drawn with its bottom plate on the first stage, as in the earlier stage, instead of the node tied to AVDD | avdd_rejection_worst | 3.19 to 3.89 dB at every corner and pin, against at least 23.0 dB without it |
-| startup_without_enable | the series device on ENABLE5 removed from the bias start-up branch | not caught, listed as a miss | 0.00402 uA of power-down current at ff_hot, against 0.00305 uA without it |
+| Fault | Configuration | Slip | Caught by | Figure with the fault |
+|---|---|---|---|---|
+| pullup_on_enable | hubpinscaler | the bias start-up's sense pull-up gated by ENABLE5 instead of ENABLE5_B | bias_startup | current ratio 1.65e-6 at tt, and at most 2.08e-6 at every corner |
+| tail_one_finger | hubpinscaler | the buffer's tail source drawn with one unit instead of seven | settling | 1.868 us at ss_cold |
+| control_gate_swapped | hubpinscaler | the gate of the floating control's NMOS device dropped to control_p instead of control_n | kickback_peak | no peak at ss_cold with a 2.325 V pin, and 133 mV at tt with a 5.0 V pin (signoff sim of the kickback bench on a patched copy of commit 67af05a) |
+| coupling_plate_on_first_stage | hubpinscaler | the coupling capacitor's top plate on first_stage, as in the earlier output stage, instead of the node tied to AVDD | avdd_rejection_worst | 2.79 to 3.72 dB at every corner and pin, against at least 20.5 dB without it |
+| count_without_restart | hubpinscaler | the wake counter cleared on power_down only while ready is high | logic_bench | 25 failures |
+| startup_without_enable | hubpinscaler | the series device on ENABLE5 left out of the bias start-up row | not caught, listed as a miss | 0.0033833 uA of power-down current at ff_hot, against 0.0033827 uA without it |
+| strap_off_by_one | core | a divider strap starting one slot early | LVS | 15 nets in the layout against 13 in the schematic |
+| miller_out_on_top_plate | buffer | the metal4 strip that hangs the Miller capacitor's bottom plate on OUT drawn 2.3 um to the left, over its top plate | LVS | OUT on the miller plate, the bottom plate open |
+| bias_dummy_gate_on_vn | bias | the NMOS row's gate vias dropped on every unit, the grounded dummy included, which shorts VN to VSS | LVS | 7 NMOS and 14 nets in the layout against 8 and 15 |
+| bias_enable_on_complement | macro | the bias's ENABLE5 stub run one track too far in the channel, onto the ENABLE5_B riser | LVS | ENABLE5 and ENABLE5_B joined |
+| divider_slot_swap | `tests/test_divider_order.py` | the straps of slots 5 and 6 exchanged, which LVS passes | the order test | order D A B A B A A A B A A B A D |
 
-The last fault is not caught because the sense node, held low by ENABLE5_B, keeps the start-up device off in power-down by itself. Both guards stay in the design. The tail fault also moves the model's figures: `make model-fault` on commit 617cea8 gives a rising slew of 1.49 V/us and a step tail of 74.2 ns at tt, against 10.57 V/us and 32.9 ns without it. The target then ends in an error, because on the faulty circuit no wake-up tail lets the model wake when the transistors do at the 2.325 V fit pin: the model wakes in 1397 to 1557 ns against the transistors' 1336 ns, so model_agreement is not measured.
+The start-up fault is not caught because the sense node, held low by ENABLE5_B, keeps the start-up device off in power-down by itself. Both guards stay in the design. The tail fault also moves the model's figures: `make model-fault` on commit 67af05a gives a rising slew of 1.40 V/us and a rising tail of 78.8 ns at tt, against 9.89 V/us and 28.5 ns without it. The target then ends in an error, because on the faulty circuit no wake-up tail lets the model wake when the transistors do at the 2.325 V fit pin: the model wakes in 1539 to 1730 ns against the transistors' 1453 ns, so model_agreement is not measured.
 
 ## Tools
 
