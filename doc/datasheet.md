@@ -79,11 +79,11 @@ The two supplies are independent. The divider draws PIN / 140 kOhm from the pin 
 
 ## Operation
 
-While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles at OUT to 1 mV within 0.391 us at the slowest corner, and a full-range step of 0 to 5.0 V or back within 0.957 us (extracted core, CI run of commit 648003c), so you can sample at any time once READY is high and the pin has been still for 1 us.
+While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles at OUT to 1 mV within 0.409 us at the slowest corner, and a full-range step of 0 to 5.0 V or back within 0.978 us (extracted macro, CI run of commit 67af05a), so you can sample at any time once READY is high and the pin has been still for 1 us.
 
 To power down, raise power_down. The sequencer drops ready on the next clock and enable one clock later, so the ADC stops sampling before OUT is pulled to VSS. The string is then open and PIN sees only leakage.
 
-To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 0.996 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, and the whole circuit with the sequencer raises ready at least 0.588 us after OUT is within 2 mV (extracted core, CI run of commit 648003c). The longest wake-up over the crossings of the operating ranges is 1.02 us at ss and 85 C (`make crossings` on commit 2828b01, extracted core), 0.48 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips by 20 to 49 mV below VSS and overshoots its final value, by 0.23 to 0.36 V at a pin of 0.45 V and by 0.03 to 0.06 V at 4.2 V over the three corners (transistor wake-up records of the model testbench in the same CI run, extracted core), so do not sample before ready. At a low pin the first overshoot is followed by a wait while the output PMOS's gate comes down from AVDD, during which OUT is held near VSS. The model testbench of the same run puts the gate's release 600, 792 and 491 ns after enable at tt, ss_cold and ff_hot.
+To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 1.099 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, and the whole circuit with the sequencer raises ready at least 0.516 us after OUT is within 2 mV (extracted macro, CI run of commit 67af05a). The longest wake-up over the crossings of the operating ranges is 1.10 us at ss and 85 C (`make crossings` on commit 0c673dc, extracted macro), 0.40 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips below VSS and overshoots its final value, by about 0.25 to 0.36 V at a pin of 0.45 V over the three corners (the head start that the model testbench fits to the transistors in the same CI run), so do not sample before ready. At a low pin the first overshoot is followed by a wait while the output PMOS's gate comes down from AVDD, during which OUT is held near VSS. The model testbench of the same run puts the gate's release 660, 870 and 538 ns after enable at tt, ss_cold and ff_hot.
 
 | Event | ready | enable | OUT |
 |---|---|---|---|
@@ -94,7 +94,7 @@ To wake up, lower power_down. The sequencer raises enable on the next clock, cou
 
 ## Output stage and sampling
 
-The buffer's output stage is class AB. A floating control, an NMOS and a PMOS device in parallel between the first stage's output and the gate of the PMOS output device, keeps both output devices biased at a fixed multiple of the bias current through two stacked diode pairs. When OUT is pulled down or up, one output device turns on hard and the other falls to a small current. A capacitor reset to 0 V meeting OUT at a 5.0 V pin draws 1.17, 1.73 and 0.82 mA from the PMOS at tt, ss_cold and ff_hot, and one reset to 1.4 V meeting OUT at a 0.45 V pin 1.90, 2.20 and 1.73 mA into the NMOS (the kick-back testbench's stimulus with the output devices' currents saved, schematic buffer, commit 95d3d95). The PMOS's 0.82 mA at ff_hot is below the 1 mA that the plan asks, and it stands in `signoff/pending`. A 2.7 pF capacitor from the PMOS output device's gate to a node tied to AVDD through about 4 kOhm holds that gate to AVDD above the loop's unity gain, so supply ripple does not change the PMOS's gate-source voltage there. In a kick-back dip the NMOS control device and the PMOS's own gate-drain capacitance pull the gate down within a nanosecond, and the resistor lets the capacitor's far plate follow for a few nanoseconds before the gate returns. The quiescent current is shown on the schematic, because the extraction of a drawn buffer will renumber its devices (`make quiescent`, schematic buffer, commit 7da875b):
+The buffer's output stage is class AB. A floating control, an NMOS and a PMOS device in parallel between the first stage's output and the gate of the PMOS output device, keeps both output devices biased at a fixed multiple of the bias current through two stacked diode pairs. When OUT is pulled down or up, one output device turns on hard and the other falls to a small current. A capacitor reset to 0 V meeting OUT at a 5.0 V pin draws 1.17, 1.73 and 0.82 mA from the PMOS at tt, ss_cold and ff_hot, and one reset to 1.4 V meeting OUT at a 0.45 V pin 1.90, 2.20 and 1.73 mA into the NMOS (the kick-back testbench's stimulus with the output devices' currents saved, schematic buffer, commit 95d3d95). The PMOS's 0.82 mA at ff_hot is below the 1 mA that the plan asks, and it stands in `signoff/pending`. A 2.7 pF capacitor from the PMOS output device's gate to a node tied to AVDD through about 4 kOhm holds that gate to AVDD above the loop's unity gain, so supply ripple does not change the PMOS's gate-source voltage there. In a kick-back dip the NMOS control device and the PMOS's own gate-drain capacitance pull the gate down within a nanosecond, and the resistor lets the capacitor's far plate follow for a few nanoseconds before the gate returns. The quiescent current is shown on the schematic, because the extraction of the drawn buffer renumbers its devices (`make quiescent`, schematic buffer, commit 7da875b):
 
 | Corner | Bias current (uA) | Quiescent output current (uA) | Ratio | Against the design ratio of 6 |
 |---|---|---|---|---|
@@ -104,79 +104,102 @@ The buffer's output stage is class AB. A floating control, an NMOS and a PMOS de
 
 The ADC's sampling switch connects its capacitor to OUT at each acquisition. A SAR ADC leaves that capacitor wherever its last conversion left it, and a capacitor at 0 V meeting OUT at its highest level is the worst case. The kick-back testbench drives the macro's OUT into a 2 pF kit MIM capacitor behind an nfet_g5v0d10v5 sampling switch whose gate goes to AVDD, with a reset switch to VSS, at 1 MS/s with 1 ns edges, after a wake-up through the sequencer. It judges the first acquisition after ready and a later one, each held open for 2 us. The acquisition time runs from the switch closing until the sampled node stays within 1 mV of its own value at the end of the acquisition, so the static error is left to the error rows.
 
-| Kick-back (extracted core, CI run of commit 648003c) | Pin 2.325 V | Pin 4.2 V | Pin 5.0 V | Limit |
+| Kick-back (extracted macro, CI run of commit 67af05a) | Pin 2.325 V | Pin 4.2 V | Pin 5.0 V | Limit |
 |---|---|---|---|---|
-| Acquisition from 0 V to 1 mV, tt, ns | 59 | 61 | 61 | 250 |
-| Acquisition from 0 V to 1 mV, ss_cold, ns | 77 | 80 | 81 | 250 |
-| Acquisition from 0 V to 1 mV, ff_hot, ns | 70 | 47 | 48 | 250 |
-| OUT above PIN / 3, tt, mV | 64 | 56 | 57 | 100 |
-| OUT above PIN / 3, ss_cold, mV | 40 | 37 | 54 | 100 |
-| OUT above PIN / 3, ff_hot, mV | 87 | 88 | 86 | 100 |
-| Acquisition from 1.4 V to 1 mV, tt, ns | 84 | 47 | 91 | |
-| Acquisition from 1.4 V to 1 mV, ss_cold, ns | 103 | 60 | 111 | |
-| Acquisition from 1.4 V to 1 mV, ff_hot, ns | 66 | 36 | 70 | |
+| Acquisition from 0 V to 1 mV, tt, ns | 92 | 62 | 64 | 250 |
+| Acquisition from 0 V to 1 mV, ss_cold, ns | 78 | 87 | 92 | 250 |
+| Acquisition from 0 V to 1 mV, ff_hot, ns | 78 | 70 | 64 | 250 |
+| OUT above PIN / 3, tt, mV | 70 | 60 | 61 | 100 |
+| OUT above PIN / 3, ss_cold, mV | 43 | 52 | 90 | 100 |
+| OUT above PIN / 3, ff_hot, mV | 93 | 95 | 92 | 100 |
+| Acquisition from 1.4 V to 1 mV, tt, ns | 95 | 81 | 100 | |
+| Acquisition from 1.4 V to 1 mV, ss_cold, ns | 119 | 101 | 125 | |
+| Acquisition from 1.4 V to 1 mV, ff_hot, ns | 74 | 63 | 77 | |
 
-A dwell at a pin of 0 V leaves nothing stored in the output stage. With the pin held at 0 V in an operating point and then stepped to 2.325 V, the AVDD current and the error 10 us later are those of normal operation: 96.7, 61.8 and 148.2 uA of AVDD current and 0.10, 0.44 and 0.21 mV of error at tt, ss_cold and ff_hot (extracted core, CI run of commit 648003c).
+A dwell at a pin of 0 V leaves nothing stored in the output stage. With the pin held at 0 V in an operating point and then stepped to 2.325 V, the AVDD current and the error 10 us later are those of normal operation: 96.1, 61.4 and 148.3 uA of AVDD current and 0.10, 0.44 and 0.21 mV of error at tt, ss_cold and ff_hot (extracted macro, CI run of commit 67af05a).
 
 ## Supply rejection and capacitor stress
 
-AVDD is usually the microcontroller's 5 V I/O supply, whose switching ripple lies in the megahertz band. Two paths carry it to OUT, the input pair's n-well and the output PMOS's gate, and both are closed. The pair sits in an n-well of its own, fed from AVDD through about 500 kOhm of res_high_po with a pfet_g5v0d10v5 capacitor of about 10 pF to VSS. The well therefore stays at AVDD at DC, so the bottom of the pin range keeps the pair's body effect, but it is quiet above about 30 kHz. The output PMOS's gate is held to AVDD above the loop's unity gain by the coupling capacitor.
+AVDD is usually the microcontroller's 5 V I/O supply, whose switching ripple lies in the megahertz band. Two paths carry it to OUT, the input pair's n-well and the output PMOS's gate, and both are closed. The pair sits in an n-well of its own, fed from AVDD through about 500 kOhm of res_high_po with a pfet_g5v0d10v5 capacitor of about 10 pF to VSS. The well therefore stays at AVDD at DC, so the bottom of the pin range keeps the pair's body effect, but it is quiet above about 30 kHz. The output PMOS's gate is held to AVDD above the loop's unity gain by the coupling capacitor. In the drawing the gate is the capacitor's bottom plate, over a metal2 shield tied to AVDD, so that its parasitic capacitance goes to AVDD rather than to ground, and the far plate, the node tied to AVDD through about 4 kOhm, is the top plate.
 
-| AVDD to OUT rejection (extracted core, CI run of commit 648003c) | tt | ss_cold | ff_hot | Limit |
+| AVDD to OUT rejection (extracted macro, CI run of commit 67af05a) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| At 1 MHz, worst of pins 0.45, 2.325 and 4.2 V, dB | 48.8 | 48.5 | 48.7 | at least 30 (40 stretch) |
-| Lowest from 1 kHz to 100 MHz, dB | 24.0 | 24.8 | 23.0 | at least 20 |
-| Frequency of the lowest, MHz | 19 to 20 | 14 to 15 | 27 to 30 | |
+| At 1 MHz, worst of pins 0.45, 2.325 and 4.2 V, dB | 46.4 | 46.1 | 46.6 | at least 30 (40 stretch) |
+| Lowest from 1 kHz to 100 MHz, worst of the three pins, dB | 21.2 | 21.8 | 20.5 | at least 20 |
 
-The rejection of VDD ripple at 1 MHz reads above 300 dB in the same testbench, because the 1.8 V domain only drives the level shifter's pull-downs, which hold static levels while the macro runs.
+The drawing costs the band's lowest point 2.5 to 4.5 dB against the schematic buffer, because the gate and the far plate pick up wiring capacitance. At one crossing of the operating ranges, ff and 85 C with both supplies low, it falls to 19.9 dB (`make crossings` on commit 0c673dc), and that stands in `signoff/pending`.
+
+The rejection of VDD ripple at 1 MHz reads above 250 dB in the same testbench, because the 1.8 V domain only drives the level shifter's pull-downs, which hold static levels while the macro runs.
 
 ![AVDD rejection at three corners](plots/rejection.png)
 
-The PDK rates its MIM capacitors for 0 to 5.0 V across their plates (SkyWater PDK documentation, device details, MiM capacitors). In power-down both plates of each capacitor sit at the same supply or follow the pin: the Miller capacitor's at VSS, the coupling capacitor's at AVDD, and the tap capacitor, which hangs from TAP to the string's foot, at the pin. The stress testbench ramps both supplies from 0 V at ff_hot with AVDD at 5.5 V and the pin at 5.0 V, holds the macro in power-down, wakes it, kicks OUT with the ADC's capacitor reset to 0 V, steps the pin over the full range and powers down again. The largest voltage it finds is 1.73 V, across the tap capacitor while enabled, with 0.88 V across the coupling capacitor and 1.03 V across the Miller capacitor. The pair's well stays at most 0.085 V below the pair's sources through the whole sequence (extracted core, CI run of commit 648003c).
+The PDK rates its MIM capacitors for 0 to 5.0 V across their plates (SkyWater PDK documentation, device details, MiM capacitors). In power-down both plates of each capacitor sit at the same supply or follow the pin: the Miller capacitor's at VSS, the coupling capacitor's at AVDD, and the tap capacitor, which hangs from TAP to the string's foot, at the pin. The stress testbench ramps both supplies from 0 V at ff_hot with AVDD at 5.5 V and the pin at 5.0 V, holds the macro in power-down, wakes it, kicks OUT with the ADC's capacitor reset to 0 V, steps the pin over the full range and powers down again. The largest voltage it finds is 1.73 V, across the tap capacitor while enabled, with 0.88 V across the coupling capacitor and 1.03 V across the Miller capacitor. The pair's well stays at most 0.096 V below the pair's sources through the whole sequence (extracted macro, CI run of commit 67af05a).
 
 A supply ramp with the buffer already enabled leaves the filtered well behind AVDD. Trial transients at ff_hot on the schematic buffer of commit 95d3d95 forward-biased the pair's source junctions by 0.28 V for a 20 us ramp, 0.40 V for 10 us and 0.74 to 0.84 V for 1 us. You should therefore keep the macro in power-down while AVDD ramps, or ramp AVDD over 10 us or more.
 
 ## Performance
 
-The figures below come from the CI run on a clean clone of commit 648003c (`bash .ci/run`, `signoff run` on `signoff/hubpinscaler.toml`). Every analog figure was simulated in ngspice on the extracted core (Magic's extraction, capacitance only) with the buffer and the bias on transistors from their schematics, and is marked "extracted core" below. The corners are tt (27 C, VDD 1.8 V, AVDD 5.0 V), ss_cold (-40 C, 1.62 V, 4.5 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, 5.5 V, low). Error figures are untrimmed, with 30 fixed-seed mismatch samples.
+The figures below come from the CI run on a clean clone of commit 67af05a (`bash .ci/run`, `signoff run` on every configuration). Every analog figure was simulated in ngspice on Magic's extraction (capacitance only) of the drawn macro, or of its blocks where a testbench places blocks (stability, startup, tap), and is marked "extracted" below. The corners are tt (27 C, VDD 1.8 V, AVDD 5.0 V), ss_cold (-40 C, 1.62 V, 4.5 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, 5.5 V, low). Error figures are untrimmed, with 30 fixed-seed mismatch samples.
 
 | Parameter | Conditions | Limit | Worst | Unit | Source |
 |---|---|---|---|---|---|
-| Output error against PIN / 3, 3 sigma | PIN 0.45, 2.325 and 4.2 V, every corner | -8 to 8 | 4.60 (ss_cold, 4.2 V) | mV | extracted core |
-| Output error against PIN / 3, 3 sigma | PIN 0 and 5.0 V, every corner | -8 to 8 | 4.87 (ss_cold, 5.0 V) | mV | extracted core |
-| Output noise density at 10 kHz | tt | 60 | 40.3 | nV/rtHz | extracted core, .noise |
-| Output noise, 1 Hz to 1 MHz | tt | 100 | 30.2 | uVrms | extracted core, .noise |
-| Settling to 1 mV after a 3 V pin step | both ways, every corner | 1 | 0.391 (ss_cold) | us | extracted core |
-| Settling to 1 mV after a 0 to 5.0 V pin step | both ways, every corner | 1 | 0.957 (tt) | us | extracted core |
-| Wake-up to 2 mV of final | PIN 0, 0.45, 2.325, 4.2 and 5.0 V, every corner | 5 | 0.996 (ss_cold, 0.45 V) | us | extracted core |
-| Wake-up to 2 mV of final | ss_cold with AVDD 5.5 V | 5 | 0.826 | us | extracted core |
-| Kick-back acquisition from 0 V to 1 mV | PIN 2.325, 4.2 and 5.0 V, every corner | 250 | 81.2 (ss_cold, 5.0 V) | ns | extracted core |
-| Kick-back peak of OUT above PIN / 3 | PIN 2.325, 4.2 and 5.0 V, every corner | 100 | 87.5 (ff_hot, 4.2 V) | mV | extracted core |
-| AVDD rejection at 1 MHz | PIN 0.45, 2.325 and 4.2 V, every corner | at least 30 | 48.5 (ss_cold, 0.45 V) | dB | extracted core |
-| AVDD rejection, 1 kHz to 100 MHz | PIN 0.45, 2.325 and 4.2 V, every corner | at least 20 | 23.0 (ff_hot, 2.325 V) | dB | extracted core |
-| Largest voltage across a MIM capacitor | ff_hot, AVDD 5.5 V, PIN 5.0 V, ramp, power-down, wake-up, kick-back, steps | 5.0 | 1.73 | V | extracted core |
-| Input pair's n-well above the pair's sources | the same transient | at least -0.3 | -0.085 | V | extracted core |
-| Power-down current, both supplies | ff_hot | 0.5 | 0.0031 | uA | extracted core |
-| Active power, both supplies, pin excluded | tt | 0.6 | 0.488 | mW | extracted core |
-| Active power, both supplies, pin excluded | ss_cold and ff_hot, printed only |  | 0.281 and 0.821 | mW | extracted core |
-| Tracking error after ready, whole circuit with the sequencer | every corner | 8 | 0.656 (ss_cold) | mV | extracted core |
-| Time from OUT within 2 mV to ready | every corner | at least 0 | 0.588 (ss_cold) | us | extracted core |
-| Buffer phase margin, 2 pF or the ADC's switch open, PIN 0 to 5.0 V | every corner | at least 45 | 52.8 (ss_cold, 5.0 V, 2 pF) | deg | extracted core |
-| Bias current after release and supply ramp, over intended | every corner | 0.9 to 1.1 | 0.99994 (tt) |  | extracted core |
-| Model wake-up against the transistors, worst of three pins | every corner | 10 | 5.38 (ss_cold) | % | model and extracted core |
+| Output error against PIN / 3, 3 sigma | PIN 0.45, 2.325 and 4.2 V, every corner | -8 to 8 | 4.48 (ss_cold, 4.2 V) | mV | extracted |
+| Output error against PIN / 3, 3 sigma | PIN 0 and 5.0 V, every corner | -8 to 8 | 4.75 (ss_cold, 5.0 V) | mV | extracted |
+| Output noise density at 10 kHz | tt | 60 | 40.2 | nV/rtHz | extracted, .noise |
+| Output noise, 1 Hz to 1 MHz | tt | 100 | 30.2 | uVrms | extracted, .noise |
+| Settling to 1 mV after a 3 V pin step | both ways, every corner | 1 | 0.409 (ss_cold) | us | extracted |
+| Settling to 1 mV after a 0 to 5.0 V pin step | both ways, every corner | 1 | 0.978 (tt) | us | extracted |
+| Wake-up to 2 mV of final | PIN 0, 0.45, 2.325, 4.2 and 5.0 V, every corner | 5 | 1.099 (ss_cold) | us | extracted |
+| Wake-up to 2 mV of final | ss_cold with AVDD 5.5 V | 5 | 0.904 | us | extracted |
+| Kick-back acquisition from 0 V to 1 mV | PIN 2.325, 4.2 and 5.0 V, every corner | 250 | 92.0 (tt, 2.325 V) | ns | extracted |
+| Kick-back peak of OUT above PIN / 3 | PIN 2.325, 4.2 and 5.0 V, every corner | 100 | 94.7 (ff_hot, 4.2 V) | mV | extracted |
+| AVDD rejection at 1 MHz | PIN 0.45, 2.325 and 4.2 V, every corner | at least 30 | 46.1 (ss_cold, 0.45 V) | dB | extracted |
+| AVDD rejection, 1 kHz to 100 MHz | PIN 0.45, 2.325 and 4.2 V, every corner | at least 20 | 20.5 (ff_hot, 4.2 V) | dB | extracted |
+| Largest voltage across a MIM capacitor | ff_hot, AVDD 5.5 V, PIN 5.0 V, ramp, power-down, wake-up, kick-back, steps | 5.0 | 1.73 | V | extracted |
+| Input pair's n-well above the pair's sources | the same transient | at least -0.3 | -0.096 | V | extracted |
+| Power-down current, both supplies | ff_hot | 0.5 | 0.0034 | uA | extracted |
+| Active power, both supplies, pin excluded | tt | 0.6 | 0.484 | mW | extracted |
+| Active power, both supplies, pin excluded | ss_cold and ff_hot, printed only |  | 0.279 and 0.822 | mW | extracted |
+| Tracking error after ready, whole circuit with the sequencer | every corner | 8 | 0.654 (ss_cold) | mV | extracted |
+| Time from OUT within 2 mV to ready | every corner | at least 0 | 0.516 (ss_cold) | us | extracted |
+| Buffer phase margin, 2 pF or the ADC's switch open, PIN 0 to 5.0 V | every corner | at least 45 | 48.0 (ss_cold) | deg | extracted blocks |
+| Bias current after release and supply ramp, over intended | every corner | 0.9 to 1.1 | 0.99989 (tt) |  | extracted blocks |
+| Model wake-up against the transistors, worst of three pins | every corner | 10 | 7.43 (ss_cold) | % | model and extracted |
 | Sequencer testbench failures | Icarus | 0 | 0 |  | logic |
 | Unknown outputs after reset | Icarus | 0 | 0 |  | logic |
 | Flow violations (routing, DRC, antenna) | sky130hd | 0 | 0 |  | flow |
 | Setup slack at 10 MHz, 5 % derate | slow and two fast corners | at least 0 | 77.76 | ns | flow |
 | Hold slack, 5 % derate | slow and two fast corners | at least 0 | 0.173 | ns | flow |
 
-The drawn core has its own row. Its tap, with the buffer's input on it, stays within 2.48 mV of PIN / 3 (3 sigma of 30 samples, ff_hot at 4.2 V, limit 3.5 mV), and the core passes DRC and LVS (`signoff/core.toml` in the same run).
+Each drawn block and the macro also pass DRC and LVS in their own configurations, and the macro's LEF abstract passes signoff's check against its layout. Each holds one row of its own in the same run:
 
-The shortest testbench of each block was also run outside CI at seven crossings of the operating ranges that no corner holds, such as fast and hot at the low supplies (`make crossings` on commit 2828b01, extracted core, `doc/crossings.md`). Every row held there except the full-range settling, whose falling step to 0 V takes 1.34 us at ff with 85 C, 5.5 V and high passives, and 1.20 us at ss with 85 C and 4.5 V. The worst wake-up there was 1.02 us, the worst phase margin 51.1 degrees, the worst kick-back 104 ns and 91 mV, and the worst AVDD rejection 45.6 dB at 1 MHz and 22.6 dB over the band.
+| Block | Row | Limit | Worst | Unit |
+|---|---|---|---|---|
+| Core | tap error against PIN / 3 with the buffer's input on it, 3 sigma | -3.5 to 3.5 | 2.93 (ff_hot, 4.2 V) | mV |
+| Buffer | input offset in unity gain with an ideal 5 uA reference, 3 sigma | -4.8 to 4.8 | 3.95 (ss_cold, 1.4 V input) | mV |
+| Bias | start-up current over intended, with the core's level shifter from its schematic | 0.9 to 1.1 | 0.99989 (tt) | |
+| Macro | tracking error of the whole circuit with the sequencer | 8 | 0.654 (ss_cold) | mV |
+
+The shortest testbench of each block was also run outside CI at seven crossings of the operating ranges that no corner holds, such as fast and hot at the low supplies (`make crossings` on commit 0c673dc, extracted macro and blocks, `doc/crossings.md`). Every row held there except three. The full-range settling's falling step to 0 V takes 1.40 us at ff with 85 C, 5.5 V and high passives, and 1.25 us at ss with 85 C and 4.5 V. The lowest AVDD rejection over the band is 19.9 dB at ff with 85 C and both supplies low. The worst wake-up there was 1.10 us, the worst phase margin 45.9 degrees and the worst kick-back 156 ns and 99.8 mV.
+
+## Error budget
+
+The output error's budget at 1.4 V out, as the design was planned, is set beside what the sign-off runs measure. The random terms add as a root sum of squares, and the systematic terms add to them.
+
+| Term | Budget, mV | Measured, mV |
+|---|---|---|
+| Divider ratio mismatch (unit sigma 0.13 %) and the foot switch, 3 sigma | 2.2 and 0.9 | 2.93, the core's tap error at ff_hot and 4.2 V, 3 sigma |
+| Buffer offset, 3 sigma | 4.2 | 3.95, the buffer's row at ss_cold |
+| Buffer gain and systematic offset | 0.5 | 0.10 to 0.44, the settle testbench's error at a 2.325 V pin at the three corners, no mismatch |
+| Leakage into the tap at ff_hot | 0.1 | not measured on its own |
+| Strap resistance of the divider's legs, 52 ohm on leg A and 28 ohm on leg B | 0.03 | not measured on its own |
+| Total against 8 | 6.2 | 4.48, the output error at ss_cold and 4.2 V, 3 sigma |
+
+The strap term comes from a hand calculation with the PDK's sheet and via resistances, with PIN, TAP and FOOT all on the bottom heads of the row, so that no rail carries string current.
 
 ## Curves
 
-Each curve was made by `make datasheet` (`doc/make_plots.py`), which runs the sign-off testbenches through `signoff sim` on the extracted core with the buffer and bias from their schematics, and writes the commit into each picture. The curves here are from commit a5abd79, whose circuits and testbenches are those of the CI run above.
+Each curve was made by `make datasheet` (`doc/make_plots.py`), which runs the sign-off testbenches through `signoff sim` on the extracted macro and writes the commit into each picture. The curves here are from commit 67af05a, the commit of the CI run above.
 
 ![Wake-up at three corners with READY](plots/wake.png)
 
@@ -184,13 +207,15 @@ Each curve was made by `make datasheet` (`doc/make_plots.py`), which runs the si
 
 ![Output noise density](plots/noise.png)
 
-In this curve (extracted core, commit a5abd79) the density flattens at about 30 nV/rtHz above 100 kHz, where the divider's thermal noise and the buffer's white noise remain. The buffer's flicker noise dominates below about 6 kHz. Every nfet_g5v0d10v5 that is on in triode is given tnoimod = 0 in the noise testbench, because the PDK's tnoimod = 1 gives such a device NaN channel noise, which ngspice leaves out of the total.
+In this curve (extracted macro, commit 67af05a) the density flattens at about 30 nV/rtHz above 100 kHz, where the divider's thermal noise and the buffer's white noise remain. The buffer's flicker noise dominates below about 6 kHz. Every nfet_g5v0d10v5 that is on in triode is given tnoimod = 0 in the noise testbench, because the PDK's tnoimod = 1 gives such a device NaN channel noise, which ngspice leaves out of the total.
 
 ![Output error over the input range](plots/error.png)
 
 The band is the mean plus and minus 3 sigma of 30 fixed-seed mismatch samples at each level. The error grows with the pin voltage, because the divider's ratio mismatch scales with the signal while the buffer's offset does not.
 
 ![The drawn core](scaler_core.png)
+
+The core's picture, like the macro's above, is rendered by `layout/plot_layout.py` from the GDS of commit 67af05a.
 
 ## Behavioural model
 
@@ -204,46 +229,46 @@ The band is the mean plus and minus 3 sigma of 30 fixed-seed mismatch samples at
 
 OUT moves towards its target PIN (1 + gain error) / 3 + offset. After enable rises it is held at 0 V for START_NS. It then rises at the output stage's own rate, WAKE_SLEW_V_PER_US, to a peak of WAKE_LOW_PEAK_V + WAKE_PEAK_V_PER_V times the target, at most WAKE_PEAK_V, and falls back towards the target. From there it slews at the rising or falling slew rate while the error is larger than the slew rate times the tail's time constant, and then decays exponentially. After a release the tail is WAKE_TAU_NS until the pin moves by 10 mV, and after a pin step it is TAU_RISE_NS or TAU_FALL_NS. Where the large-signal move hands over to the tail, the input pair kicks the tap by WAKE_KICK_MV, scaled by the head start's peak against the fit pin's, and the kick recovers with TAP_TAU_NS. At a low pin the head start carries OUT to twice its target or more before the output PMOS's gate has come down from AVDD. The model then sinks OUT to 0 V at the falling slew rate until PGATE_RELEASE_NS after enable, and rises again with a head start that ends WAKE_OVERSHOOT_MV above the target. The factor of two is a rule, not a fitted value: the head start peaks at 1.5 times its target at the 1.2 V fit pin and at 2.5 to 3.2 times at 0.45 V. White noise passes the output pole, so its rms does not depend on the time step, and flicker noise is a sum of nine first-order processes from 100 Hz to 1 MHz whose density falls as 1/f from FLICKER_NV_PER_RTHZ_1KHZ. OUT falls to 0 V within one step when enable falls. Each parameter can be overridden by a plusarg of the same name in lower case (for example `+start_ns=559.9`).
 
-The model's testbench derives these parameters at each corner from block simulations of the top cell waking at a pin of 2.325 V (and of 1.2 V for the peak's slope), of pin steps, of two operating points and of .noise, all on the extracted core. PGATE_RELEASE_NS is the start of the PMOS diode pair plus the time that pgate takes to come down at the 2.325 V pin, both read from the buffer's nets. It then runs the model in Icarus with the wake-up testbench's stimulus at pins of 0.45, 2.325 and 4.2 V and compares its wake-up time with that of the transistors. The module's defaults are the tt column. Set both noise densities to 0 when you compare the model with a transistor transient, which has no noise.
+The model's testbench derives these parameters at each corner from simulations of the extracted macro waking at a pin of 2.325 V (and of 1.2 V for the peak's slope), of pin steps, of two operating points and of .noise. PGATE_RELEASE_NS is the start of the PMOS diode pair plus the time that pgate takes to come down at the 2.325 V pin, both read from the buffer's nets, which the macro's extraction keeps by name. It then runs the model in Icarus with the wake-up testbench's stimulus at pins of 0.45, 2.325 and 4.2 V and compares its wake-up time with that of the transistors. The module's defaults are the tt column. Set both noise densities to 0 when you compare the model with a transistor transient, which has no noise.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | GAIN_ERROR_PCT | 0.030 | 0.036 | 0.035 | % |
-| OFFSET_MV | -0.133 | 0.159 | -0.071 | mV |
-| START_NS | 461.3 | 537.1 | 401.1 | ns |
-| WAKE_SLEW_V_PER_US | 14.97 | 6.33 | 30.42 | V/us |
-| WAKE_PEAK_V | 0.851 | 0.816 | 0.899 | V |
-| WAKE_LOW_PEAK_V | 0.330 | 0.266 | 0.382 | V |
-| WAKE_PEAK_V_PER_V | 0.673 | 0.710 | 0.667 | V/V |
-| WAKE_TAU_NS | 23.4 | 32.0 | 17.1 | ns |
-| WAKE_KICK_MV | 55.3 | 34.3 | 82.8 | mV |
-| PGATE_RELEASE_NS | 600.3 | 791.8 | 491.0 | ns |
-| WAKE_OVERSHOOT_MV | 76.4 | 41.0 | 123.8 | mV |
-| TAP_TAU_NS | 42.1 | 55.1 | 32.5 | ns |
-| SLEW_RISE_V_PER_US | 10.57 | 6.19 | 16.88 | V/us |
-| SLEW_FALL_V_PER_US | 9.92 | 6.00 | 15.49 | V/us |
-| TAU_RISE_NS | 32.9 | 18.1 | 29.7 | ns |
-| TAU_FALL_NS | 36.1 | 34.5 | 30.6 | ns |
+| OFFSET_MV | -0.133 | 0.161 | -0.071 | mV |
+| START_NS | 505.2 | 586.5 | 438.9 | ns |
+| WAKE_SLEW_V_PER_US | 13.97 | 5.86 | 28.62 | V/us |
+| WAKE_PEAK_V | 0.867 | 0.829 | 0.916 | V |
+| WAKE_LOW_PEAK_V | 0.358 | 0.298 | 0.409 | V |
+| WAKE_PEAK_V_PER_V | 0.656 | 0.685 | 0.655 | V/V |
+| WAKE_TAU_NS | 20.2 | 26.5 | 11.6 | ns |
+| WAKE_KICK_MV | 61.4 | 38.8 | 89.7 | mV |
+| PGATE_RELEASE_NS | 659.5 | 869.7 | 537.8 | ns |
+| WAKE_OVERSHOOT_MV | 91.6 | 53.3 | 141.1 | mV |
+| TAP_TAU_NS | 43.7 | 57.4 | 34.1 | ns |
+| SLEW_RISE_V_PER_US | 9.89 | 5.79 | 16.35 | V/us |
+| SLEW_FALL_V_PER_US | 9.55 | 5.78 | 15.12 | V/us |
+| TAU_RISE_NS | 28.5 | 27.8 | 28.8 | ns |
+| TAU_FALL_NS | 34.4 | 35.9 | 30.5 | ns |
 | NOISE_NV_PER_RTHZ (white) | 29.1 | 27.0 | 29.9 | nV/rtHz |
-| FLICKER_NV_PER_RTHZ_1KHZ | 88.0 | 81.5 | 94.5 | nV/rtHz |
+| FLICKER_NV_PER_RTHZ_1KHZ | 87.9 | 81.4 | 94.5 | nV/rtHz |
 
-| Wake-up, model against transistors (extracted core, CI run of commit 648003c) | tt | ss_cold | ff_hot |
+| Wake-up, model against transistors (extracted macro, CI run of commit 67af05a) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PIN 0.45 V, us | 0.729 / 0.748 (-2.5 %) | 0.942 / 0.996 (-5.4 %) | 0.602 / 0.589 (+2.1 %) |
-| PIN 2.325 V, us | 0.670 / 0.673 (-0.3 %) | 0.832 / 0.825 (+0.9 %) | 0.563 / 0.564 (-0.3 %) |
-| PIN 4.2 V, us | 0.714 / 0.720 (-0.8 %) | 0.912 / 0.914 (-0.2 %) | 0.587 / 0.592 (-1.0 %) |
-| model_agreement, worst pin | 2.53 % | 5.38 % | 2.13 % |
+| PIN 0.45 V, us | 0.788 / 0.818 (-3.7 %) | 1.017 / 1.099 (-7.4 %) | 0.644 / 0.648 (-0.8 %) |
+| PIN 2.325 V, us | 0.723 / 0.721 (+0.3 %) | 0.899 / 0.890 (+1.1 %) | 0.604 / 0.609 (-0.9 %) |
+| PIN 4.2 V, us | 0.776 / 0.776 (+0.1 %) | 1.004 / 0.984 (+2.1 %) | 0.634 / 0.638 (-0.7 %) |
+| model_agreement, worst pin | 3.66 % | 7.43 % | 0.89 % |
 
-| Settling to 1 mV, model against transistors, us (extracted core, CI run of commit 648003c) | tt | ss_cold | ff_hot |
+| Settling to 1 mV, model against transistors, us (extracted macro, CI run of commit 67af05a) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.45 to 3.45 V | 0.256 / 0.309 (-17.1 %) | 0.230 / 0.355 (-35.2 %) | 0.217 / 0.246 (-11.8 %) |
-| 3.45 to 0.45 V | 0.279 / 0.315 (-11.4 %) | 0.317 / 0.390 (-18.6 %) | 0.225 / 0.248 (-9.2 %) |
-| 1.2 to 4.2 V | 0.256 / 0.310 (-17.5 %) | 0.230 / 0.358 (-35.8 %) | 0.217 / 0.247 (-12.2 %) |
-| 4.2 to 1.2 V | 0.279 / 0.315 (-11.5 %) | 0.317 / 0.391 (-18.9 %) | 0.225 / 0.248 (-9.3 %) |
+| 0.45 to 3.45 V | 0.235 / 0.307 (-23.4 %) | 0.287 / 0.328 (-12.6 %) | 0.213 / 0.247 (-13.8 %) |
+| 3.45 to 0.45 V | 0.272 / 0.318 (-14.4 %) | 0.330 / 0.403 (-18.2 %) | 0.226 / 0.250 (-9.5 %) |
+| 1.2 to 4.2 V | 0.235 / 0.309 (-23.9 %) | 0.287 / 0.333 (-13.8 %) | 0.213 / 0.249 (-14.3 %) |
+| 4.2 to 1.2 V | 0.272 / 0.317 (-14.3 %) | 0.331 / 0.409 (-19.0 %) | 0.226 / 0.250 (-9.6 %) |
 
-The model wakes within 5.4 % of the transistors at every corner and pin. It settles the pin steps 9 to 36 % sooner than the transistors, because it takes its target straight from PIN and leaves out the divider's tap pole, so do not use it to judge settling margins.
+The model wakes within 7.4 % of the transistors at every corner and pin. It settles the pin steps 10 to 24 % sooner than the transistors, because it takes its target straight from PIN and leaves out the divider's tap pole, so do not use it to judge settling margins.
 
-A fault in the buffer moves the model's figures as it moves the circuit. With the tail current source drawn with one finger instead of seven, the rising slew at tt falls from 10.57 to 1.49 V/us and TAU_RISE_NS rises from 32.9 to 74.2 ns, and the wake-up at the fit pin becomes so slow (1336 ns) that no wake-up tail fits, so the model testbench stops with an error (`make model-fault` on commit 617cea8).
+A fault in the buffer moves the model's figures as it moves the circuit. With the tail current source drawn with one unit instead of seven, the rising slew at tt falls from 9.89 to 1.40 V/us and TAU_RISE_NS rises from 28.5 to 78.8 ns, and the wake-up at the fit pin becomes so slow (1453 ns) that no wake-up tail fits, so the model testbench stops with an error (`make model-fault` on commit 67af05a).
 
 ## Sequencer
 
@@ -255,15 +280,16 @@ A fault in the buffer moves the model's figures as it moves the circuit. With th
 | Worst hold slack, slow, fast and fast hot | 0.273, 0.179 and 0.173 ns |
 | Routing DRC, final DRC and antenna violations | 0, 0 and 0 |
 
-The figures come from `flow/run_flow.py` in the same CI run (commit 648003c). The slow Liberty is at 1.60 V and the fast at 1.95 V, the nearest that the PDK provides to the ends of the logic supply. Setup is worst at ss and -40 C, and hold at ff and 100 C.
+The figures come from `flow/run_flow.py` in the CI run of commit 67af05a. The slow Liberty is at 1.60 V and the fast at 1.95 V, the nearest that the PDK provides to the ends of the logic supply. Setup is worst at ss and -40 C, and hold at ff and 100 C.
 
 ## Known limitations
 
-- The full-range settling row is met at the three corners, but at two crossings of the operating ranges outside CI the falling step to 0 V takes 1.34 and 1.20 us. Near ground the output NMOS is in triode and OUT creeps to its final value, 1 to 3 mV above VSS.
-- The bias current moves by -34 % at ss_cold and +48 % at ff_hot against tt.
-- The longest wake-up over the crossings, 1.02 us at ss and 85 C, comes 0.48 us before ready at the default 1.5 us, slightly less than the 0.5 us margin that the sequencer's count was chosen for.
-- The output PMOS delivers 0.82 mA into a kick-back at ff_hot, below the 1 mA design target, although the kick-back rows are met there.
+- The full-range settling row is met at the three corners, but at two crossings of the operating ranges outside CI the falling step to 0 V takes 1.40 and 1.25 us. Near ground the output NMOS is in triode and OUT creeps to its final value, 1 to 3 mV above VSS.
+- The lowest AVDD rejection over the band is 20.5 dB at ff_hot against the 20 dB limit, and 19.9 dB at the crossing of ff, 85 C and both supplies low.
+- The bias current moves by -34 % at ss_cold and +50 % at ff_hot against tt.
+- The longest wake-up over the crossings, 1.10 us at ss and 85 C, comes 0.40 us before ready at the default 1.5 us, less than the 0.5 us margin that the sequencer's count was chosen for.
+- The output PMOS delivered 0.82 mA into a kick-back at ff_hot on the schematic buffer, below the 1 mA design target, although the kick-back rows are met there on the extracted macro.
 - A supply ramp faster than about 10 us with the macro enabled forward-biases the input pair's source junctions against its filtered n-well. Keep the macro in power-down while AVDD ramps.
 - The noise figures come from .noise at the typical corner. ngspice has no noise in transient analysis.
-- The buffer and the bias are characterised from their schematics with estimated wire loads.
+- The quiescent current of the output stage is known from the schematic only, because the extraction renumbers the buffer's devices.
 - The planted fault that removes the series device of the bias start-up branch is not caught, because the sense node held by ENABLE5_B keeps the start-up device off by itself. Both guards stay in the design.
