@@ -116,13 +116,6 @@ proc place_device_turned {device x y parameters} {
     load $parent
 }
 
-# Drop a via1 block of nine cuts with its metal pads, centred at a point
-proc place_via1_block {x y} {
-    paint_box metal1 $x-0.65 $y-0.65 $x+0.65 $y+0.65
-    paint_box via1 $x-0.5 $y-0.5 $x+0.5 $y+0.5
-    paint_box metal2 $x-0.65 $y-0.65 $x+0.65 $y+0.65
-}
-
 # Strap a tap ring to metal1 on all four sides
 # The ring is given by its outer corners and the width of its sides; the
 # contact strips stop short of the corners, as in the kit's own guard ring.
@@ -166,13 +159,6 @@ proc place_via1_array {x y} {
     paint_box metal1 $x-0.37 $y-0.37 $x+0.37 $y+0.37
     paint_box via1 $x-0.31 $y-0.31 $x+0.31 $y+0.31
     paint_box metal2 $x-0.37 $y-0.37 $x+0.37 $y+0.37
-}
-
-# Drop a via3 array of four cuts with its metal pads, centred at a point
-proc place_via3_array {x y} {
-    paint_box metal3 $x-0.65 $y-0.65 $x+0.65 $y+0.65
-    paint_box via3 $x-0.5 $y-0.5 $x+0.5 $y+0.5
-    paint_box metal4 $x-0.65 $y-0.65 $x+0.65 $y+0.65
 }
 
 # Paint a 5 V tap ring of 0.29 um, contacted and covered in metal1 on all four sides

@@ -86,7 +86,7 @@ proc draw_nmos_row {} {
     # Tie the ring's bottom side to the ground strap
     foreach x {10.0 30.0 50.0} {
         paint_box metal1 $x-0.65 0.35 $x+0.65 2.0
-        place_via1_block $x 1.0
+        place_cut_stack $x 1.0 metal1 metal2
         place_via2_array $x 1.0
     }
 
@@ -205,7 +205,7 @@ proc draw_pullups {} {
     # Tie the well's top side to the supply strap
     foreach x {3.0 7.0} {
         paint_box metal1 $x-0.65 27.8 $x+0.65 31.05
-        place_via1_block $x 30.4
+        place_cut_stack $x 30.4 metal1 metal2
         place_via2_array $x 30.4
     }
 
@@ -253,7 +253,7 @@ proc draw_resistor {} {
     # Tie the ring's bottom side to the ground strap
     foreach x {70.0 85.0} {
         paint_box metal1 $x-0.65 0.35 $x+0.65 1.67
-        place_via1_block $x 1.0
+        place_cut_stack $x 1.0 metal1 metal2
         place_via2_array $x 1.0
     }
 

@@ -367,7 +367,7 @@ proc draw_output_nmos {} {
     drop first_stage 41.5 84.2
     place_via1_array 41.5 78.35
     place_via2_array 41.5 78.35
-    place_via3_array 41.5 78.35
+    place_cut_stack 41.5 78.35 metal3 metal4
     paint_box metal4 40.85 70.0 42.15 79.0
     dict set pins miller [list metal1 {*}[span 40.845 77.27 42.155 79.43]]
 
@@ -622,11 +622,11 @@ proc build_buffer {} {
     # Run the AVDD trunk down the right edge to the resistors on metal4
     paint_box metal4 122.6 4.75 123.6 125.4
     place_via2_array 123.1 124.75
-    place_via3_array 123.1 124.75
+    place_cut_stack 123.1 124.75 metal3 metal4
     lassign [centre [dict get $resistors coupling_low]] coupling_x low_y
     lassign [centre [dict get $resistors coupling_high]] coupling_x high_y
     foreach level [list 5.4 $low_y] {
-        place_via3_array 123.1 $level
+        place_cut_stack 123.1 $level metal3 metal4
         place_via2_array 123.1 $level
     }
     lassign [dict get $resistors AVDD] layer x1 y1 x2 y2
@@ -639,7 +639,7 @@ proc build_buffer {} {
     place_via1_array $coupling_x $high_y
     paint_box metal2 $coupling_x-0.37 $high_y $coupling_x+0.37 71.9
     place_via2_array $coupling_x 71.9
-    place_via3_array $coupling_x 71.9
+    place_cut_stack $coupling_x 71.9 metal3 metal4
     paint_box metal4 $coupling_x-0.65 69.0 $coupling_x+0.3 71.9
 
     # Tie the well resistor to the capacitor's ring on metal3
@@ -671,11 +671,11 @@ proc build_buffer {} {
 
     # Hang the Miller capacitor's bottom plate on OUT and the coupling capacitor's bottom plate on pgate
     paint_box metal4 80.52 70.0 81.82 101.45
-    place_via3_array 81.17 100.8
+    place_cut_stack 81.17 100.8 metal3 metal4
     paint_box metal3 100.4 69.9 101.7 72.45
-    place_via3_array 101.05 71.8
+    place_cut_stack 101.05 71.8 metal3 metal4
     paint_box metal4 100.4 71.15 101.7 109.45
-    place_via3_array 101.05 108.8
+    place_cut_stack 101.05 108.8 metal3 metal4
     dict lappend ::reach pgate 101.05
 
     # Bring the row's drains out to the tracks and to the shift device
