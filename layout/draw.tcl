@@ -22,8 +22,8 @@ proc place_via1 {x y} {
     paint_box via1 $x-0.13 $y-0.13 $x+0.13 $y+0.13
 }
 
-# Draw one kit device centred at a point
-proc place_device {device x y parameters} {
+# Draw one kit device centred at a point, turned clockwise by a multiple of 90
+proc place_device {device x y parameters {turn 0}} {
     set parent [cellname list self]
 
     # Draw in a scratch cell, since the kit draws at the origin
@@ -36,7 +36,11 @@ proc place_device {device x y parameters} {
     set x [format %.3f [expr $x]]
     set y [format %.3f [expr $y]]
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell device_part child 0 0
+    if {$turn == 0} {
+        getcell device_part child 0 0
+    } else {
+        getcell device_part $turn child 0 0
+    }
     flatten -doinplace
 
     # Empty the scratch cell rather than delete it, which crashes a later drc check
@@ -93,27 +97,6 @@ proc label_net {name rectangle} {
 proc centre {rectangle} {
     lassign $rectangle layer x1 y1 x2 y2
     list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
-}
-
-# Draw one kit device turned a quarter, centred at a point
-proc place_device_turned {device x y parameters} {
-    set parent [cellname list self]
-
-    load device_part -silent
-    box values 0 0 0 0
-    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
-
-    load $parent
-    set x [format %.3f [expr $x]]
-    set y [format %.3f [expr $y]]
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell device_part 90 child 0 0
-    flatten -doinplace
-
-    load device_part
-    select top cell
-    erase *
-    load $parent
 }
 
 # Strap a tap ring to metal1 on all four sides

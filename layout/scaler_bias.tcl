@@ -221,7 +221,7 @@ proc draw_resistor {} {
     set device sky130_fd_pr__res_high_po_1p41
     for {set slot 0} {$slot < 6} {incr slot} {
         set cy [expr {2.855 + $slot * $pitch}]
-        place_device_turned $device $cx $cy {w 1.41 l 30.5 guard 1}
+        place_device $device $cx $cy {w 1.41 l 30.5 guard 1} 90
         strap_ring $cx-17.98 $cy-1.355 $cx+17.98 $cy+1.355 0.17
         lappend rows $cy
     }
