@@ -37,7 +37,7 @@ A real-number SystemVerilog model of the analog path, `model/scaler_model.sv`, c
 
 ## Results
 
-The tables below are `spec/table.md` of the configurations from the CI run (`bash .ci/run` on a clean clone of commit bc0ee5e with an empty HOME, 9.0 minutes on 8 cores, whose tables equal those of the earlier run on commit 67af05a that the datasheet names). `signoff/hubpinscaler.toml` ends in SIGNOFF OPEN, where the only open item is the listed fault miss, and `signoff/core.toml`, `signoff/buffer.toml`, `signoff/bias.toml` and `signoff/macro.toml` end in SIGNOFF PASS. Every analog figure comes from Magic's extraction (capacitance only): the testbenches that place the macro simulate the macro's flat extraction, and the stability, startup and tap testbenches, which place blocks, the blocks' own extractions. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and two fast corners. The rows after the flow's are the project's own: the wake-up with 5.5 V on the latch, the noise analysis's NaN count, the ADC's kick-back, the full pin range of 0 to 5.0 V, the active power at the slow and fast corners (a stretch row that is printed beside the typical row and gates nothing), the rejection of AVDD ripple at OUT, the largest voltage across any MIM capacitor, and the margin of the input pair's filtered n-well over the pair's sources. The rejection rows run the pin at 0.45, 2.325 and 4.2 V with AVDD ripple from 1 kHz to 100 MHz, and the last two come from one transient at ff_hot with AVDD at 5.5 V and the pin at 5.0 V, which ramps the supplies from 0 V and goes through power-down, wake-up, a kick-back from 0 V and the full-range steps.
+The tables below are `spec/table.md` of the configurations from the CI run (`bash .ci/run` on a clean clone of commit 37dc8c4 with an empty HOME, 9.1 minutes on 8 cores, whose tables equal those of the earlier run on commit 67af05a that the datasheet names). `signoff/hubpinscaler.toml` ends in SIGNOFF OPEN, where the only open item is the listed fault miss, and `signoff/core.toml`, `signoff/buffer.toml`, `signoff/bias.toml` and `signoff/macro.toml` end in SIGNOFF PASS. Every analog figure comes from Magic's extraction (capacitance only): the testbenches that place the macro simulate the macro's flat extraction, and the stability, startup and tap testbenches, which place blocks, the blocks' own extractions. Noise comes from .noise, with tnoimod = 0 on every nfet_g5v0d10v5 that is on in triode (see the noise testbench). The model's row compares the model in Icarus with the transistors at each corner, the logic rows come from Icarus, and the flow rows from the PDK's stock OpenROAD flow at its slow and two fast corners. The rows after the flow's are the project's own: the wake-up with 5.5 V on the latch, the noise analysis's NaN count, the ADC's kick-back, the full pin range of 0 to 5.0 V, the active power at the slow and fast corners (a stretch row that is printed beside the typical row and gates nothing), the rejection of AVDD ripple at OUT, the largest voltage across any MIM capacitor, and the margin of the input pair's filtered n-well over the pair's sources. The rejection rows run the pin at 0.45, 2.325 and 4.2 V with AVDD ripple from 1 kHz to 100 MHz, and the last two come from one transient at ff_hot with AVDD at 5.5 V and the pin at 5.0 V, which ramps the supplies from 0 V and goes through power-down, wake-up, a kick-back from 0 V and the full-range steps.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
