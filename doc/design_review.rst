@@ -298,7 +298,7 @@ The class-AB buffer as built was read and run outside CI on the extracted core w
 Drawn core repairs and the macro
 --------------------------------
 
-The findings on the core's layout (D2 to D7) and on the top's schematic (R17) were repaired when the buffer and the bias were drawn and the macro was assembled. Each fix below is in the scripts and schematics, and the last column says what was run on it.
+The findings on the core's layout (D2 to D7) and on the top's schematic (R17) were repaired when the buffer and the bias were drawn and the macro was assembled. Each fix below is in the scripts, schematics or documents, and the last column says what was run on it.
 
 .. list-table::
    :header-rows: 1
@@ -344,3 +344,8 @@ The findings on the core's layout (D2 to D7) and on the top's schematic (R17) we
      - medium
      - The top's schematic carries no wire loads. ``signoff/hubpinscaler.toml`` lists scaler_top and the three blocks, each with its layout, so every bench that places the macro simulates its flat extraction and the stability, startup and tap benches the blocks' own.
      - LVS of ``signoff/macro.toml``, and the first line of each block's netlist in every bench's ``cells.spice`` of a run at tt, read before CI
+   * - S1
+     - Four claims outran the runs: ready margin from a 4.2 V pin only, crossing phase margin by voltage injection, independent supplies, model agreement from 0 V.
+     - low
+     - Each narrowed; the phase margin is pending.
+     - the datasheet, README and ``signoff/pending``

@@ -234,7 +234,7 @@ proc draw_level_shifter {x y} {
     dict set pins VDD [paint_box metal2 $x $y $x+3.5 $y+0.9]
 
     # Separate the two n-wells with a VSS tap strip
-    # The VDD and AVDD wells sit on independent supplies, 3.88 um apart. The strip
+    # The VDD and AVDD wells sit on separate supplies, 3.88 um apart. The strip
     # is tied on metal1 to the top of the 1.8 V NMOS ring.
     set strip [expr {$y + 4.9}]
     paint_box pwell $x+0.25 $strip-0.15 $x+6.55 $strip+0.44

@@ -82,7 +82,7 @@ Each drawn block and the macro have their own configuration, which runs DRC (the
 | Bias current of the drawn bias after power-down release and supply ramp, over its intended value | at least 0.9, at most 1.1 | 0.99989 |  | tt | 0.99989 | 1 | met |
 | Whole circuit with the sequencer on the fully extracted macro: worst tracking error against a third of the pin after ready | at most 8 | 0.65443 | mV | ss_cold | 0.27371 | 0.65443 | met |
 
-Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block, the supply testbench among them, was also run on the extracted macro and blocks at seven crossings of the specification's ranges, outside CI (`make crossings`), and `doc/crossings.md` gives the figures. The run on commit 0c673dc, whose circuits are those of the CI run, met every row at the crossings except three. The falling full-range step takes 1.40 us at ff, 85 C, 5.5 V with high passives and 1.25 us at ss, 85 C, 4.5 V. The worst AVDD rejection is 19.9 dB at ff, 85 C, 1.62 V and 4.5 V with low passives and a 4.2 V pin. The worst wake-up, 1.10 us at ss, 85 C, leaves 0.40 us before ready, against the 0.5 us that the plan keeps between them. All three are listed in `signoff/pending`.
+Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The shortest testbench of each block, the supply testbench among them, was also run on the extracted macro and blocks at seven crossings of the specification's ranges, outside CI (`make crossings`), and `doc/crossings.md` gives the figures. The run on commit 0c673dc, whose circuits are those of the CI run, met every row at the crossings except four. The falling full-range step takes 1.40 us at ff, 85 C, 5.5 V with high passives and 1.25 us at ss, 85 C, 4.5 V. The worst AVDD rejection is 19.9 dB at ff, 85 C, 1.62 V and 4.5 V with low passives and a 4.2 V pin. The worst wake-up, 1.10 us at ss, 85 C, leaves 0.40 us before ready, against the 0.5 us that the plan keeps between them. The buffer's phase margin falls below 45 degrees at ss, -40 C and at ff, 85 C, both at 1.62 V and 4.5 V with low passives, although the stability testbench's series voltage injection, which reads high near the unity-gain frequency, puts it above 45 degrees there. All four are listed in `signoff/pending`.
 
 ## Planted faults
 

@@ -75,7 +75,7 @@ ENABLE and VDD lie on metal3 under the VSS strap, so reach them from below. The 
 | Temperature | -40 | 27 | 85 | C |
 | Sequencer clock | | 10 | | MHz |
 
-The two supplies are independent. The divider draws PIN / 140 kOhm from the pin while the macro is enabled (30 uA at 4.2 V, 36 uA at 5.0 V) and only leakage in power-down. At a pin of 5.0 V OUT is 1.667 V, 47 mV above the lowest ADC supply of 1.62 V. That forward-biases no junction, but you should keep the pin within what your ADC's input range allows.
+Each supply may sit anywhere in its range whatever the other does, but VDD must be up whenever AVDD is. With VDD absent the level shifter has no defined state, so the macro can draw far more than leakage from AVDD and may enable the buffer. The divider draws PIN / 140 kOhm from the pin while the macro is enabled (30 uA at 4.2 V, 36 uA at 5.0 V) and only leakage in power-down. At a pin of 5.0 V OUT is 1.667 V, 47 mV above the lowest ADC supply of 1.62 V. That forward-biases no junction, but you should keep the pin within what your ADC's input range allows.
 
 ## Operation
 
@@ -83,7 +83,7 @@ While ENABLE is high, OUT follows a third of PIN. A 3 V step at the pin settles 
 
 To power down, raise power_down. The sequencer drops ready on the next clock and enable one clock later, so the ADC stops sampling before OUT is pulled to VSS. The string is then open and PIN sees only leakage.
 
-To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 1.099 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, and the whole circuit with the sequencer raises ready at least 0.516 us after OUT is within 2 mV (extracted macro, CI run of commit 67af05a). The longest wake-up over the crossings of the operating ranges is 1.10 us at ss and 85 C (`make crossings` on commit 0c673dc, extracted macro), 0.40 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips below VSS and overshoots its final value, by about 0.25 to 0.36 V at a pin of 0.45 V over the three corners (the head start that the model testbench fits to the transistors in the same CI run), so do not sample before ready. At a low pin the first overshoot is followed by a wait while the output PMOS's gate comes down from AVDD, during which OUT is held near VSS. The model testbench of the same run puts the gate's release 660, 870 and 538 ns after enable at tt, ss_cold and ff_hot.
+To wake up, lower power_down. The sequencer raises enable on the next clock, counts WAKE_CYCLES clocks (15 by default, 1.5 us at 10 MHz) and raises ready. OUT reaches 2 mV of its final value within 1.099 us at the slowest corner, taken as the worst of pins at 0, 0.45, 2.325, 4.2 and 5.0 V, and the whole circuit with the sequencer, woken at a pin of 4.2 V, raises ready at least 0.516 us after OUT is within 2 mV (extracted macro, CI run of commit 67af05a). That slowest case, at ss_cold with a pin of 0.45 V, leaves 0.40 us before ready at 1.5 us. The longest wake-up over the crossings of the operating ranges is 1.10 us at ss and 85 C (`make crossings` on commit 0c673dc, extracted macro), 0.40 us before ready. A power_down pulse during the count restarts it, even one clock long. If you run the clock at another frequency, set WAKE_CYCLES so that the count lasts at least 0.5 us longer than the wake-up. Before ready, while the output stage starts, OUT dips below VSS and overshoots its final value, by about 0.25 to 0.36 V at a pin of 0.45 V over the three corners (the head start that the model testbench fits to the transistors in the same CI run), so do not sample before ready. At a low pin the first overshoot is followed by a wait while the output PMOS's gate comes down from AVDD, during which OUT is held near VSS. The model testbench of the same run puts the gate's release 660, 870 and 538 ns after enable at tt, ss_cold and ff_hot.
 
 | Event | ready | enable | OUT |
 |---|---|---|---|
@@ -161,7 +161,8 @@ The figures below come from the CI run on a clean clone of commit 67af05a (`bash
 | Active power, both supplies, pin excluded | tt | 0.6 | 0.484 | mW | extracted |
 | Active power, both supplies, pin excluded | ss_cold and ff_hot, printed only |  | 0.279 and 0.822 | mW | extracted |
 | Tracking error after ready, whole circuit with the sequencer | every corner | 8 | 0.654 (ss_cold) | mV | extracted |
-| Time from OUT within 2 mV to ready | every corner | at least 0 | 0.516 (ss_cold) | us | extracted |
+| Time from OUT within 2 mV to ready | PIN 4.2 V, every corner | at least 0 | 0.516 (ss_cold) | us | extracted |
+| Time from OUT within 2 mV to ready | PIN 0.45 V, ss_cold, 1.5 us less the wake-up |  | 0.40 | us | extracted |
 | Buffer phase margin, 2 pF or the ADC's switch open, PIN 0 to 5.0 V | every corner | at least 45 | 48.0 (ss_cold) | deg | extracted blocks |
 | Bias current after release and supply ramp, over intended | every corner | 0.9 to 1.1 | 0.99989 (tt) |  | extracted blocks |
 | Model wake-up against the transistors, worst of three pins | every corner | 10 | 7.43 (ss_cold) | % | model and extracted |
@@ -180,7 +181,7 @@ Each drawn block and the macro also pass DRC and LVS in their own configurations
 | Bias | start-up current over intended, with the core's level shifter from its schematic | 0.9 to 1.1 | 0.99989 (tt) | |
 | Macro | tracking error of the whole circuit with the sequencer | 8 | 0.654 (ss_cold) | mV |
 
-The shortest testbench of each block was also run outside CI at seven crossings of the operating ranges that no corner holds, such as fast and hot at the low supplies (`make crossings` on commit 0c673dc, extracted macro and blocks, `doc/crossings.md`). Every row held there except three. The full-range settling's falling step to 0 V takes 1.40 us at ff with 85 C, 5.5 V and high passives, and 1.25 us at ss with 85 C and 4.5 V. The lowest AVDD rejection over the band is 19.9 dB at ff with 85 C and both supplies low. The worst wake-up there was 1.10 us, the worst phase margin 45.9 degrees and the worst kick-back 156 ns and 99.8 mV.
+The shortest testbench of each block was also run outside CI at seven crossings of the operating ranges that no corner holds, such as fast and hot at the low supplies (`make crossings` on commit 0c673dc, extracted macro and blocks, `doc/crossings.md`). Every row held there except four. The full-range settling's falling step to 0 V takes 1.40 us at ff with 85 C, 5.5 V and high passives, and 1.25 us at ss with 85 C and 4.5 V. The lowest AVDD rejection over the band is 19.9 dB at ff with 85 C and both supplies low. The buffer's phase margin falls below 45 degrees at ss with -40 C and at ff with 85 C, each with both supplies and the passives low. The stability testbench reads above 45 degrees there: its series voltage injection leaves out how the input pair's gate loads OUT at the break, which near the unity-gain frequency makes it read high, as double injection at the same break shows. The worst wake-up there was 1.10 us and the worst kick-back 156 ns and 99.8 mV.
 
 ## Error budget
 
@@ -266,7 +267,7 @@ The model's testbench derives these parameters at each corner from simulations o
 | 1.2 to 4.2 V | 0.235 / 0.309 (-23.9 %) | 0.287 / 0.333 (-13.8 %) | 0.213 / 0.249 (-14.3 %) |
 | 4.2 to 1.2 V | 0.272 / 0.317 (-14.3 %) | 0.331 / 0.409 (-19.0 %) | 0.226 / 0.250 (-9.6 %) |
 
-The model wakes within 7.4 % of the transistors at every corner and pin. It settles the pin steps 10 to 24 % sooner than the transistors, because it takes its target straight from PIN and leaves out the divider's tap pole, so do not use it to judge settling margins.
+The model wakes within 7.4 % of the transistors at every corner at pins of 0.45 to 4.2 V. At a pin of 0 V it wakes later than the transistors by more than 10 %, and it fails the agreement there. It settles the pin steps 10 to 24 % sooner than the transistors, because it takes its target straight from PIN and leaves out the divider's tap pole, so do not use it to judge settling margins.
 
 A fault in the buffer moves the model's figures as it moves the circuit. With the tail current source drawn with one unit instead of seven, the rising slew at tt falls from 9.89 to 1.40 V/us and TAU_RISE_NS rises from 28.5 to 78.8 ns, and the wake-up at the fit pin becomes so slow (1453 ns) that no wake-up tail fits, so the model testbench stops with an error (`make model-fault` on commit 67af05a).
 
@@ -287,7 +288,9 @@ The figures come from `flow/run_flow.py` in the CI run of commit 67af05a. The sl
 - The full-range settling row is met at the three corners, but at two crossings of the operating ranges outside CI the falling step to 0 V takes 1.40 and 1.25 us. Near ground the output NMOS is in triode and OUT creeps to its final value, 1 to 3 mV above VSS.
 - The lowest AVDD rejection over the band is 20.5 dB at ff_hot against the 20 dB limit, and 19.9 dB at the crossing of ff, 85 C and both supplies low.
 - The bias current moves by -34 % at ss_cold and +50 % at ff_hot against tt.
-- The longest wake-up over the crossings, 1.10 us at ss and 85 C, comes 0.40 us before ready at the default 1.5 us, less than the 0.5 us margin that the sequencer's count was chosen for.
+- The longest wake-up over the crossings, 1.10 us at ss and 85 C, comes 0.40 us before ready at the default 1.5 us, less than the 0.5 us margin that the sequencer's count was chosen for. So does the wake-up of 1.099 us at ss_cold with a pin of 0.45 V, which also leaves 0.40 us (extracted macro, CI run of commit 67af05a).
+- At two crossings of the operating ranges outside CI, ss with -40 C and ff with 85 C, each with both supplies and the passives low, the buffer's phase margin falls below 45 degrees.
+- VDD must be up whenever AVDD is. With VDD absent the level shifter has no defined state, so the macro can draw far more than leakage from AVDD and may enable the buffer.
 - The output PMOS delivered 0.82 mA into a kick-back at ff_hot on the schematic buffer, below the 1 mA design target, although the kick-back rows are met there on the extracted macro.
 - A supply ramp faster than about 10 us with the macro enabled forward-biases the input pair's source junctions against its filtered n-well. Keep the macro in power-down while AVDD ramps.
 - The noise figures come from .noise at the typical corner. ngspice has no noise in transient analysis.
